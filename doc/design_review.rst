@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reviewers who worked concrete
+cases through it with the kit's models or a nodal model. Each finding below names the
+case that failed, how it was fixed, and the test or run that now covers it. A second
+review of the plan added the cases numbered S1 and on. The row
+``diequad:review:design_review_table`` stays in ``signoff/pending`` until every finding
+names a test or run that exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - Stage-1 C(0) halved from 600 fF to 300 fF moves the worst amplitude imbalance
+       only from 0.13 dB to 0.17 dB, so an entry expecting the amplitude row to fail
+       would fail the faults check itself. Only the phase row crosses its limit, at
+       the high-RC corners.
+     - blocker
+     - The fault's effect is computed at all seven corners before its entry is
+       written. The entry names ``spec``, a second entry halves the capacitor in the
+       layout only and expects ``lvs``, and a miss stays listed with its figures. The
+       filter is not reshaped to expose the fault.
+     - Not built yet. The fault entries come with the planted faults in a later
+       issue (row ``diequad:ppf3:fault_halved_capacitor``).
+   * - R2
+     - About 9 ohm per Via1 to Via4 cut was missing from the sizing model. Two
+       six-cut stacks left out put the imbalance at 0.196 dB at high_rc_cold, and
+       6 ohm in each capacitor branch costs 0.19 deg to 0.49 deg.
+     - major
+     - Each resistor is drawn with both via stacks and both ring wires, and the
+       stage resistance includes them (``ResistorUnit.series_ohm``, 2.5 ohm to
+       3.4 ohm per branch). Every R-C node is formed on the capacitor's top plate,
+       so the stacks sit in the resistor branch.
+     - ``tests/test_design.py`` holds each stage within 0.5% of its target with the
+       stacks included. The signoff run in ``doc/ppf3_first_run.rst`` gives 0.141 dB
+       and 0.066 deg worst over the seven corners after rc extraction.
+   * - R3
+     - A self-biased ``sg13_lv`` inverter keeps 0.21 of its typical gm at ss, 1.08 V,
+       -40 C and draws 3.4 times its typical current at ff, 1.32 V, 120 C, so an
+       untuned gm-C filter falls to 0.6 GHz at slow-cold.
+     - major
+     - slow_cold and fast_hot are locked corners of ``gmc_lpf``. The transconductors
+       run from a supply tuned by a replica locked to an ``rppd`` conductance.
+     - Not built yet. The gm-C design issue covers it (rows
+       ``diequad:gmc_lpf:design`` and ``diequad:gmc_lpf:crossings``).
+   * - R4
+     - A second-order low-pass that holds 0.5 dB of ripple to 2.15 GHz has its -3 dB
+       point at 3.11 GHz or above. The planned response gave 0.70 dB of ripple.
+     - major
+     - The response is chosen from the ripple row at the weakest corner, with the
+       -3 dB point at 3.2 GHz or more there.
+     - Not built yet. The gm-C design issue covers it (row
+       ``diequad:gmc_lpf:design``).
+   * - R5
+     - xschem printed "Symbol not found", wrote "IS MISSING" into the netlist and
+       exited 0, so a check on the exit code passes a broken symbol.
+     - major
+     - The symbol test uses the project's own rcfile with PDK=ihp-sg13g2, fails on
+       "not found", "IS MISSING" or an init error, and checks the seven pins of the
+       netlisted instance in order.
+     - Not built yet. The views issue covers it (row
+       ``diequad:views:xschem_symbol``).
+   * - R6
+     - With the quads nested on one centre, IN_P and IN_N crossed the later stages.
+       1 fF from IN_P to the stage-3 I_P node alone gives 0.158 dB.
+     - minor
+     - The three quads stand side by side in signal order. IN_P enters stage 1 from
+       the bottom edge and IN_N from the top edge, and no wire passes over or under
+       a capacitor plate of another node. IN_N crosses one TopMetal2 link between
+       stage 1 and stage 2 at right angles.
+     - The generated layout (``diequad.ppf.layout``) and the signoff run in
+       ``doc/ppf3_first_run.rst``. The path-length and strap check comes in a later
+       issue (row ``diequad:ppf3:layout_check``).
+   * - R7
+     - The area budget held 8,000 um2, but a trial placement with the kit's PCells
+       came to 17,876 um2 before routing.
+     - minor
+     - The budget holds 18,000 um2 against the 25,000 um2 limit.
+     - The signoff run measures 13,945 um2 for the routed block
+       (``doc/ppf3_first_run.rst``).
+   * - R8
+     - The plan expected ``cap_cmim`` to vary only with mm_ok=1, but the mismatch
+       library sets mm_ok=1 by default, and the resistor's sigma count is drawn from
+       gauss(1, 1, 1), so samples sit about one sigma above typical.
+     - minor
+     - No 'tool:' row was needed. Both draws are active in the 40 mismatch samples,
+       and every ``rppd`` body is 2 um2 or more.
+     - The signoff run gives 37.96 dBc as the worst of 40 samples. Recording the
+       measured mean and sigma of the draws comes with the sizing issue (row
+       ``diequad:sizing:pole_set``).
+   * - R9
+     - The next release's three parts stand on the pending list, so the list cannot
+       be empty after use cases 1 to 3.
+     - major
+     - No fix. The list holds every part not yet built, so the first release waits
+       for those parts or for three recorded attempts that show them out of reach.
+     - ``signoff/pending``, printed by every CI run.
+   * - S1
+     - ``gmc_lpf`` drives the inverters from a source whose common mode is VDD/2 while
+       the tuned supply sits lower. At tt, 27 C, with a 0.85 V tuned supply, an
+       inverter of 2 um and 4 um (L 0.13 um) balances at 0.43 V. Its input held at
+       0.60 V leaves the PMOS at 0.05 uA while the NMOS sinks 38 uA, and the gm
+       becomes 400 uS, almost all NMOS, against 141 uS at balance. The replica's gm
+       then no longer sets the cut-off.
+     - major
+     - The case holds for the plan. The inverters must take their input common mode
+       from the tuned supply: inputs AC-coupled with a corner below 1 MHz and biased
+       from a self-biased inverter on the tuned supply, or both rails regulated
+       symmetrically about VDD/2.
+     - Not built yet. The rule stands in the pending row ``diequad:gmc_lpf:design``.
+       The case was run once outside CI with the deck
+       ``tests/cases/gmc_input_cm.sp`` (mos_tt, 27 C).

@@ -1,0 +1,126 @@
+# Process kit access and device formulas
+
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Mapping
+
+KIT_NAME = "ihp-sg13g2"
+GRID_UM = 0.005
+TNOM_C = 27.0
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+
+    @property
+    def models(self) -> Path:
+        return self.root / "libs.tech" / "ngspice" / "models"
+
+    @property
+    def osdi(self) -> Path:
+        return self.root / "libs.tech" / "ngspice" / "osdi"
+
+    @property
+    def klayout_python(self) -> list[Path]:
+        base = self.root / "libs.tech" / "klayout" / "python"
+        return [base, base / "pycell4klayout-api" / "source" / "python"]
+
+
+def load_kit(name: str = KIT_NAME, environ: Mapping[str, str] | None = None) -> Kit:
+    env = os.environ if environ is None else environ
+    if name != KIT_NAME:
+        raise KitError(f"unknown kit {name!r}: diequad draws on {KIT_NAME} only")
+    pdk_root = env.get("PDK_ROOT", "")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set; point it at the folder that holds ihp-sg13g2")
+    root = Path(pdk_root) / name
+    if not (root / "libs.tech").is_dir():
+        raise KitError(f"kit {name!r} not found under PDK_ROOT ({root} has no libs.tech)")
+    return kit_checked(Kit(name, root))
+
+
+def kit_checked(kit: Kit) -> Kit:
+    for need in (kit.models / "cornerRES.lib", kit.models / "cornerCAP.lib", kit.osdi / "r3_cmc.osdi"):
+        if not need.is_file():
+            raise KitError(f"kit {kit.name!r} is incomplete: {need} is missing")
+    return kit
+
+
+def snap(value_um: float) -> float:
+    return round(round(value_um / GRID_UM) * GRID_UM, 6)
+
+
+def snap_up(value_um: float) -> float:
+    return round(math.ceil(value_um / GRID_UM - 1e-9) * GRID_UM, 6)
+
+
+# rppd: sheet resistance by corner, ends and temperature terms of the R3-CMC card
+RPPD_SHEET_OHM = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+RPPD_END_OHM_UM = 35.0
+RPPD_CONTACT_OHM_UM = 4.5
+RPPD_DW_UM = 0.012
+RPPD_TC1 = 170e-6
+RPPD_TC2 = 0.4e-6
+RPPD_END_TC1 = -950e-6
+RPPD_MIN_UM = 0.5
+
+# cap_cmim: area term moves with the corner, perimeter term does not
+CMIM_AREA_F_UM2 = 1.5e-15
+CMIM_PERIM_F_UM = 40e-18
+CMIM_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+CMIM_TC1 = 3.6e-6
+CMIM_TC2 = 2e-9
+CMIM_SERIES_OHM = 0.055
+
+# Magic extraction values (typical style of the kit's extract tech)
+VIA_CUT_OHM = 9.0
+TOPVIA1_CUT_OHM = 2.2
+SHEET_OHM = {"Metal1": 0.110, "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+
+
+def _corner(table: Mapping[str, float], corner: str) -> float:
+    if corner not in table:
+        raise KitError(f"unknown corner {corner!r}; expected one of {sorted(table)}")
+    return table[corner]
+
+
+def rppd_body_ohm(w_um: float, l_um: float, corner: str = "typ", temp_c: float = TNOM_C) -> float:
+    if w_um < RPPD_MIN_UM or l_um < RPPD_MIN_UM:
+        raise KitError(f"rppd {w_um} x {l_um} um is below the 0.5 um minimum")
+    dt = temp_c - TNOM_C
+    sheet = _corner(RPPD_SHEET_OHM, corner)
+    return sheet * l_um / (w_um + RPPD_DW_UM) * (1 + RPPD_TC1 * dt + RPPD_TC2 * dt * dt)
+
+
+def rppd_ends_ohm(w_um: float, temp_c: float = TNOM_C, postsim: bool = False) -> float:
+    per_um = RPPD_END_OHM_UM - (RPPD_CONTACT_OHM_UM if postsim else 0.0)
+    return 2 * per_um / w_um * (1 + RPPD_END_TC1 * (temp_c - TNOM_C))
+
+
+def rppd_ohm(w_um: float, l_um: float, corner: str = "typ", temp_c: float = TNOM_C) -> float:
+    return rppd_body_ohm(w_um, l_um, corner, temp_c) + rppd_ends_ohm(w_um, temp_c)
+
+
+def cmim_farad(w_um: float, l_um: float, corner: str = "typ", temp_c: float = TNOM_C) -> float:
+    dt = temp_c - TNOM_C
+    area = CMIM_AREA_F_UM2 * _corner(CMIM_CORNER, corner) * w_um * l_um
+    perimeter = CMIM_PERIM_F_UM * 2 * (w_um + l_um)
+    return (area + perimeter) * (1 + CMIM_TC1 * dt + CMIM_TC2 * dt * dt)
+
+
+def cmim_side_for(c_farad: float) -> float:
+    # Solve 1.5 s^2 + 0.16 s = C (fF) for a square plate
+    a = CMIM_AREA_F_UM2
+    b = 4 * CMIM_PERIM_F_UM
+    side = (-b + math.sqrt(b * b + 4 * a * c_farad)) / (2 * a)
+    return snap(side)

@@ -1,0 +1,87 @@
+# ngspice batch runner
+
+from __future__ import annotations
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from diequad.kit import TNOM_C, Kit
+
+RESULT = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
+
+# ngspice goes on after control-section errors and skips malformed element
+# lines with a warning, still exiting 0; treat those messages as failures.
+FAILURE = re.compile(r"^\s*error\b|no such command|is not available|\bignored\b", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def standalone_deck(
+    bench_text: str,
+    netlist_path: Path,
+    kit: Kit,
+    res: str = "typ",
+    cap: str = "typ",
+    temp_c: float = TNOM_C,
+) -> str:
+    title, _, body = bench_text.partition("\n")
+    return "\n".join([
+        title,
+        f'.lib "{kit.models / "cornerRES.lib"}" res_{res}',
+        f'.lib "{kit.models / "cornerCAP.lib"}" cap_{cap}',
+        f'.include "{netlist_path}"',
+        f".temp {temp_c:g}",
+        body,
+    ])
+
+
+def run(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> dict[str, float]:
+    program = shutil.which("ngspice")
+    if program is None:
+        raise NgspiceError("ngspice is not on PATH")
+
+    # Write the deck and a local .spiceinit, so no home .spiceinit takes part
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(f"osdi {kit.osdi / 'r3_cmc.osdi'}\n")
+
+    # Run in batch mode
+    try:
+        done = subprocess.run(
+            [program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout_s
+        )
+    except subprocess.TimeoutExpired as error:
+        raise NgspiceError(f"ngspice ran past {timeout_s} s in {folder}") from error
+    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+
+    # Check exit code and error lines
+    lines = [line.strip() for line in (done.stdout + "\n" + done.stderr).splitlines() if line.strip()]
+    failures = [line for line in lines if FAILURE.search(line)]
+    if done.returncode != 0 or failures:
+        reason = " | ".join(failures[:2] or lines[-3:])
+        raise NgspiceError(f"ngspice failed (exit {done.returncode}) in {folder}: {reason}")
+
+    # Collect name = value lines
+    results: dict[str, float] = {}
+    for line in done.stdout.splitlines():
+        match = RESULT.match(line)
+        if match is None:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise NgspiceError(f"ngspice printed {name} = {text!r}, which is not a number") from None
+        if not math.isfinite(value):
+            raise NgspiceError(f"ngspice printed {name} = {text}, which is not finite")
+        if name in results:
+            raise NgspiceError(f"ngspice printed {name} twice")
+        results[name] = value
+    if not results:
+        raise NgspiceError(f"ngspice printed no name = value lines in {folder}")
+    return results

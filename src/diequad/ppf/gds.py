@@ -1,0 +1,78 @@
+# GDS output through klayout.db and the kit's SG13_dev PCells
+
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+from diequad import kit as kitmod
+from diequad.ppf.geometry import Drawing
+
+LAYERS = {
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+}
+LABEL_DATATYPE = 25
+
+
+def load_pcells(kit: kitmod.Kit) -> None:
+    for path in kit.klayout_python:
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    except ImportError as error:
+        raise kitmod.KitError(f"the SG13_dev PCell library did not load from {kit.klayout_python[0]}: {error}") from error
+
+
+def write_gds(drawing: Drawing, cell_name: str, path: Path, kit: kitmod.Kit) -> None:
+    import klayout.db as db
+
+    load_pcells(kit)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(cell_name)
+
+    # Own shapes, merged per layer
+    regions: dict[str, db.Region] = {}
+    for layer, box in drawing.shapes:
+        b = box.snapped()
+        regions.setdefault(layer, db.Region()).insert(db.Box(round(b.x0 * 1000), round(b.y0 * 1000), round(b.x1 * 1000), round(b.y1 * 1000)))
+    for layer, region in regions.items():
+        number, datatype = LAYERS[layer]
+        top.shapes(layout.layer(number, datatype)).insert(region.merged())
+
+    # PCell instances
+    cells: dict[tuple[str, tuple[tuple[str, str], ...]], int] = {}
+    for device in drawing.devices:
+        key = (device.kind, device.params)
+        if key not in cells:
+            cell = layout.create_cell(device.kind, "SG13_dev", dict(device.params))
+            if cell is None:
+                raise kitmod.KitError(f"PCell {device.kind} is missing from SG13_dev")
+            cells[key] = cell.cell_index()
+        x, y = kitmod.snap(device.x), kitmod.snap(device.y)
+        top.insert(db.CellInstArray(cells[key], db.Trans(round(x * 1000), round(y * 1000))))
+
+    # Pin labels
+    for label in drawing.labels:
+        number, _ = LAYERS[label.layer]
+        text = db.Text(label.text, db.Trans(round(kitmod.snap(label.x) * 1000), round(kitmod.snap(label.y) * 1000)))
+        top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(text)
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name("partial-" + path.name)
+    layout.write(str(partial))
+    partial.replace(path)

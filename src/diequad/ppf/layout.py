@@ -1,0 +1,355 @@
+# ppf3 castle-wall layout
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from diequad import kit
+from diequad.ppf.design import DrawnStage, Ppf3Design
+from diequad.ppf.geometry import Box, Device, Drawing, Label
+from diequad.ppf.unit import (
+    MIM_M5_MARGIN_UM,
+    PATH_UM,
+    TOPVIA1_M5_ENCLOSURE_UM,
+    TOPVIA1_PITCH_UM,
+    TOPVIA1_TM1_ENCLOSURE_UM,
+    TOPVIA1_UM,
+    VIA_ENCLOSURE_UM,
+    VIA_PITCH_UM,
+    VIA_UM,
+    WIRE_UM,
+    ResistorUnit,
+    cuts,
+)
+
+POSITIONS = ("BL", "BR", "TR", "TL")
+LOWER_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+LOWER_VIAS = ("Via1", "Via2", "Via3", "Via4")
+
+# Floorplan
+GAP_UM = 8.0
+TAB_UM = 4.0
+FEED_UM = 3.0
+TRACK_UM = 3.0
+CHANNEL_CLEAR_UM = 4.5
+TRACK_PITCH_UM = 6.0
+RING_UM = 1.5
+RING_CLEAR_UM = 2.5
+STRAP_UM = 3.0
+CROSSBAR_UM = 2.0
+INPUT_OFFSET_UM = 5.0
+
+# TopVia2 rules
+TOPVIA2_UM = 0.9
+TOPVIA2_PITCH_UM = 0.9 + 1.06
+TOPVIA2_ENCLOSURE_UM = 0.5
+TOPMETAL1_SPACE_UM = 1.64
+LANDING_CLEAR_UM = TOPMETAL1_SPACE_UM - MIM_M5_MARGIN_UM + 0.06
+
+
+def via_array(drawing: Drawing, layer: str, area: Box, size: float, pitch: float, enclosure: float) -> int:
+    nx = cuts(area.width, size, pitch, enclosure)
+    ny = cuts(area.height, size, pitch, enclosure)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"{layer} does not fit in {area}")
+    # Cut boxes keep their exact size: only the start of the array is snapped
+    x_start = kit.snap(area.cx - ((nx - 1) * pitch + size) / 2)
+    y_start = kit.snap(area.cy - ((ny - 1) * pitch + size) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x = x_start + i * pitch
+            y = y_start + j * pitch
+            drawing.add(layer, Box(x, y, x + size, y + size))
+    return nx * ny
+
+
+def lower_stack(drawing: Drawing, area: Box) -> None:
+    """Metal1 to Metal5 pads with full Via1..Via4 arrays."""
+    for metal in LOWER_METALS:
+        drawing.add(metal, area)
+    for via in LOWER_VIAS:
+        via_array(drawing, via, area, VIA_UM, VIA_PITCH_UM, VIA_ENCLOSURE_UM)
+
+
+def topvia1_stack(drawing: Drawing, area: Box) -> None:
+    drawing.add("Metal5", area)
+    drawing.add("TopMetal1", area)
+    enclosure = max(TOPVIA1_M5_ENCLOSURE_UM, TOPVIA1_TM1_ENCLOSURE_UM)
+    via_array(drawing, "TopVia1", area, TOPVIA1_UM, TOPVIA1_PITCH_UM, enclosure)
+
+
+def topvia2_stack(drawing: Drawing, area: Box) -> None:
+    drawing.add("TopMetal1", area)
+    drawing.add("TopMetal2", area)
+    via_array(drawing, "TopVia2", area, TOPVIA2_UM, TOPVIA2_PITCH_UM, TOPVIA2_ENCLOSURE_UM)
+
+
+@dataclass(frozen=True)
+class QuadFrame:
+    """Sizes of one stage's quad; caps sit in the corners, resistors in the arms."""
+
+    stage: DrawnStage
+
+    @property
+    def side(self) -> float:
+        return self.stage.cap_side_um + 2 * MIM_M5_MARGIN_UM
+
+    @property
+    def half_gap(self) -> float:
+        return self.stage.unit.half + PATH_UM
+
+    @property
+    def reach(self) -> float:
+        return self.half_gap + self.side
+
+    def cap_box(self, position: str) -> Box:
+        g, s = self.half_gap, self.side
+        x0 = g if position in ("BR", "TR") else -g - s
+        y0 = g if position in ("TR", "TL") else -g - s
+        return Box(x0, y0, x0 + s, y0 + s)
+
+
+# Arm between two ring-adjacent corners, and the direction current flows through it
+ARMS = {("BL", "BR"): "+x", ("BR", "TR"): "+y", ("TR", "TL"): "-x", ("TL", "BL"): "-y"}
+
+
+def arm_centre(frame: QuadFrame, flow: str) -> tuple[float, float]:
+    mid = frame.half_gap + frame.side / 2
+    return {"+x": (0.0, -mid), "+y": (mid, 0.0), "-x": (0.0, mid), "-y": (-mid, 0.0)}[flow]
+
+
+def draw_unit(drawing: Drawing, frame: QuadFrame, flow: str) -> None:
+    """One resistor in its arm: stacks, the input wire from the cap before it, and the
+    R-C node wire onto the top plate of the cap after it."""
+    unit: ResistorUnit = frame.stage.unit
+    xc, yc = arm_centre(frame, flow)
+    t, y0, g = unit.half, unit.strip_inner, frame.half_gap
+    mid = (y0 + t) / 2
+    top_pad = Box(xc - t, yc + y0, xc + t, yc + t)
+    bottom_pad = Box(xc - t, yc - t, xc + t, yc - y0)
+    input_on_top = flow in ("+x", "-y")
+    a_pad, b_pad = (top_pad, bottom_pad) if input_on_top else (bottom_pad, top_pad)
+    lower_stack(drawing, a_pad)
+    lower_stack(drawing, b_pad)
+    topvia1_stack(drawing, b_pad)
+
+    # Wires reach 0.5 um into the Metal5 box of the cap before, and past the
+    # Metal5 margin onto the top plate of the cap after.
+    into_m5 = 0.5
+    onto_tm1 = MIM_M5_MARGIN_UM + 0.55 + 0.5
+    half_w = WIRE_UM / 2
+    if flow == "+x":
+        a_wire = Box(xc - g - into_m5, yc + mid - half_w, xc - t, yc + mid + half_w)
+        b_wire = Box(xc + t, yc - mid - half_w, xc + g + onto_tm1, yc - mid + half_w)
+    elif flow == "-x":
+        a_wire = Box(xc + t, yc - mid - half_w, xc + g + into_m5, yc - mid + half_w)
+        b_wire = Box(xc - g - onto_tm1, yc + mid - half_w, xc - t, yc + mid + half_w)
+    elif flow == "-y":
+        a_wire = Box(xc - mid - half_w, yc + t, xc - mid + half_w, yc + g + into_m5)
+        b_wire = Box(xc + mid - half_w, yc - g - onto_tm1, xc + mid + half_w, yc - t)
+    else:
+        a_wire = Box(xc + mid - half_w, yc - g - into_m5, xc + mid + half_w, yc - t)
+        b_wire = Box(xc - mid - half_w, yc + t, xc - mid + half_w, yc + g + onto_tm1)
+    drawing.add("Metal5", a_wire)
+    drawing.add("TopMetal1", b_wire)
+
+    w, length = unit.w, unit.l
+    params = (("w", f"{w:.3f}u"), ("l", f"{length:.3f}u"), ("b", "0"))
+    drawing.devices.append(Device("rppd", params, xc - w / 2, yc - length / 2, w / 2))
+
+
+@dataclass
+class Quad:
+    frame: QuadFrame
+    offset: int
+    mirrored: bool
+    x: float
+    drawing: Drawing
+
+    def position(self, index: int) -> str:
+        local = POSITIONS[(index + self.offset) % 4]
+        if not self.mirrored:
+            return local
+        return {"BL": "BR", "BR": "BL", "TR": "TL", "TL": "TR"}[local]
+
+    def cap_box(self, index: int) -> Box:
+        return self.frame.cap_box(self.position(index)).moved(self.x, 0.0)
+
+    @property
+    def box(self) -> Box:
+        r = self.frame.reach
+        return Box(self.x - r, -r, self.x + r, r)
+
+
+def build_quad(stage: DrawnStage, offset: int, mirrored: bool, x: float) -> Quad:
+    frame = QuadFrame(stage)
+    drawing = Drawing()
+    for index in range(4):
+        position = POSITIONS[(index + offset) % 4]
+        before = POSITIONS[(index + offset - 1) % 4]
+        draw_unit(drawing, frame, ARMS[(before, position)])
+        box = frame.cap_box(position)
+        side = stage.cap_side_um
+        params = (("w", f"{side:.3f}u"), ("l", f"{side:.3f}u"))
+        drawing.devices.append(Device("cmim", params, box.x0 + MIM_M5_MARGIN_UM, box.y0 + MIM_M5_MARGIN_UM, side / 2))
+    if mirrored:
+        drawing = drawing.mirrored()
+    return Quad(frame, offset, mirrored, x, drawing.moved(x, 0.0))
+
+
+def top_plate(box: Box) -> Box:
+    """The part of a cap's Metal5 box that its TopMetal1 plate always covers."""
+    return box.grown(-(MIM_M5_MARGIN_UM + 0.55))
+
+
+def landing(drawing: Drawing, cap: Box, side: str, at: float, width: float) -> Box:
+    """Metal5 tab on a cap's bottom plate with TopVia1 up to a TopMetal1 pad.
+    Returns the pad, which keeps TopMetal1 spacing from the cap's own top plate
+    wherever the PCell puts that plate's edge inside the MIM."""
+    clear = -LANDING_CLEAR_UM
+    if side == "left":
+        tab = Box(cap.x0 - TAB_UM, at - width / 2, cap.x0 + 0.5, at + width / 2)
+        pad = Box(cap.x0 - TAB_UM, tab.y0, cap.x0 + clear, tab.y1)
+    elif side == "right":
+        tab = Box(cap.x1 - 0.5, at - width / 2, cap.x1 + TAB_UM, at + width / 2)
+        pad = Box(cap.x1 - clear, tab.y0, cap.x1 + TAB_UM, tab.y1)
+    elif side == "top":
+        tab = Box(at - width / 2, cap.y1 - 0.5, at + width / 2, cap.y1 + TAB_UM)
+        pad = Box(tab.x0, cap.y1 - clear, tab.x1, cap.y1 + TAB_UM)
+    else:
+        tab = Box(at - width / 2, cap.y0 - TAB_UM, at + width / 2, cap.y0 + 0.5)
+        pad = Box(tab.x0, cap.y0 - TAB_UM, tab.x1, cap.y0 + clear)
+    drawing.add("Metal5", tab)
+    topvia1_stack(drawing, pad)
+    return pad
+
+
+def straight_link(drawing: Drawing, source: Box, target: Box) -> None:
+    """Top plate of a right-column cap across the gap to the left side of the next quad's cap."""
+    y = target.cy
+    pad = landing(drawing, target, "left", y, FEED_UM + 1.0)
+    drawing.add("TopMetal1", Box(top_plate(source).x1 - 0.5, y - FEED_UM / 2, pad.x1, y + FEED_UM / 2))
+
+
+def outer_link(drawing: Drawing, source: Box, target: Box, track_y: float, upper: bool) -> None:
+    """Top plate of a left-column cap round the outside to the next quad's far cap.
+    upper=True runs on TopMetal1 at the outer track; otherwise on TopMetal2."""
+    up = track_y > 0
+    sign = 1.0 if up else -1.0
+    half = TRACK_UM / 2
+    plate = top_plate(source)
+    edge = plate.y1 - 0.5 if up else plate.y0 + 0.5
+    x_source, x_target = source.cx, target.cx
+    pad = landing(drawing, target, "top" if up else "bottom", x_target, TRACK_UM + 1.0)
+    pad_edge = pad.y1 if up else pad.y0
+    drawing.add("TopMetal1", Box.span(x_source - half, edge, x_source + half, track_y + sign * half))
+    if upper:
+        drawing.add("TopMetal1", Box.span(x_source - half, track_y - half, x_target + half, track_y + half))
+        drawing.add("TopMetal1", Box.span(x_target - half, track_y + sign * half, x_target + half, pad_edge - sign * 0.5))
+        return
+    size = TRACK_UM + 0.2
+    for x in (x_source, x_target):
+        topvia2_stack(drawing, Box(x - size / 2, track_y - size / 2, x + size / 2, track_y + size / 2))
+    drawing.add("TopMetal2", Box.span(x_source - half, track_y - half, x_target + half, track_y + half))
+    drawing.add("TopMetal1", Box.span(x_target - half, track_y, x_target + half, pad_edge - sign * 0.5))
+
+
+@dataclass(frozen=True)
+class Ppf3Layout:
+    drawing: Drawing
+    quads: tuple[Quad, ...]
+    outline: Box
+
+    @property
+    def area_um2(self) -> float:
+        return self.outline.width * self.outline.height
+
+
+def build(design: Ppf3Design) -> Ppf3Layout:
+    stages = design.stages
+    if len(stages) != 3:
+        raise ValueError("ppf3 has exactly three stages")
+
+    # Quads side by side; the ring turns the other way in stage 2 so each link is planar
+    frames = [QuadFrame(stage) for stage in stages]
+    xs = [0.0]
+    for left, right in zip(frames, frames[1:]):
+        xs.append(xs[-1] + left.reach + GAP_UM + right.reach)
+    plan = ((1, False), (2, True), (3, False))
+    quads = [build_quad(stage, offset, mirrored, x) for stage, (offset, mirrored), x in zip(stages, plan, xs)]
+    drawing = Drawing()
+    for quad in quads:
+        drawing.extend(quad.drawing)
+
+    # Tracks for the outer links, above and below the tallest quad
+    top = max(frame.reach for frame in frames) + CHANNEL_CLEAR_UM + TRACK_UM / 2
+    inner_track, outer_track = top, top + TRACK_PITCH_UM
+
+    # Stage-to-stage links: b(i) of one stage is a(i) of the next, on the bottom plate of C(i-1)
+    for k, (quad, following) in enumerate(zip(quads, quads[1:])):
+        for index in range(4):
+            source = quad.cap_box(index)
+            target = following.cap_box((index - 1) % 4)
+            here, there = quad.position(index), following.position((index - 1) % 4)
+            if here[1] == "R" and there[1] == "L" and here[0] == there[0]:
+                straight_link(drawing, source, target)
+            elif here[1] == "L" and there[1] == "R" and here[0] == there[0]:
+                track = inner_track if k == 0 else outer_track
+                outer_link(drawing, source, target, track if here[0] == "T" else -track, upper=k == 1)
+            else:
+                raise ValueError(f"stage {k + 1} to {k + 2}: no route from {here} to {there}")
+
+    first, last = quads[0], quads[-1]
+    frame = first.frame
+    labels: list[Label] = []
+
+    # Centre node of stage 1: bottom plates of C0 and C2 joined through the middle of the quad
+    g, w = frame.half_gap, CROSSBAR_UM
+    c0, c2 = first.cap_box(0), first.cap_box(2)
+    x = first.x
+    if not (first.position(0) == "BR" and first.position(2) == "TL"):
+        raise ValueError("stage 1 crossbar expects C0 at BR and C2 at TL")
+    drawing.add("Metal5", Box(x + g - w, -g - 0.5, x + g + 0.5, w / 2))
+    drawing.add("Metal5", Box(x - g, -w / 2, x + g, w / 2))
+    drawing.add("Metal5", Box(x - g - 0.5, -w / 2, x - g + w, g + 0.5))
+
+    # VSS ring with substrate ties, outside the outer tracks
+    ring_in = Box(first.box.x0 - RING_CLEAR_UM - STRAP_UM, -(outer_track + TRACK_UM / 2 + RING_CLEAR_UM),
+                  last.box.x1 + RING_CLEAR_UM, outer_track + TRACK_UM / 2 + RING_CLEAR_UM)
+    ring_out = ring_in.grown(RING_UM)
+    ring_in, ring_out = ring_in.snapped(), ring_out.snapped()
+    for box in (Box(ring_out.x0, ring_out.y0, ring_out.x1, ring_in.y0), Box(ring_out.x0, ring_in.y1, ring_out.x1, ring_out.y1),
+                Box(ring_out.x0, ring_in.y0, ring_in.x0, ring_in.y1), Box(ring_in.x1, ring_in.y0, ring_out.x1, ring_in.y1)):
+        drawing.add("Metal1", box)
+    tap_w = 1.0
+    inset = (RING_UM - tap_w) / 2
+    horizontal = ring_out.width - 2 * inset
+    vertical = ring_in.height - 2 * 1.0
+    for y in (ring_out.y0 + inset, ring_in.y1 + inset):
+        drawing.devices.append(Device("ptap1", (("w", f"{horizontal:.3f}u"), ("l", f"{tap_w:.3f}u")), ring_out.x0 + inset, y, horizontal / 2))
+    for xr in (ring_out.x0 + inset, ring_in.x1 + inset):
+        drawing.devices.append(Device("ptap1", (("w", f"{tap_w:.3f}u"), ("l", f"{vertical:.3f}u")), xr, ring_in.y0 + 1.0, tap_w / 2))
+    labels.append(Label("Metal1", "VSS", ring_out.x0 + RING_UM / 2, 0.0))
+
+    # Strap from the centre node (C2 of stage 1) out to the ring
+    strap = Box(ring_out.x0, c2.cy - STRAP_UM / 2, c2.x0 + 0.5, c2.cy + STRAP_UM / 2)
+    drawing.add("Metal5", strap)
+    lower_stack(drawing, Box(ring_out.x0, strap.y0, ring_in.x0, strap.y1))
+
+    # Inputs from the block edge onto the bottom plates of C3 (IN_P) and C1 (IN_N)
+    c3, c1 = first.cap_box(3), first.cap_box(1)
+    half = FEED_UM / 2
+    x_p = c3.cx - INPUT_OFFSET_UM
+    x_n = c1.cx + INPUT_OFFSET_UM
+    drawing.add("Metal5", Box(x_p - half, ring_out.y0, x_p + half, c3.y0 + 0.5))
+    drawing.add("Metal5", Box(x_n - half, c1.y1 - 0.5, x_n + half, ring_out.y1))
+    labels.append(Label("Metal5", "IN_P", x_p, ring_out.y0 + half))
+    labels.append(Label("Metal5", "IN_N", x_n, ring_out.y1 - half))
+
+    # Outputs on the top plates of stage 3
+    for index, name in enumerate(("I_P", "Q_P", "I_N", "Q_N")):
+        plate = top_plate(last.cap_box(index))
+        labels.append(Label("TopMetal1", name, plate.cx, plate.cy))
+
+    drawing.labels += labels
+    return Ppf3Layout(drawing, tuple(quads), ring_out)

@@ -1,0 +1,34 @@
+# Shared fixtures
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from diequad import kit as kitmod
+from diequad import spice
+from diequad.ppf import design
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "ppf3_ac.sp"
+
+
+@pytest.fixture(scope="session")
+def kit() -> kitmod.Kit:
+    loaded = kitmod.load_kit()
+    print(f"kit {loaded.name} loaded")
+    return loaded
+
+
+@pytest.fixture(scope="session")
+def bench_text() -> str:
+    return BENCH.read_text()
+
+
+@pytest.fixture(scope="session")
+def first_cut_netlist(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    path = tmp_path_factory.mktemp("first_cut") / "ppf3.spice"
+    spice.write_text(path, spice.ppf_netlist(design.first_cut()))
+    print(f"wrote the first-cut netlist to {path}")
+    return path

@@ -1,0 +1,116 @@
+# ngspice runner
+
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pytest
+
+from diequad import ngspice
+from diequad.kit import Kit
+
+CORNER_HZ = 1 / (2 * math.pi * 1e3 * 1e-9)
+
+RC_DECK = f"""rc low-pass at its corner
+v1 in 0 dc 0 ac 1
+r1 in out 1k
+c1 out 0 1n
+.control
+set num_threads=1
+ac lin 1 {CORNER_HZ!r} {CORNER_HZ!r}
+let gain = mag(v(out))
+let phase_deg = 180 / pi * ph(v(out))
+print gain
+print phase_deg
+.endc
+.end
+"""
+
+
+def divider_deck(control: str) -> str:
+    return f"""divider
+v1 in 0 dc 1
+r1 in out 1k
+r2 out 0 3k
+.control
+set num_threads=1
+op
+let vout = v(out)
+print vout
+{control}
+.endc
+.end
+"""
+
+
+def test_rc_corner(tmp_path: Path, kit: Kit) -> None:
+    results = ngspice.run(RC_DECK, tmp_path, kit)
+    print(f"rc corner at {CORNER_HZ:.3f} Hz: gain {results['gain']:.6f}, phase {results['phase_deg']:.4f} deg")
+    assert set(results) == {"gain", "phase_deg"}
+    assert results["gain"] == pytest.approx(1 / math.sqrt(2), rel=1e-5)
+    assert results["phase_deg"] == pytest.approx(-45.0, abs=1e-4)
+
+
+def test_divider(tmp_path: Path, kit: Kit) -> None:
+    results = ngspice.run(divider_deck(""), tmp_path, kit)
+    print(f"divider: vout {results['vout']}")
+    assert results == {"vout": pytest.approx(0.75, rel=1e-6)}
+
+
+def test_folder_holds_deck_and_spiceinit(tmp_path: Path, kit: Kit) -> None:
+    ngspice.run(divider_deck(""), tmp_path, kit)
+    spiceinit = (tmp_path / ".spiceinit").read_text()
+    print(f"run folder: {sorted(p.name for p in tmp_path.iterdir())}; .spiceinit: {spiceinit.strip()}")
+    assert spiceinit == f"osdi {kit.osdi / 'r3_cmc.osdi'}\n"
+    assert (tmp_path / "deck.sp").read_text() == divider_deck("")
+
+
+@pytest.mark.parametrize(
+    ("case", "deck"),
+    [
+        ("syntax error", divider_deck("").replace("r2 out 0 3k", "r2 out 0 3k 4k 5k 6k")),
+        ("malformed capacitor line", divider_deck("").replace("r2 out 0 3k", "r2 out 0 3k\nc1 out 0")),
+        ("unknown subcircuit", divider_deck("").replace("r2 out 0 3k", "x1 out 0 nosuch")),
+        ("error in the control section", divider_deck("let x = 1 / 0\nprint x")),
+        ("missing vector", divider_deck("print nosuchvec")),
+        ("unknown command", divider_deck("nosuchcommand 1")),
+        ("non-zero exit after a result", divider_deck("quit 3")),
+        ("garbled value", divider_deck('echo "x = notanumber"')),
+        ("complex value", divider_deck("let z = j(vout)\nprint z")),
+        ("no results", divider_deck("").replace("print vout", "")),
+    ],
+)
+def test_failure_raises(tmp_path: Path, kit: Kit, case: str, deck: str) -> None:
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        ngspice.run(deck, tmp_path, kit)
+    print(f"{case}: {caught.value}")
+
+
+def test_missing_ngspice(tmp_path: Path, kit: Kit, monkeypatch: pytest.MonkeyPatch) -> None:
+    empty = tmp_path / "bin"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(ngspice.NgspiceError, match="not on PATH") as caught:
+        ngspice.run(divider_deck(""), tmp_path / "run", kit)
+    print(f"PATH={empty}: {caught.value}")
+
+
+def test_timeout(tmp_path: Path, kit: Kit) -> None:
+    deck = divider_deck("let n = 0\nwhile n < 1e12\nlet n = n + 1\nend")
+    with pytest.raises(ngspice.NgspiceError, match="ran past 1 s") as caught:
+        ngspice.run(deck, tmp_path, kit, timeout_s=1)
+    print(f"endless loop: {caught.value}")
+
+
+def test_standalone_deck(tmp_path: Path, kit: Kit) -> None:
+    netlist = tmp_path / "cell.spice"
+    bench = "bench title\nx1 a b cell\n.end\n"
+    lines = ngspice.standalone_deck(bench, netlist, kit, res="wcs", cap="bcs", temp_c=-40).splitlines()
+    print("standalone deck head:\n" + "\n".join(lines[:6]))
+    assert lines[0] == "bench title"
+    assert lines[1] == f'.lib "{kit.models / "cornerRES.lib"}" res_wcs'
+    assert lines[2] == f'.lib "{kit.models / "cornerCAP.lib"}" cap_bcs'
+    assert lines[3] == f'.include "{netlist}"'
+    assert lines[4] == ".temp -40"
+    assert lines[5:] == ["x1 a b cell", ".end"]

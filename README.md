@@ -1,0 +1,50 @@
+# diequad
+
+diequad turns an IF band and an image-rejection target into RC polyphase filters
+that are sized, drawn and signed off on the IHP SG13G2 process kit. Its central block
+is `ppf3`, a 3-stage castle-wall polyphase filter for the 0.95 GHz to 2.15 GHz IF of a
+Ka-band image-rejection mixer pair, built from `rppd` resistors and `cap_cmim`
+capacitors. The tool writes the SPICE netlist, and the GDS through `klayout.db` with
+the kit's SG13_dev PCells, from typed Python source.
+
+## Commands
+
+Each command sets up its own virtual environment in `.venv` on first use.
+
+| command | what it does |
+|---|---|
+| `make ppf3` | builds the default 0.95 GHz to 2.15 GHz filter into `build/ppf3/` (netlist and GDS) and prints its stage values |
+| `make test` | rebuilds every layout and netlist, runs pytest and mypy, runs `signoff run` on every configuration, and prints `signoff/pending` |
+
+`.ci/run` calls `make test` after checking that the tools below are on the machine.
+
+## What the machine must have
+
+| tool | use |
+|---|---|
+| Python 3.11 with `venv` | the package and its tests (numpy, scipy, jinja2, klayout, pytest and mypy come from PyPI) |
+| ngspice 45 | benches and the tests' device comparisons |
+| the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, OSDI modules and the SG13_dev PCells |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners and mismatch |
+| KLayout, Magic and Netgen | run by `signoff` |
+
+Only a run of `signoff run signoff/ppf3.toml` whose last line is `SIGNOFF PASS` is
+signed off. Any other last line (`SIGNOFF OPEN`, `PARTIAL`, `FAIL` or `ERROR`) is not.
+
+## The specification
+
+The limits are locked in `signoff/ppf3.limits.toml` and `signoff/gmc_lpf.limits.toml`,
+copied from the lead's lock with `make lock`. `signoff/pending` lists every figure not
+met yet and every part not built yet, one row each, and CI prints it. No release is cut
+while it holds a row.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `src/diequad/` | the package: kit access and device formulas, the ppf3 design, layout and netlist writers, the command line |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | configurations, locked limits and the pending list |
+| `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
+| `doc/` | design review table and run notes |
+| `build/` | everything generated; never committed |
