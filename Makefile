@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all ppf3 views test pytest mypy signoff pending lock clean
+.PHONY: all ppf3 views test pytest mypy signoff figures pending lock clean
 
 all: ppf3
 
@@ -22,13 +22,25 @@ ppf3: $(STAMP)
 views: ppf3
 
 pytest: $(STAMP)
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -s
 
 mypy: $(STAMP)
 	$(BIN)/mypy
 
 signoff: views
 	signoff run signoff/ppf3.toml
+	@$(MAKE) --no-print-directory figures
+
+# Print the four bench figures of every corner and mismatch sample of the last run
+figures:
+	@test -d build/signoff/ppf3/spec/ac || { echo "figures: no signoff run in build/signoff/ppf3" >&2; exit 1; }
+	@echo "ppf3 ac figures by run:"
+	@for run in $$(ls -v build/signoff/ppf3/spec/ac); do \
+		printf '  %-14s' "$$run"; \
+		grep -E '^(amp_imbalance_db|phase_error_deg|irr_min_dbc|loss_db) =' build/signoff/ppf3/spec/ac/$$run/run.log \
+			| awk '{ printf "  %s %.4f", $$1, $$3 }'; \
+		echo; \
+	done
 
 pending:
 	@echo "signoff/pending:"
