@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who worked concrete
-cases through it with the kit's models or a nodal model. Each finding below names the
+Before any design work, reviewers who had no part in the plan worked concrete cases
+through it with the kit's models or a nodal model. Each finding below names the
 case that failed, how it was fixed, and the test or run that now covers it. A second
 review of the plan added the cases numbered S1 and on. The row
 ``diequad:review:design_review_table`` stays in ``signoff/pending`` until every finding

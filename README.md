@@ -34,7 +34,7 @@ signed off. Any other last line (`SIGNOFF OPEN`, `PARTIAL`, `FAIL` or `ERROR`) i
 ## The specification
 
 The limits are locked in `signoff/ppf3.limits.toml` and `signoff/gmc_lpf.limits.toml`,
-copied from the lead's lock with `make lock`. `signoff/pending` lists every figure not
+copied from the locked specification with `make lock`, which CI never runs. `signoff/pending` lists every figure not
 met yet and every part not built yet, one row each, and CI prints it. No release is cut
 while it holds a row.
 
@@ -46,5 +46,5 @@ while it holds a row.
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
-| `doc/` | design review table and run notes |
+| `doc/` | design review table (`design_review.rst`) and run notes (`ppf3_first_run.rst`) |
 | `build/` | everything generated; never committed |
