@@ -13,6 +13,7 @@ from diequad.ppf import design, gds, layout
 
 def build_ppf3(out: Path, kit_name: str) -> int:
     kit = kitmod.load_kit(kit_name)
+    gds.load_pcells(kit)
     drawn = design.first_cut()
     print("ppf3 first cut, 0.95 GHz to 2.15 GHz, snapped to rppd and cap_cmim")
     print(drawn.describe())
@@ -21,8 +22,15 @@ def build_ppf3(out: Path, kit_name: str) -> int:
     netlist = spice.ppf_netlist(drawn)
     drawing = layout.build(drawn)
     print(f"layout {drawing.outline.width:.2f} um x {drawing.outline.height:.2f} um = {drawing.area_um2:.0f} um2")
-    gds.write_gds(drawing.drawing, "ppf3", out / "ppf3.gds", kit)
-    spice.write_text(out / "ppf3.spice", netlist)
+    netlist_path = out / "ppf3.spice"
+    partial = netlist_path.with_name("partial-" + netlist_path.name)
+    spice.write_text(partial, netlist)
+    try:
+        gds.write_gds(drawing.drawing, "ppf3", out / "ppf3.gds", kit)
+    except BaseException:
+        partial.unlink()
+        raise
+    partial.replace(netlist_path)
     print(f"wrote {out / 'ppf3.gds'} and {out / 'ppf3.spice'}")
     return 0
 
