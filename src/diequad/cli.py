@@ -22,15 +22,14 @@ def build_ppf3(out: Path, kit_name: str) -> int:
     netlist = spice.ppf_netlist(drawn)
     drawing = layout.build(drawn)
     print(f"layout {drawing.outline.width:.2f} um x {drawing.outline.height:.2f} um = {drawing.area_um2:.0f} um2")
-    netlist_path = out / "ppf3.spice"
-    partial = netlist_path.with_name("partial-" + netlist_path.name)
-    spice.write_text(partial, netlist)
+    # Both writers go through a partial file; drop the GDS if the netlist fails
+    gds_path = out / "ppf3.gds"
+    gds.write_gds(drawing.drawing, "ppf3", gds_path, kit)
     try:
-        gds.write_gds(drawing.drawing, "ppf3", out / "ppf3.gds", kit)
+        spice.write_text(out / "ppf3.spice", netlist)
     except BaseException:
-        partial.unlink()
+        gds_path.unlink()
         raise
-    partial.replace(netlist_path)
     print(f"wrote {out / 'ppf3.gds'} and {out / 'ppf3.spice'}")
     return 0
 

@@ -34,9 +34,9 @@ signed off. Any other last line (`SIGNOFF OPEN`, `PARTIAL`, `FAIL` or `ERROR`) i
 ## The specification
 
 The limits are locked in `signoff/ppf3.limits.toml` and `signoff/gmc_lpf.limits.toml`,
-copied from the locked specification with `make lock`, which CI never runs. `signoff/pending` lists every figure not
-met yet and every part not built yet, one row each, and CI prints it. No release is cut
-while it holds a row.
+copied from the locked specification with `make lock`, which CI never runs.
+`signoff/pending` lists every figure not met yet and every part not built yet, one row
+each, and CI prints it. No release is cut while it holds a row.
 
 ## Layout of the repository
 
