@@ -8,7 +8,7 @@ import pytest
 
 from diequad import kit as kitmod
 from diequad import spice
-from diequad.ppf import design
+from diequad.ppf import bandwidth, design
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ppf3_ac.sp"
@@ -32,3 +32,11 @@ def first_cut_netlist(tmp_path_factory: pytest.TempPathFactory) -> Path:
     spice.write_text(path, spice.ppf_netlist(design.first_cut()))
     print(f"wrote the first-cut netlist to {path}")
     return path
+
+
+@pytest.fixture(scope="session")
+def bandwidths() -> dict[int, bandwidth.StageBandwidth]:
+    found = {count: bandwidth.stage_bandwidth(count) for count in range(1, 5)}
+    for count, band in found.items():
+        print(f"ideal {count}-stage bandwidth ratio {band.ratio:.4f}, poles / centre {band.poles}")
+    return found

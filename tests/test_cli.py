@@ -10,8 +10,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from diequad import spice
-from diequad.ppf import design
+from diequad import cli, spice
+from diequad.ppf import bandwidth, design
 
 DIEQUAD = Path(sys.executable).with_name("diequad")
 
@@ -28,6 +28,7 @@ PROBLEMS = {
     "kit nokit": (["--kit", "nokit"], "unknown kit 'nokit'"),
     "empty PDK_ROOT": ([], "not found under PDK_ROOT"),
     "kit without PCells": ([], "PCell library did not load"),
+    "limits file missing": (["--limits", "absent.limits.toml"], "cannot read the corners"),
 }
 
 
@@ -77,6 +78,12 @@ def test_normal_run(tmp_path: Path) -> None:
     print(f"stage rows: {rows}")
     assert [row[0] for row in rows] == ["1", "2", "3"]
 
+    # Check the predicted figures at the seven locked corners
+    start = lines.index("kit-aware model with layout parasitics, corners of signoff/ppf3.limits.toml")
+    predicted = [line.split()[0] for line in lines[start + 1 : start + 8]]
+    print(f"predicted corners: {predicted}")
+    assert predicted == ["tt", "typ_cold", "typ_hot", "low_rc_cold", "low_rc_hot", "high_rc_cold", "high_rc_hot"]
+
     # Check the views
     written = sorted(path.name for path in out.iterdir())
     print(f"written: {written}")
@@ -87,3 +94,16 @@ def test_normal_run(tmp_path: Path) -> None:
     top = layout.top_cell()
     print(f"gds top cell {top.name}, {layout.cells()} cells")
     assert top.name == "ppf3"
+
+
+def test_bandwidths_command(
+    bandwidths: dict[int, bandwidth.StageBandwidth], monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]
+) -> None:
+    # Reuse the session's bandwidths rather than solve them again
+    monkeypatch.setattr(bandwidth, "stage_bandwidth", lambda count, criterion=bandwidth.ROWS: bandwidths[count])
+    assert cli.main(["bandwidths"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    rows = [line.split() for line in printed.splitlines() if line.split() and line.split()[0] in ("1", "2", "3", "4")]
+    assert [row[0] for row in rows] == ["1", "2", "3", "4"]
+    assert "1.480 to  1.690" in printed and "0.600 to  6.470" in printed

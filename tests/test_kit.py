@@ -131,3 +131,60 @@ def test_load_kit_incomplete(tmp_path: Path) -> None:
     with pytest.raises(kitmod.KitError, match="incomplete") as caught:
         kitmod.load_kit(environ={"PDK_ROOT": str(tmp_path)})
     print(f"kit without models: {caught.value}")
+
+
+def rppd_body_deck(kit: Kit, w_um: float, l_um: float, postsim: bool) -> str:
+    return f"""rppd body capacitance, both ends driven together
+.lib "{kit.models / 'cornerRES.lib'}" res_typ
+vr a 0 dc 0 ac 1
+xr a a 0 rppd w={w_um}u l={l_um}u postsim={int(postsim)}
+.control
+set num_threads=1
+ac lin 1 {CMIM_HZ:g} {CMIM_HZ:g}
+let c_farad = imag(-i(vr)) / (2 * pi * {CMIM_HZ:g})
+print c_farad
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize(
+    ("w_um", "l_um", "postsim"),
+    [(2.6, 0.78, False), (1.0, 2.265, False), (2.0, 10.0, True), (2.0, 10.0, False)],
+)
+def test_rppd_body_capacitance(tmp_path: Path, kit: Kit, w_um: float, l_um: float, postsim: bool) -> None:
+    simulated = ngspice.run(rppd_body_deck(kit, w_um, l_um, postsim), tmp_path, kit)["c_farad"]
+    formula = 2 * kitmod.rppd_end_farad(w_um, l_um, postsim)
+    print(f"rppd {w_um} x {l_um} um, postsim={int(postsim)}: ngspice {simulated * 1e15:.5f} fF, both ends {formula * 1e15:.5f} fF")
+    assert formula == pytest.approx(simulated, rel=TOLERANCE)
+
+
+def test_rppd_body_capacitance_postsim_floor() -> None:
+    # The first-cut stage-1 body loses its whole head area and perimeter under postsim
+    value = kitmod.rppd_end_farad(2.6, 0.78, postsim=True)
+    print(f"rppd 2.6 x 0.78 um, postsim=1: {value} F per end")
+    assert value == 0.0
+
+
+@pytest.mark.parametrize(("w_um", "expected"), [(0.5, 1), (0.975, 2), (0.98, 3), (1.0, 3), (1.5, 4), (2.6, 7)])
+def test_rppd_contact_cuts(w_um: float, expected: int) -> None:
+    # Cuts on the 0.34 um Cont pitch inside 0.07 um of poly; 1.0, 1.5 and 2.6 um gave 3, 4 and 7
+    # cuts of 15 ohm in Magic's extraction of the first cut
+    cuts = kitmod.rppd_contact_cuts(w_um)
+    print(f"rppd w {w_um} um: {cuts} contact cuts")
+    assert cuts == expected
+
+
+def test_bottom_plate_by_hand() -> None:
+    # 19.945 um plate plus 0.6 um of Metal5 each side: 447.11 um2 x 7.136 aF + 84.58 um x 27.527 aF
+    value = kitmod.cmim_bottom_plate_farad(19.945)
+    print(f"cap_cmim 19.945 um bottom plate: {value * 1e15:.4f} fF (hand 5.5188 fF)")
+    assert value == pytest.approx(5.5188e-15, rel=1e-4)
+
+
+def test_extracted_rppd_by_hand() -> None:
+    # 260 x 0.78 / 2.612 = 77.64 ohm body (weff and the card's xw add 6 nm each),
+    # 2 x 30.5 / 2.6 = 23.46 ohm postsim ends, 2 x 15 / 7 = 4.29 ohm of contact cuts
+    value = kitmod.rppd_extracted_ohm(2.6, 0.78)
+    print(f"rppd 2.6 x 0.78 um as extracted: {value:.3f} ohm (hand 105.39 ohm)")
+    assert value == pytest.approx(77.642 + 23.462 + 4.286, abs=0.01)

@@ -114,3 +114,49 @@ def test_standalone_deck(tmp_path: Path, kit: Kit) -> None:
     assert lines[3] == f'.include "{netlist}"'
     assert lines[4] == ".temp -40"
     assert lines[5:] == ["x1 a b cell", ".end"]
+
+
+TABLE_COLUMNS = ("out_re", "out_im")
+GOOD_TABLE = " frequency  out_re  out_im\n 1.0e+03  9.9e-01 -6.2e-03\n 1.0e+04  9.6e-01 -6.2e-02\n"
+
+
+def test_read_table(tmp_path: Path) -> None:
+    path = tmp_path / "table.txt"
+    path.write_text(GOOD_TABLE)
+    table = ngspice.read_table(path, TABLE_COLUMNS)
+    print(f"table: {table}")
+    assert list(table) == ["frequency", *TABLE_COLUMNS]
+    assert table["out_im"].tolist() == [-6.2e-3, -6.2e-2]
+
+
+@pytest.mark.parametrize(
+    ("case", "text"),
+    [
+        ("header only", " frequency  out_re  out_im\n"),
+        ("empty", ""),
+        ("other columns", GOOD_TABLE.replace("out_im", "out_ph")),
+        ("short row", GOOD_TABLE + " 1.0e+05  9.6e-01\n"),
+        ("word for a value", GOOD_TABLE + " 1.0e+05  9.6e-01 nope\n"),
+        ("NaN", GOOD_TABLE + " 1.0e+05  nan 0.0\n"),
+    ],
+)
+def test_read_table_refuses(tmp_path: Path, case: str, text: str) -> None:
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        ngspice.read_table(path, TABLE_COLUMNS)
+    print(f"{case}: {caught.value}")
+
+
+def test_read_table_missing(tmp_path: Path) -> None:
+    with pytest.raises(ngspice.NgspiceError, match="no table") as caught:
+        ngspice.read_table(tmp_path / "table.txt", TABLE_COLUMNS)
+    print(f"absent table: {caught.value}")
+
+
+def test_run_table_without_wrdata(tmp_path: Path, kit: Kit) -> None:
+    # A deck that writes no table must fail, even where an older table lies in the folder
+    (tmp_path / "table.txt").write_text(GOOD_TABLE)
+    with pytest.raises(ngspice.NgspiceError, match="no table") as caught:
+        ngspice.run_table(divider_deck(""), tmp_path, kit, TABLE_COLUMNS)
+    print(f"deck without wrdata: {caught.value}")

@@ -74,6 +74,20 @@ RPPD_TC2 = 0.4e-6
 RPPD_END_TC1 = -950e-6
 RPPD_MIN_UM = 0.5
 
+# rppd body capacitance of the R3-CMC card, split equally between the two ends;
+# postsim=1 takes the contacted head off, because Magic extracts that part
+RPPD_HEAD_UM = 0.86
+RPPD_AREA_F_UM2 = 90e-18
+RPPD_PERIM_F_UM = 25e-18
+RPPD_POSTSIM_AREA_F_UM2 = 175e-18
+RPPD_POSTSIM_PERIM_UM = 4.6
+
+# rppd contact row as Magic counts it: the PCell's contact bar becomes cuts on the Cont pitch
+CONT_UM = 0.16
+CONT_SPACE_UM = 0.18
+CONT_POLY_ENCLOSURE_UM = 0.07
+CONT_CUT_OHM = 15.0
+
 # cap_cmim: area term moves with the corner, perimeter term does not
 CMIM_AREA_F_UM2 = 1.5e-15
 CMIM_PERIM_F_UM = 40e-18
@@ -83,6 +97,9 @@ CMIM_TC2 = 2e-9
 CMIM_SERIES_OHM = 0.055
 
 # Magic extraction values (typical style of the kit's extract tech)
+METAL5_AREA_F_UM2 = 7.136e-18
+METAL5_FRINGE_F_UM = 27.527e-18
+MIM_METAL5_MARGIN_UM = 0.6
 VIA_CUT_OHM = 9.0
 TOPVIA1_CUT_OHM = 2.2
 SHEET_OHM = {"Metal1": 0.110, "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
@@ -100,6 +117,33 @@ def rppd_body_ohm(w_um: float, l_um: float, corner: str = "typ", temp_c: float =
     dt = temp_c - TNOM_C
     sheet = _corner(RPPD_SHEET_OHM, corner)
     return sheet * l_um / (w_um + RPPD_DW_UM) * (1 + RPPD_TC1 * dt + RPPD_TC2 * dt * dt)
+
+
+def rppd_end_farad(w_um: float, l_um: float, postsim: bool = False) -> float:
+    """Body capacitance from one end of an rppd to its bulk; it follows no corner or temperature."""
+    area = 0.5 * (l_um + RPPD_HEAD_UM) * w_um
+    perimeter = l_um + RPPD_HEAD_UM + w_um
+    if postsim:
+        area -= w_um * RPPD_POSTSIM_AREA_F_UM2 / RPPD_AREA_F_UM2 * (1 - 1 / (1.5 * l_um + 1))
+        perimeter -= RPPD_POSTSIM_PERIM_UM
+    return RPPD_AREA_F_UM2 * max(area, 0.0) + RPPD_PERIM_F_UM * max(perimeter, 0.0)
+
+
+def rppd_contact_cuts(w_um: float) -> int:
+    pitch = CONT_UM + CONT_SPACE_UM
+    return max(1, math.floor((w_um - 2 * CONT_POLY_ENCLOSURE_UM + CONT_SPACE_UM) / pitch + 1e-9))
+
+
+def rppd_extracted_ohm(w_um: float, l_um: float, corner: str = "typ", temp_c: float = TNOM_C) -> float:
+    """An rppd as the extracted netlist holds it: postsim ends plus Magic's contact cuts."""
+    contacts = 2 * CONT_CUT_OHM / rppd_contact_cuts(w_um)
+    return rppd_body_ohm(w_um, l_um, corner, temp_c) + rppd_ends_ohm(w_um, temp_c, postsim=True) + contacts
+
+
+def cmim_bottom_plate_farad(side_um: float) -> float:
+    """Metal5 bottom plate of a square cap_cmim to the substrate, as Magic extracts it."""
+    plate = side_um + 2 * MIM_METAL5_MARGIN_UM
+    return METAL5_AREA_F_UM2 * plate * plate + METAL5_FRINGE_F_UM * 4 * plate
 
 
 def rppd_ends_ohm(w_um: float, temp_c: float = TNOM_C, postsim: bool = False) -> float:

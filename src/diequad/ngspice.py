@@ -8,7 +8,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+import numpy.typing as npt
+
 from diequad.kit import TNOM_C, Kit
+
+Real = npt.NDArray[np.float64]
 
 RESULT = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
 
@@ -40,7 +45,8 @@ def standalone_deck(
     ])
 
 
-def run(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> dict[str, float]:
+def execute(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> str:
+    """Run a deck in batch mode in its own folder and return what ngspice printed."""
     program = shutil.which("ngspice")
     if program is None:
         raise NgspiceError("ngspice is not on PATH")
@@ -65,10 +71,14 @@ def run(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> dict[str, fl
     if done.returncode != 0 or failures:
         reason = " | ".join(failures[:2] or lines[-3:])
         raise NgspiceError(f"ngspice failed (exit {done.returncode}) in {folder}: {reason}")
+    return done.stdout
 
-    # Collect name = value lines
+
+def run(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> dict[str, float]:
+    """Run a deck and collect its name = value lines."""
+    printed = execute(deck, folder, kit, timeout_s)
     results: dict[str, float] = {}
-    for line in done.stdout.splitlines():
+    for line in printed.splitlines():
         match = RESULT.match(line)
         if match is None:
             continue
@@ -85,3 +95,37 @@ def run(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> dict[str, fl
     if not results:
         raise NgspiceError(f"ngspice printed no name = value lines in {folder}")
     return results
+
+
+def read_table(path: Path, columns: tuple[str, ...]) -> dict[str, Real]:
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise NgspiceError(f"ngspice wrote no table at {path}: {error}") from error
+    if len(lines) < 2:
+        raise NgspiceError(f"the table {path} has no data rows")
+    header = lines[0]
+    expected = ["frequency", *columns]
+    if header != expected:
+        raise NgspiceError(f"the table {path} has columns {header}, expected {expected}")
+    rows = []
+    for number, tokens in enumerate(lines[1:], start=2):
+        if len(tokens) != len(header):
+            raise NgspiceError(f"line {number} of {path} has {len(tokens)} values, expected {len(header)}")
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise NgspiceError(f"line {number} of {path} holds a value that is not a number: {tokens}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise NgspiceError(f"line {number} of {path} holds a value that is not finite: {tokens}")
+        rows.append(values)
+    data = np.array(rows, dtype=np.float64)
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def run_table(deck: str, folder: Path, kit: Kit, columns: tuple[str, ...], table: str = "table.txt", timeout_s: int = 120) -> dict[str, Real]:
+    """Run a deck that writes a wrdata table, and read the table."""
+    (folder / table).unlink(missing_ok=True)
+    execute(deck, folder, kit, timeout_s)
+    return read_table(folder / table, columns)

@@ -2,12 +2,15 @@
 
 from __future__ import annotations
 
+from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
 from diequad.ppf.design import Ppf3Design
+from diequad.ppf.model import OUTPUTS as MODEL_OUTPUTS
+from diequad.ppf.model import Bench, Stage
 
 PORTS = ("IN_P", "IN_N", "I_P", "I_N", "Q_P", "Q_N", "VSS")
 OUTPUTS = ("I_P", "Q_P", "I_N", "Q_N")
@@ -63,6 +66,68 @@ def ppf_netlist(design: Ppf3Design, cell: str = "ppf3") -> str:
             "capacitors": [Capacitor(f"C{k + 1}{i}", b[i], a[(i + 1) % 4], side) for i in range(4)],
         })
     return _environment().get_template("ppf3.spice.j2").render(cell=cell, stages=stages, generator="diequad.spice.ppf_netlist")
+
+
+def _value(number: float) -> str:
+    return f"{number:.12g}"
+
+
+def ideal_netlist(stages: Sequence[Stage], cell: str = "ppf_ideal") -> str:
+    """The model's own stages as ideal R and C elements, node for node."""
+    nodes = node_names(len(stages))
+    rendered = []
+    for k, stage in enumerate(stages):
+        number = k + 1
+        a, b = nodes[k], nodes[k + 1]
+        elements = []
+
+        # Link from the stage before, when it has resistance
+        if k > 0 and stage.link_ohm > 0:
+            linked = [f"s{number}_a{i}" for i in range(4)]
+            elements += [f"RL{number}{i} {a[i]} {linked[i]} {_value(stage.link_ohm)}" for i in range(4)]
+            a = linked
+
+        for i in range(4):
+            elements.append(f"R{number}{i} {a[i]} {b[i]} {_value(stage.r_ohm)}")
+            plate = b[i]
+            if stage.c_series_ohm > 0:
+                plate = f"s{number}_c{i}"
+                elements.append(f"RC{number}{i} {b[i]} {plate} {_value(stage.c_series_ohm)}")
+            elements.append(f"C{number}{i} {plate} {a[(i + 1) % 4]} {_value(stage.c_farad)}")
+            if stage.input_shunt_farad > 0 and a[i] != "VSS":
+                elements.append(f"CA{number}{i} {a[i]} VSS {_value(stage.input_shunt_farad)}")
+            if stage.output_shunt_farad > 0:
+                elements.append(f"CB{number}{i} {b[i]} VSS {_value(stage.output_shunt_farad)}")
+        rendered.append({"number": number, "pole": f"{stage.pole_hz / 1e9:.4f} GHz", "elements": elements})
+    template = _environment().get_template("ppf_ideal.spice.j2")
+    return template.render(cell=cell, stages=rendered, generator="diequad.spice.ideal_netlist")
+
+
+def sweep_deck(
+    netlist: Path,
+    cell: str,
+    start_hz: float,
+    stop_hz: float,
+    points_per_decade: int,
+    bench: Bench = Bench(),
+    libraries: Sequence[str] = (),
+    table: str = "table.txt",
+) -> str:
+    """An ngspice deck that writes the four outputs of a filter, real and imaginary, to a table."""
+    return _environment().get_template("ppf_sweep.sp.j2").render(
+        cell=cell,
+        netlist=netlist,
+        libraries=libraries,
+        start_hz=_value(start_hz),
+        stop_hz=_value(stop_hz),
+        points_per_decade=points_per_decade,
+        source_ohm=bench.source_ohm,
+        source_volt=bench.source_volt,
+        load_farad=bench.load_farad,
+        outputs=MODEL_OUTPUTS,
+        table=table,
+        generator="diequad.spice.sweep_deck",
+    )
 
 
 def write_text(path: Path, text: str) -> None:

@@ -1,0 +1,286 @@
+# Four-phase nodal model of an RC polyphase filter
+
+from __future__ import annotations
+
+import math
+import tomllib
+from collections.abc import Sequence
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import numpy.typing as npt
+
+from diequad import irr, kit
+from diequad.ppf.design import Ppf3Design
+
+Complex = npt.NDArray[np.complex128]
+Real = npt.NDArray[np.float64]
+
+PHASES = 4
+OUTPUTS = ("I_P", "Q_P", "I_N", "Q_N")
+
+
+@dataclass(frozen=True)
+class Bench:
+    """Source, loads and sweep of the ppf3 ac bench."""
+
+    source_ohm: float = 50.0
+    source_volt: float = 1.0
+    load_farad: float = 100e-15
+    band_hz: tuple[float, float] = (0.95e9, 2.15e9)
+    band_points: int = 121
+    loss_hz: float = 1.5e9
+
+    def band(self) -> Real:
+        return np.linspace(self.band_hz[0], self.band_hz[1], self.band_points)
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One stage at one corner, in ohm and farad.
+
+    The resistor branch joins a(i) to b(i) and the capacitor branch joins b(i) to
+    a(i+1). Shunts go to VSS at every input and every output node of the stage.
+    The link joins b(i) of the stage before to a(i) of this one.
+    """
+
+    r_ohm: float
+    c_farad: float
+    c_series_ohm: float = 0.0
+    input_shunt_farad: float = 0.0
+    output_shunt_farad: float = 0.0
+    link_ohm: float = 0.0
+
+    def __post_init__(self) -> None:
+        for name in ("r_ohm", "c_farad", "c_series_ohm", "input_shunt_farad", "output_shunt_farad", "link_ohm"):
+            value = getattr(self, name)
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"stage {name} must be finite and not negative, got {value}")
+        if self.r_ohm == 0 or self.c_farad == 0:
+            raise ValueError("a stage needs a resistor and a capacitor above zero")
+
+    @property
+    def pole_hz(self) -> float:
+        return 1 / (2 * math.pi * self.r_ohm * self.c_farad)
+
+
+@dataclass(frozen=True)
+class Response:
+    """Output voltages against the open-circuit differential source voltage."""
+
+    freqs: Real
+    outputs: dict[str, Complex] = field(repr=False)
+
+    @property
+    def vi(self) -> Complex:
+        return self.outputs["I_P"] - self.outputs["I_N"]
+
+    @property
+    def vq(self) -> Complex:
+        return self.outputs["Q_P"] - self.outputs["Q_N"]
+
+    def at(self, hz: float) -> int:
+        index = int(np.argmin(np.abs(self.freqs - hz)))
+        if abs(self.freqs[index] - hz) > 1.0:
+            raise ValueError(f"the sweep has no point at {hz:g} Hz")
+        return index
+
+
+FIGURE_NAMES = ("amp_imbalance_db", "phase_error_deg", "irr_min_dbc", "loss_db")
+
+
+@dataclass(frozen=True)
+class Figures:
+    amp_imbalance_db: float
+    phase_error_deg: float
+    irr_min_dbc: float
+    loss_db: float
+
+    @classmethod
+    def from_results(cls, results: dict[str, float]) -> Figures:
+        missing = [name for name in FIGURE_NAMES if name not in results]
+        if missing:
+            raise ValueError(f"the results lack {', '.join(missing)}")
+        return cls(*(results[name] for name in FIGURE_NAMES))
+
+    def as_dict(self) -> dict[str, float]:
+        return {name: getattr(self, name) for name in FIGURE_NAMES}
+
+    def line(self) -> str:
+        return (
+            f"amp {self.amp_imbalance_db:8.4f} dB  phase {self.phase_error_deg:9.4f} deg"
+            f"  irr {self.irr_min_dbc:8.3f} dBc  loss {self.loss_db:7.4f} dB"
+        )
+
+
+def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench()) -> Response:
+    """Solve the filter in its bench at every frequency."""
+    if not stages:
+        raise ValueError("a filter needs at least one stage")
+    hz = np.atleast_1d(np.asarray(freqs, dtype=np.float64))
+    if hz.ndim != 1 or hz.size == 0 or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
+        raise ValueError("frequencies must be a non-empty list of positive finite values")
+    s = np.asarray(2j * np.pi * hz, dtype=np.complex128)
+
+    # Number the nodes; index -1 is VSS
+    count = 0
+
+    def new_nodes() -> list[int]:
+        nonlocal count
+        count += PHASES
+        return list(range(count - PHASES, count))
+
+    source_nodes = [0, 1]
+    count = 2
+    elements: list[tuple[int, int, Complex]] = []
+    outputs = [source_nodes[0], -1, source_nodes[1], -1]
+
+    def conductance(ohm: float) -> Complex:
+        return np.full(hz.shape, 1 / ohm, dtype=np.complex128)
+
+    for number, stage in enumerate(stages):
+        # Link from the stage before, merged when it has no resistance
+        if number > 0 and stage.link_ohm > 0:
+            inputs = new_nodes()
+            for i in range(PHASES):
+                elements.append((outputs[i], inputs[i], conductance(stage.link_ohm)))
+        else:
+            inputs = outputs
+        nodes = new_nodes()
+
+        # Branches of the four phases
+        branch_c = np.asarray(1 / (stage.c_series_ohm + 1 / (s * stage.c_farad)), dtype=np.complex128)
+        for i in range(PHASES):
+            elements.append((inputs[i], nodes[i], conductance(stage.r_ohm)))
+            elements.append((nodes[i], inputs[(i + 1) % PHASES], branch_c))
+            if stage.input_shunt_farad > 0:
+                elements.append((inputs[i], -1, s * stage.input_shunt_farad))
+            if stage.output_shunt_farad > 0:
+                elements.append((nodes[i], -1, s * stage.output_shunt_farad))
+        outputs = nodes
+
+    # Source resistors and loads
+    if bench.source_ohm > 0:
+        for node in source_nodes:
+            elements.append((node, -1, conductance(bench.source_ohm)))
+    if bench.load_farad > 0:
+        for node in outputs:
+            elements.append((node, -1, s * bench.load_farad))
+
+    # Stamp and solve
+    matrix = np.zeros((hz.size, count, count), dtype=np.complex128)
+    for a, b, y in elements:
+        if a >= 0:
+            matrix[:, a, a] += y
+        if b >= 0:
+            matrix[:, b, b] += y
+        if a >= 0 and b >= 0:
+            matrix[:, a, b] -= y
+            matrix[:, b, a] -= y
+    drive = np.array([bench.source_volt / 2, -bench.source_volt / 2])
+    volts = np.zeros((hz.size, count), dtype=np.complex128)
+    if bench.source_ohm > 0:
+        # Norton equivalent of each half of the source
+        current = np.zeros((hz.size, count, 1), dtype=np.complex128)
+        current[:, source_nodes, 0] = drive / bench.source_ohm
+        volts[:] = np.linalg.solve(matrix, current)[:, :, 0]
+    else:
+        # Ideal drive: the inputs are known, so solve for the other nodes alone
+        volts[:, source_nodes] = drive
+        inner = list(range(2, count))
+        current = -matrix[:, inner][:, :, source_nodes] @ drive
+        volts[:, inner] = np.linalg.solve(matrix[:, inner][:, :, inner], current[:, :, None])[:, :, 0]
+    volts /= bench.source_volt
+    return Response(hz, {name: volts[:, outputs[i]] for i, name in enumerate(OUTPUTS)})
+
+
+def errors(response: Response) -> tuple[Real, Real]:
+    """Amplitude error in dB and signed phase error in degrees of V_I against V_Q."""
+    ratio = response.vi / response.vq
+    amp_db = 20 * np.log10(np.abs(ratio))
+    phase_deg = np.degrees(np.angle(ratio * -1j))
+    return np.asarray(amp_db, dtype=np.float64), np.asarray(phase_deg, dtype=np.float64)
+
+
+def difference(reference: Response, other: Response) -> tuple[float, float]:
+    """Largest difference of any output from the reference, in dB and in degrees."""
+    if reference.freqs.shape != other.freqs.shape or not np.allclose(reference.freqs, other.freqs, rtol=1e-9, atol=0):
+        raise ValueError("the two responses are not on the same frequencies")
+    worst_db = worst_deg = 0.0
+    for name in OUTPUTS:
+        ratio = other.outputs[name] / reference.outputs[name]
+        worst_db = max(worst_db, float(np.max(np.abs(20 * np.log10(np.abs(ratio))))))
+        worst_deg = max(worst_deg, float(np.max(np.abs(np.degrees(np.angle(ratio))))))
+    return worst_db, worst_deg
+
+
+def figures_of(band: Response, loss_point: Response, bench: Bench = Bench()) -> Figures:
+    amp_db, phase_deg = errors(band)
+    at = loss_point.at(bench.loss_hz)
+    weakest = min(abs(loss_point.vi[at]), abs(loss_point.vq[at]))
+    return Figures(
+        amp_imbalance_db=float(np.max(np.abs(amp_db))),
+        phase_error_deg=float(np.max(np.abs(phase_deg))),
+        irr_min_dbc=float(np.min(irr.irr_array(10 ** (amp_db / 20), phase_deg))),
+        loss_db=float(-20 * np.log10(weakest)),
+    )
+
+
+def figures(stages: Sequence[Stage], bench: Bench = Bench()) -> Figures:
+    """The four figures of the specification, over the bench's band."""
+    return figures_of(transfer(stages, bench.band(), bench), transfer(stages, [bench.loss_hz], bench), bench)
+
+
+def ideal_stages(values: Sequence[tuple[float, float]]) -> list[Stage]:
+    """Ideal stages from (ohm, farad) pairs."""
+    return [Stage(r, c) for r, c in values]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    res: str = "typ"
+    cap: str = "typ"
+    temp_c: float = kit.TNOM_C
+
+
+def load_corners(limits: Path) -> list[Corner]:
+    """Corners of a locked limits file, in its order."""
+    try:
+        table = tomllib.loads(limits.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"cannot read the corners of {limits}: {error}") from error
+    corners = []
+    for entry in table.get("corner", []):
+        try:
+            corners.append(Corner(entry["name"], entry.get("res", "typ"), entry.get("cap", "typ"), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"corner {entry!r} in {limits} is incomplete: {error}") from error
+    if not corners:
+        raise ValueError(f"{limits} names no corner")
+    return corners
+
+
+def kit_stages(design: Ppf3Design, corner: Corner = Corner("tt"), layout: bool = True) -> list[Stage]:
+    """Stages of a drawn filter at one corner.
+
+    With layout=False the stages hold the kit devices alone, as the schematic does.
+    With layout=True they hold what extraction adds: the rppd in its postsim form
+    with Magic's contact cuts, the via stacks and ring wires in the resistor branch,
+    and the Metal5 bottom plate of each capacitor on its input node.
+    """
+    stages = []
+    for drawn in design.stages:
+        w, length = drawn.res_w_um, drawn.res_l_um
+        if layout:
+            ohm = kit.rppd_extracted_ohm(w, length, corner.res, corner.temp_c) + drawn.unit.series_ohm
+            end = kit.rppd_end_farad(w, length, postsim=True)
+            plate = kit.cmim_bottom_plate_farad(drawn.cap_side_um)
+        else:
+            ohm = kit.rppd_ohm(w, length, corner.res, corner.temp_c)
+            end = kit.rppd_end_farad(w, length)
+            plate = 0.0
+        farad = drawn.capacitor_farad(corner.cap, corner.temp_c)
+        stages.append(Stage(ohm, farad, kit.CMIM_SERIES_OHM, end + plate, end))
+    return stages

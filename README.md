@@ -18,6 +18,15 @@ Each command sets up its own virtual environment in `.venv` on first use.
 
 `.ci/run` calls `make test` after checking that the tools below are on the machine.
 
+The package also installs the `diequad` command in `.venv/bin`.
+
+| command | what it does |
+|---|---|
+| `diequad ppf3` | what `make ppf3` runs; it also prints the figures that the kit-aware model predicts at the locked corners |
+| `diequad irr --amp-db A --phase-deg P` | the image-rejection ratio for those I/Q errors, with `--lo-amp-db` and `--lo-phase-deg` for LO errors |
+| `diequad irr --target T` | the largest amplitude error and the largest phase error that still give T dBc |
+| `diequad bandwidths` | the ideal 1- to 4-stage bandwidths for 0.2 dB and 1 deg, beside the paper's (about 30 s) |
+
 ## What the machine must have
 
 | tool | use |
@@ -42,9 +51,9 @@ each, and CI prints it. No release is cut while it holds a row.
 
 | path | contents |
 |---|---|
-| `src/diequad/` | the package: kit access and device formulas, the ppf3 design, layout and netlist writers, the command line |
+| `src/diequad/` | the package: kit access and device formulas, the IRR budget, the ppf3 design, the four-phase transfer model, layout and netlist writers, the command line |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
-| `doc/` | design review table (`design_review.rst`) and run notes (`ppf3_first_run.rst`) |
+| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`) and run notes (`ppf3_first_run.rst`) |
 | `build/` | everything generated; never committed |
