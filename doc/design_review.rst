@@ -40,7 +40,10 @@ names a test or run that exists.
        so the stacks sit in the resistor branch.
      - ``tests/test_design.py`` holds each stage within 0.5% of its target with the
        stacks included. The signoff run in ``doc/ppf3_first_run.rst`` gives 0.141 dB
-       and 0.066 deg worst over the seven corners after rc extraction.
+       and 0.066 deg worst over the seven corners after rc extraction. The
+       kit-aware model (``diequad.ppf.model.kit_stages``) carries the stacks, wires
+       and contact cuts in the resistor branch, and ``doc/ppf3_model.rst`` compares
+       it with that extraction at the seven corners.
    * - R3
      - A self-biased ``sg13_lv`` inverter keeps 0.21 of its typical gm at ss, 1.08 V,
        -40 C and draws 3.4 times its typical current at ff, 1.32 V, 120 C, so an

@@ -16,10 +16,10 @@ from diequad.ppf.bandwidth import StageBandwidth
 CENTRE_HZ = math.sqrt(0.95e9 * 2.15e9)
 
 
-def test_one_stage_by_hand(bandwidths: dict[int, StageBandwidth]) -> None:
+def test_one_stage_worked(bandwidths: dict[int, StageBandwidth]) -> None:
     # An ideal open 1-stage filter has V_I / V_Q = j / (w R C), so 0.2 dB spans 10^(0.4 / 20) = 1.04713
     found = bandwidths[1]
-    print(f"1 stage: ratio {found.ratio:.6f}, hand 1.047129")
+    print(f"1 stage: ratio {found.ratio:.6f}, worked value 1.047129")
     assert found.ratio == pytest.approx(10 ** (0.4 / 20), rel=1e-5)
 
 

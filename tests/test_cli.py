@@ -104,6 +104,6 @@ def test_bandwidths_command(
     assert cli.main(["bandwidths"]) == 0
     printed = capsys.readouterr().out
     print(printed)
-    rows = [line.split() for line in printed.splitlines() if line.split() and line.split()[0] in ("1", "2", "3", "4")]
-    assert [row[0] for row in rows] == ["1", "2", "3", "4"]
+    counts = [line.split()[0] for line in printed.splitlines() if line.split()]
+    assert [count for count in counts if count.isdigit()] == ["1", "2", "3", "4"]
     assert "1.480 to  1.690" in printed and "0.600 to  6.470" in printed

@@ -42,26 +42,33 @@ def test_if_and_lo_swapped() -> None:
 
 
 def test_lo_amplitude_alone() -> None:
-    # Hand calculation: r = 10^(0.5/20) = 1.059254, 20 log10((r + 1) / (r - 1)) = 30.8199 dBc
+    # Worked value: r = 10^(0.5/20) = 1.059254, 20 log10((r + 1) / (r - 1)) = 30.8199 dBc
     value = irr.irr_dbc(0.0, 0.0, 0.5, 0.0)
-    print(f"LO amplitude error 0.5 dB alone: {value:.4f} dBc (hand 30.8199 dBc)")
+    print(f"LO amplitude error 0.5 dB alone: {value:.4f} dBc (worked value 30.8199 dBc)")
     assert value == pytest.approx(30.8199, abs=1e-4)
 
 
 def test_phase_errors_of_opposite_sign() -> None:
-    # Hand calculation: 1 - cos(2 deg) = 6.0917e-4, so 10 log10(4 / 1.21835e-3) = 35.1629 dBc
+    # Worked value: 1 - cos(2 deg) = 6.0917e-4, so 10 log10(4 / 1.21835e-3) = 35.1629 dBc
     opposite = irr.irr_dbc(0.0, 1.0, 0.0, -1.0)
-    print(f"IF +1 deg, LO -1 deg: {opposite:.4f} dBc (hand 35.1629 dBc)")
+    print(f"IF +1 deg, LO -1 deg: {opposite:.4f} dBc (worked value 35.1629 dBc)")
     assert opposite == pytest.approx(35.1629, abs=1e-4)
     assert irr.irr_dbc(0.0, -1.0, 0.0, 1.0) == pytest.approx(opposite, abs=1e-9)
 
 
 def test_phase_errors_of_equal_sign() -> None:
-    # Hand calculation: g = 1.011579, (g^2 + 2 g cos 2 deg + 1) / (g - 1)^2 = 4.045219 / 1.34084e-4
+    # Worked value: g = 1.011579, (g^2 + 2 g cos 2 deg + 1) / (g - 1)^2 = 4.045219 / 1.34084e-4
     same = irr.irr_dbc(0.1, 1.0, 0.0, 1.0)
-    print(f"IF 0.1 dB and +1 deg, LO +1 deg: {same:.4f} dBc (hand 44.7957 dBc)")
+    print(f"IF 0.1 dB and +1 deg, LO +1 deg: {same:.4f} dBc (worked value 44.7957 dBc)")
     assert same == pytest.approx(44.7957, abs=1e-4)
     assert same > irr.irr_dbc(0.1, 1.0, 0.0, -1.0) + 5
+
+
+def test_rows_together() -> None:
+    # Worked value: g = 1.023293, cos 1 deg = 0.999848, 4.093403 / 8.54268e-4 is 36.8049 dBc
+    value = irr.irr_dbc(0.2, 1.0)
+    print(f"0.2 dB and 1.0 deg together: {value:.4f} dBc (worked value 36.8049 dBc)")
+    assert value == pytest.approx(36.8049, abs=1e-4)
 
 
 def test_exact_cancellation() -> None:
@@ -71,7 +78,7 @@ def test_exact_cancellation() -> None:
 
 
 def test_budget_for_30_dbc() -> None:
-    # Hand calculation: (sqrt(1000) + 1) / (sqrt(1000) - 1) = 1.065311 is 0.5495 dB,
+    # Worked value: (sqrt(1000) + 1) / (sqrt(1000) - 1) = 1.065311 is 0.5495 dB,
     # and 2 atan(1 / sqrt(1000)) = 3.6225 deg
     found = irr.budget(30.0)
     print("\n".join(found.lines()))

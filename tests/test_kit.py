@@ -175,16 +175,16 @@ def test_rppd_contact_cuts(w_um: float, expected: int) -> None:
     assert cuts == expected
 
 
-def test_bottom_plate_by_hand() -> None:
+def test_bottom_plate_worked() -> None:
     # 19.945 um plate plus 0.6 um of Metal5 each side: 447.11 um2 x 7.136 aF + 84.58 um x 27.527 aF
     value = kitmod.cmim_bottom_plate_farad(19.945)
-    print(f"cap_cmim 19.945 um bottom plate: {value * 1e15:.4f} fF (hand 5.5188 fF)")
+    print(f"cap_cmim 19.945 um bottom plate: {value * 1e15:.4f} fF (worked value 5.5188 fF)")
     assert value == pytest.approx(5.5188e-15, rel=1e-4)
 
 
-def test_extracted_rppd_by_hand() -> None:
+def test_extracted_rppd_worked() -> None:
     # 260 x 0.78 / 2.612 = 77.64 ohm body (weff and the card's xw add 6 nm each),
     # 2 x 30.5 / 2.6 = 23.46 ohm postsim ends, 2 x 15 / 7 = 4.29 ohm of contact cuts
     value = kitmod.rppd_extracted_ohm(2.6, 0.78)
-    print(f"rppd 2.6 x 0.78 um as extracted: {value:.3f} ohm (hand 105.39 ohm)")
+    print(f"rppd 2.6 x 0.78 um as extracted: {value:.3f} ohm (worked value 105.39 ohm)")
     assert value == pytest.approx(77.642 + 23.462 + 4.286, abs=0.01)

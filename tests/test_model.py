@@ -101,7 +101,7 @@ def one_stage_response(freqs: list[float]) -> Response:
     return model.transfer([Stage(100.0, 1e-12)], freqs, Bench(source_ohm=0.0, load_farad=0.0))
 
 
-def test_one_stage_by_hand() -> None:
+def test_one_stage_worked() -> None:
     pole = 1 / (2 * math.pi * 100.0 * 1e-12)
     response = one_stage_response([pole / 2, pole, 2 * pole])
     amp_db, phase_deg = model.errors(response)
@@ -233,3 +233,9 @@ def test_corners_missing_file(tmp_path: Path) -> None:
     with pytest.raises(ValueError, match="cannot read") as caught:
         model.load_corners(tmp_path / "absent.toml")
     print(f"absent limits file: {caught.value}")
+
+
+def test_figures_need_every_result() -> None:
+    with pytest.raises(ValueError, match="irr_min_dbc") as caught:
+        model.Figures.from_results({"amp_imbalance_db": 0.1, "phase_error_deg": 0.1, "loss_db": 9.0})
+    print(f"results without the IRR: {caught.value}")

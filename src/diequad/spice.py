@@ -9,11 +9,9 @@ from pathlib import Path
 import jinja2
 
 from diequad.ppf.design import Ppf3Design
-from diequad.ppf.model import OUTPUTS as MODEL_OUTPUTS
-from diequad.ppf.model import Bench, Stage
+from diequad.ppf.model import OUTPUTS, Bench, Stage
 
 PORTS = ("IN_P", "IN_N", "I_P", "I_N", "Q_P", "Q_N", "VSS")
-OUTPUTS = ("I_P", "Q_P", "I_N", "Q_N")
 
 
 @dataclass(frozen=True)
@@ -124,7 +122,7 @@ def sweep_deck(
         source_ohm=bench.source_ohm,
         source_volt=bench.source_volt,
         load_farad=bench.load_farad,
-        outputs=MODEL_OUTPUTS,
+        outputs=OUTPUTS,
         table=table,
         generator="diequad.spice.sweep_deck",
     )

@@ -52,9 +52,6 @@ class StageBandwidth:
         half = math.sqrt(self.ratio)
         return centre_hz / half, centre_hz * half
 
-    def scaled_poles_hz(self, centre_hz: float) -> tuple[float, ...]:
-        return tuple(pole * centre_hz for pole in self.poles)
-
 
 def stages_for(poles: tuple[float, ...] | Real, centre_hz: float = 1.0, c_farad: float = CAPACITOR_FARAD) -> list[Stage]:
     """Equal capacitors, as in the paper, and each resistor set by its pole."""

@@ -232,11 +232,6 @@ def figures(stages: Sequence[Stage], bench: Bench = Bench()) -> Figures:
     return figures_of(transfer(stages, bench.band(), bench), transfer(stages, [bench.loss_hz], bench), bench)
 
 
-def ideal_stages(values: Sequence[tuple[float, float]]) -> list[Stage]:
-    """Ideal stages from (ohm, farad) pairs."""
-    return [Stage(r, c) for r, c in values]
-
-
 @dataclass(frozen=True)
 class Corner:
     name: str
