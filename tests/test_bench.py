@@ -61,7 +61,7 @@ def typical(
 
 def test_typical(typical: tuple[Figures, Response]) -> None:
     bench, response = typical
-    assert misses("first cut, res_typ cap_typ 27 C", bench, model.figures_of(response, response)) == []
+    assert misses("first cut, res_typ cap_typ 27 C", bench, model.figures_of(response)) == []
 
     # Check the sense only; the reversed case reads about 180 deg
     assert bench.phase_error_deg < 10
@@ -99,15 +99,15 @@ def test_tolerance_catches_fault(typical: tuple[Figures, Response], fault: str) 
     if fault == "swapped I and Q":
         swapped = {"I_P": response.outputs["Q_P"], "Q_P": response.outputs["I_P"],
                    "I_N": response.outputs["Q_N"], "Q_N": response.outputs["I_N"]}
-        faulty = model.figures_of(Response(response.freqs, swapped), response)
+        faulty = model.figures_of(Response(response.freqs, swapped))
         assert faulty.phase_error_deg > 170
         expected = "phase_error_deg"
     elif fault == "outputs halved":
         halved = Response(response.freqs, {name: value / 2 for name, value in response.outputs.items()})
-        faulty = model.figures_of(halved, halved)
+        faulty = model.figures_of(halved)
         expected = "loss_db"
     else:
-        clean = model.figures_of(response, response)
+        clean = model.figures_of(response)
         faulty = replace(clean, loss_db=2 * clean.loss_db)
         expected = "loss_db"
     outside = misses(f"fault in the model: {fault}", bench, faulty)
@@ -122,7 +122,7 @@ def test_reversed(tmp_path: Path, kit: Kit, bench_text: str, typical: tuple[Figu
     # first cut with Q_P and Q_N exchanged, so the model negates V_Q
     response = typical[1]
     outputs = dict(response.outputs, Q_P=response.outputs["Q_N"], Q_N=response.outputs["Q_P"])
-    reversed_model = model.figures_of(Response(response.freqs, outputs), response)
+    reversed_model = model.figures_of(Response(response.freqs, outputs))
     assert misses("reversed capacitors, res_typ cap_typ 27 C", bench, reversed_model) == []
     assert bench.phase_error_deg > 170
 

@@ -55,8 +55,8 @@ def test_ideal_transfer(tmp_path: Path, kit: Kit, filters: dict[str, list[Stage]
 
 
 def test_ideal_transfer_with_parasitic_elements(tmp_path: Path, kit: Kit) -> None:
-    stages = [replace(stage, c_series_ohm=0.5, input_shunt_farad=5e-15, output_shunt_farad=1e-15, link_ohm=2.0)
-              for stage in first_cut_ideal()]
+    stages = [replace(stage, c_series_ohm=0.5, input_shunt_farad=5e-15, output_shunt_farad=1e-15, link_ohm=2.0 * (k > 0))
+              for k, stage in enumerate(first_cut_ideal())]
     simulated = simulate_ideal(stages, tmp_path, kit)
     worst_db, worst_deg = model.difference(simulated, model.transfer(stages, simulated.freqs))
     print(f"first cut with series, shunt and link elements: worst {worst_db:.2e} dB, {worst_deg:.2e} deg")
@@ -124,7 +124,7 @@ def test_figures_pick_the_worst(order: int) -> None:
     vq = [0.3 + 0j, 0.3 + 0j]
     vi = [0.3 * 10 ** (amp / 20) * np.exp(1j * math.radians(90 + phase)) for amp, phase in errors]
     band = synthetic(vi, vq)
-    found = model.figures_of(band, band)
+    found = model.figures_of(band)
     expected_irr = min(model.irr.irr_dbc(amp, phase) for amp, phase in errors)
     print(f"order {order}: {found.line()}")
     assert found.amp_imbalance_db == pytest.approx(0.15)
@@ -135,14 +135,14 @@ def test_figures_pick_the_worst(order: int) -> None:
 @pytest.mark.parametrize(("vi", "vq"), [(0.25, 0.3), (0.3, 0.25)])
 def test_loss_takes_the_weaker_output(vi: float, vq: float) -> None:
     band = synthetic([1j * vi, 1j * vi], [vq, vq])
-    found = model.figures_of(band, band)
+    found = model.figures_of(band)
     print(f"|V_I| {vi} and |V_Q| {vq}: loss {found.loss_db:.4f} dB")
     assert found.loss_db == pytest.approx(-20 * math.log10(0.25))
 
 
 def test_wrong_sequence_reads_180() -> None:
     band = synthetic([-0.3j, -0.3j], [0.3, 0.3])
-    found = model.figures_of(band, band)
+    found = model.figures_of(band)
     print(f"V_Q leading V_I: {found.line()}")
     assert found.phase_error_deg == pytest.approx(180.0)
 
@@ -169,9 +169,8 @@ def test_difference_needs_the_same_points() -> None:
 
 
 def test_loss_needs_its_point() -> None:
-    band = synthetic([0.3j, 0.3j], [0.3, 0.3])
     with pytest.raises(ValueError, match="no point") as caught:
-        model.figures_of(band, Response(np.array([1.4e9]), {name: np.array([0.1j]) for name in model.OUTPUTS}))
+        model.figures_of(Response(np.array([1.0e9, 1.4e9]), synthetic([0.3j, 0.3j], [0.3, 0.3]).outputs))
     print(f"loss point missing: {caught.value}")
 
 
@@ -195,6 +194,15 @@ def test_transfer_refuses(case: str, freqs: list[float]) -> None:
     with pytest.raises(ValueError) as caught:
         model.transfer([Stage(100.0, 1e-12)], freqs)
     print(f"{case}: {caught.value}")
+
+
+def test_first_stage_has_no_link(tmp_path: Path) -> None:
+    stages = [Stage(100.0, 1e-12, link_ohm=1.0)]
+    with pytest.raises(ValueError, match="no stage before") as caught:
+        model.transfer(stages, [1e9])
+    with pytest.raises(ValueError, match="no stage before"):
+        spice.ideal_netlist(stages)
+    print(f"link on the first stage: {caught.value}")
 
 
 def test_transfer_needs_a_stage() -> None:

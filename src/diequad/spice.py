@@ -72,6 +72,8 @@ def _value(number: float) -> str:
 
 def ideal_netlist(stages: Sequence[Stage], cell: str = "ppf_ideal") -> str:
     """The model's own stages as ideal R and C elements, node for node."""
+    if stages and stages[0].link_ohm > 0:
+        raise ValueError("the first stage has no stage before it to link to")
     nodes = node_names(len(stages))
     rendered = []
     for k, stage in enumerate(stages):
@@ -80,7 +82,7 @@ def ideal_netlist(stages: Sequence[Stage], cell: str = "ppf_ideal") -> str:
         elements = []
 
         # Link from the stage before, when it has resistance
-        if k > 0 and stage.link_ohm > 0:
+        if stage.link_ohm > 0:
             linked = [f"s{number}_a{i}" for i in range(4)]
             elements += [f"RL{number}{i} {a[i]} {linked[i]} {_value(stage.link_ohm)}" for i in range(4)]
             a = linked

@@ -118,6 +118,8 @@ def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench
     """Solve the filter in its bench at every frequency."""
     if not stages:
         raise ValueError("a filter needs at least one stage")
+    if stages[0].link_ohm > 0:
+        raise ValueError("the first stage has no stage before it to link to")
     hz = np.atleast_1d(np.asarray(freqs, dtype=np.float64))
     if hz.ndim != 1 or hz.size == 0 or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
         raise ValueError("frequencies must be a non-empty list of positive finite values")
@@ -141,7 +143,7 @@ def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench
 
     for number, stage in enumerate(stages):
         # Link from the stage before, merged when it has no resistance
-        if number > 0 and stage.link_ohm > 0:
+        if stage.link_ohm > 0:
             inputs = new_nodes()
             for i in range(PHASES):
                 elements.append((outputs[i], inputs[i], conductance(stage.link_ohm)))
@@ -215,10 +217,11 @@ def difference(reference: Response, other: Response) -> tuple[float, float]:
     return worst_db, worst_deg
 
 
-def figures_of(band: Response, loss_point: Response, bench: Bench = Bench()) -> Figures:
+def figures_of(band: Response, bench: Bench = Bench()) -> Figures:
+    """The four figures over a sweep that holds the loss frequency as one of its points."""
+    at = band.at(bench.loss_hz)
     amp_db, phase_deg = errors(band)
-    at = loss_point.at(bench.loss_hz)
-    weakest = min(abs(loss_point.vi[at]), abs(loss_point.vq[at]))
+    weakest = min(abs(band.vi[at]), abs(band.vq[at]))
     return Figures(
         amp_imbalance_db=float(np.max(np.abs(amp_db))),
         phase_error_deg=float(np.max(np.abs(phase_deg))),
@@ -229,7 +232,7 @@ def figures_of(band: Response, loss_point: Response, bench: Bench = Bench()) -> 
 
 def figures(stages: Sequence[Stage], bench: Bench = Bench()) -> Figures:
     """The four figures of the specification, over the bench's band."""
-    return figures_of(transfer(stages, bench.band(), bench), transfer(stages, [bench.loss_hz], bench), bench)
+    return figures_of(transfer(stages, bench.band(), bench), bench)
 
 
 @dataclass(frozen=True)
