@@ -178,7 +178,7 @@ def test_bench_irr_is_the_budget_equation(tmp_path: Path, kit: Kit, bench_text: 
 @pytest.fixture(scope="module")
 def kit_sweep(tmp_path_factory: pytest.TempPathFactory, kit: Kit, first_cut_netlist: Path) -> Response:
     folder = tmp_path_factory.mktemp("kit_sweep")
-    return sweep.simulate(first_cut_netlist, "ppf3", folder, kit, libraries=sweep.corner_libraries(kit))
+    return sweep.simulate(first_cut_netlist, "ppf3", folder, kit, libraries=ngspice.corner_lines(kit))
 
 
 def test_kit_devices_over_a_wide_sweep(kit_sweep: Response) -> None:

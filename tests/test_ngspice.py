@@ -111,8 +111,8 @@ def test_standalone_deck(tmp_path: Path, kit: Kit) -> None:
     assert lines[0] == "bench title"
     assert lines[1] == f'.lib "{kit.models / "cornerRES.lib"}" res_wcs'
     assert lines[2] == f'.lib "{kit.models / "cornerCAP.lib"}" cap_bcs'
-    assert lines[3] == f'.include "{netlist}"'
-    assert lines[4] == ".temp -40"
+    assert lines[3] == ".temp -40"
+    assert lines[4] == f'.include "{netlist}"'
     assert lines[5:] == ["x1 a b cell", ".end"]
 
 

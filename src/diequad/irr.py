@@ -29,6 +29,14 @@ def ratio_from_db(amp_db: float) -> float:
     return 10 ** (_finite("amplitude error", amp_db) / 20)
 
 
+def _equation(gain: Real, theta: Real, phi: Real) -> Real:
+    # Ka-band paper, section II, equation 5, with gain = (1 + epsilon)(1 + alpha)
+    desired = gain * gain + 2 * gain * np.cos(phi + theta) + 1
+    image = gain * gain - 2 * gain * np.cos(phi - theta) + 1
+    with np.errstate(divide="ignore"):
+        return np.asarray(10 * np.log10(desired / np.maximum(image, 0.0)), dtype=np.float64)
+
+
 def irr_from_ratios(
     if_ratio: float, if_phase_deg: float, lo_ratio: float = 1.0, lo_phase_deg: float = 0.0
 ) -> float:
@@ -38,16 +46,7 @@ def irr_from_ratios(
             raise IrrError(f"{name} must be positive, got {ratio}")
     theta = math.radians(_finite("IF phase error", if_phase_deg))
     phi = math.radians(_finite("LO phase error", lo_phase_deg))
-
-    # Ka-band paper, section II, equation 5
-    gain = lo_ratio * if_ratio
-    desired = gain * gain + 2 * gain * math.cos(phi + theta) + 1
-    image = gain * gain - 2 * gain * math.cos(phi - theta) + 1
-    if image <= 0:
-        return math.inf
-    if desired <= 0:
-        return -math.inf
-    return 10 * math.log10(desired / image)
+    return float(_equation(np.array(lo_ratio * if_ratio), np.array(theta), np.array(phi)))
 
 
 def irr_dbc(if_amp_db: float, if_phase_deg: float, lo_amp_db: float = 0.0, lo_phase_deg: float = 0.0) -> float:
@@ -65,10 +64,7 @@ def irr_array(ratio: npt.NDArray[Any], phase_deg: npt.NDArray[Any]) -> Real:
         raise IrrError("ratio and phase must be finite at every point")
     if np.any(gain <= 0):
         raise IrrError("every amplitude ratio must be positive")
-    desired = gain * gain + 2 * gain * np.cos(theta) + 1
-    image = gain * gain - 2 * gain * np.cos(theta) + 1
-    with np.errstate(divide="ignore"):
-        return np.asarray(10 * np.log10(desired / image), dtype=np.float64)
+    return _equation(gain, theta, np.zeros_like(theta))
 
 
 def _target(target_dbc: float) -> float:

@@ -26,6 +26,15 @@ class NgspiceError(RuntimeError):
     pass
 
 
+def corner_lines(kit: Kit, res: str = "typ", cap: str = "typ", temp_c: float = TNOM_C) -> list[str]:
+    """Library and temperature lines of one passive corner."""
+    return [
+        f'.lib "{kit.models / "cornerRES.lib"}" res_{res}',
+        f'.lib "{kit.models / "cornerCAP.lib"}" cap_{cap}',
+        f".temp {temp_c:g}",
+    ]
+
+
 def standalone_deck(
     bench_text: str,
     netlist_path: Path,
@@ -35,14 +44,7 @@ def standalone_deck(
     temp_c: float = TNOM_C,
 ) -> str:
     title, _, body = bench_text.partition("\n")
-    return "\n".join([
-        title,
-        f'.lib "{kit.models / "cornerRES.lib"}" res_{res}',
-        f'.lib "{kit.models / "cornerCAP.lib"}" cap_{cap}',
-        f'.include "{netlist_path}"',
-        f".temp {temp_c:g}",
-        body,
-    ])
+    return "\n".join([title, *corner_lines(kit, res, cap, temp_c), f'.include "{netlist_path}"', body])
 
 
 def execute(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> str:

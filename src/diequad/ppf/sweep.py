@@ -8,16 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from diequad import ngspice, spice
-from diequad.kit import TNOM_C, Kit
+from diequad.kit import Kit
 from diequad.ppf.model import OUTPUTS, Bench, Response
-
-
-def corner_libraries(kit: Kit, res: str = "typ", cap: str = "typ", temp_c: float = TNOM_C) -> list[str]:
-    return [
-        f'.lib "{kit.models / "cornerRES.lib"}" res_{res}',
-        f'.lib "{kit.models / "cornerCAP.lib"}" cap_{cap}',
-        f".temp {temp_c:g}",
-    ]
 
 
 def simulate(
