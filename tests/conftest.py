@@ -8,7 +8,7 @@ import pytest
 
 from diequad import kit as kitmod
 from diequad import spice
-from diequad.ppf import bandwidth, design
+from diequad.ppf import bandwidth, design, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ppf3_ac.sp"
@@ -40,3 +40,24 @@ def bandwidths() -> dict[int, bandwidth.StageBandwidth]:
     for count, band in found.items():
         print(f"ideal {count}-stage bandwidth ratio {band.ratio:.4f}, poles / centre {band.poles}")
     return found
+
+
+@pytest.fixture(scope="session")
+def spec() -> sizing.Spec:
+    return sizing.load_spec(ROOT / "signoff" / "ppf3.limits.toml")
+
+
+@pytest.fixture(scope="session")
+def sized(spec: sizing.Spec) -> sizing.Sizing:
+    """The sizer's answer for the default request: what make ppf3 draws (about 20 s)."""
+    answer = sizing.size(sizing.Request(), spec)
+    print("\n".join(answer.lines()))
+    return answer
+
+
+@pytest.fixture(scope="session")
+def sized_netlist(tmp_path_factory: pytest.TempPathFactory, sized: sizing.Sizing) -> Path:
+    path = tmp_path_factory.mktemp("sized") / "ppf3.spice"
+    spice.write_text(path, spice.ppf_netlist(sized.design))
+    print(f"wrote the sized netlist to {path}")
+    return path

@@ -5,13 +5,14 @@ from __future__ import annotations
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from diequad import cli, spice
-from diequad.ppf import bandwidth, design
+from diequad.ppf import bandwidth, sizing
 
 DIEQUAD = Path(sys.executable).with_name("diequad")
 
@@ -28,7 +29,7 @@ PROBLEMS = {
     "kit nokit": (["--kit", "nokit"], "unknown kit 'nokit'"),
     "empty PDK_ROOT": ([], "not found under PDK_ROOT"),
     "kit without PCells": ([], "PCell library did not load"),
-    "limits file missing": (["--limits", "absent.limits.toml"], "cannot read the corners"),
+    "limits file missing": (["--limits", "absent.limits.toml"], "cannot read the specification"),
 }
 
 
@@ -65,7 +66,7 @@ def test_kit_problem(tmp_path: Path, case: str) -> None:
     assert left == []
 
 
-def test_normal_run(tmp_path: Path) -> None:
+def test_normal_run(tmp_path: Path, sized: sizing.Sizing) -> None:
     out = tmp_path / "build" / "ppf3"
     done = diequad(["ppf3", "--out", str(out)], dict(os.environ))
     print(done.stdout)
@@ -73,27 +74,42 @@ def test_normal_run(tmp_path: Path) -> None:
 
     # Check the stage table
     lines = done.stdout.splitlines()
-    header = lines.index(design.first_cut().describe().splitlines()[0])
+    header = lines.index(sizing.table_lines(sized.design)[0])
     rows = [line.split() for line in lines[header + 1 : header + 4]]
     print(f"stage rows: {rows}")
     assert [row[0] for row in rows] == ["1", "2", "3"]
 
     # Check the predicted figures at the seven locked corners
-    start = lines.index("kit-aware model with layout parasitics, corners of signoff/ppf3.limits.toml")
+    start = lines.index("predicted figures by corner:")
     predicted = [line.split()[0] for line in lines[start + 1 : start + 8]]
     print(f"predicted corners: {predicted}")
     assert predicted == ["tt", "typ_cold", "typ_hot", "low_rc_cold", "low_rc_hot", "high_rc_cold", "high_rc_hot"]
 
-    # Check the views
+    # Check the views: the sizer's answer for the default request
     written = sorted(path.name for path in out.iterdir())
     print(f"written: {written}")
     assert written == ["ppf3.gds", "ppf3.spice"]
-    assert (out / "ppf3.spice").read_text() == spice.ppf_netlist(design.first_cut())
+    assert (out / "ppf3.spice").read_text() == spice.ppf_netlist(sized.design)
     layout = db.Layout()
     layout.read(str(out / "ppf3.gds"))
     top = layout.top_cell()
     print(f"gds top cell {top.name}, {layout.cells()} cells")
     assert top.name == "ppf3"
+
+
+def test_other_stage_counts_get_the_netlist_only(
+    tmp_path: Path, sized: sizing.Sizing, monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]
+) -> None:
+    # Reuse the session's 2-stage attempt as the answer rather than size again
+    two = next(attempt for attempt in sized.attempts if attempt.stage_count == 2)
+    monkeypatch.setattr(sizing, "size", lambda request, spec: replace(sized, chosen=two))
+    out = tmp_path / "out"
+    assert cli.main(["size", "--stages", "2", "--out", str(out)]) == 0
+    error = capsys.readouterr().err
+    print(error)
+    assert "layouts of 2-stage filters are not built yet" in error
+    assert sorted(path.name for path in out.iterdir()) == ["ppf2.spice"]
+    assert (out / "ppf2.spice").read_text() == spice.ppf_netlist(two.design, "ppf2")
 
 
 def test_bandwidths_command(

@@ -3,46 +3,73 @@
 from __future__ import annotations
 
 import argparse
+import json
 import math
+import re
 import sys
 from pathlib import Path
+from typing import Any, NoReturn
 
 from diequad import irr
 from diequad import kit as kitmod
 from diequad import spice
-from diequad.ppf import bandwidth, design, gds, layout, model
+from diequad.ppf import bandwidth, gds, layout
+from diequad.ppf import sizing as sizing_mod
 
 LIMITS = Path("signoff/ppf3.limits.toml")
+SI_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnumkMGT]?)")
+SI_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9, "T": 1e12}
 
 
-def build_ppf3(out: Path, kit_name: str, limits: Path) -> int:
-    kit = kitmod.load_kit(kit_name)
-    gds.load_pcells(kit)
-    corners = model.load_corners(limits)
-    drawn = design.first_cut()
-    print("ppf3 first cut, 0.95 GHz to 2.15 GHz, snapped to rppd and cap_cmim")
-    print(drawn.describe())
+def build_views(sizing: sizing_mod.Sizing, out: Path, kit: kitmod.Kit) -> list[Path]:
+    """Write the netlist, and the GDS of a 3-stage filter, each through a partial file."""
+    drawn = sizing.design
+    count = len(drawn.stages)
+    cell = f"ppf{count}"
+    netlist = spice.ppf_netlist(drawn, cell)
+    if count != 3:
+        spice.write_text(out / f"{cell}.spice", netlist)
+        print(f"diequad: layouts of {count}-stage filters are not built yet; wrote the netlist only", file=sys.stderr)
+        return [out / f"{cell}.spice"]
 
-    # Predict the figures at the locked corners
-    print(f"\nkit-aware model with layout parasitics, corners of {limits}")
-    for corner in corners:
-        print(f"  {corner.name:14} {model.figures(model.kit_stages(drawn, corner)).line()}")
-
-    # Build everything in memory first, so a failure leaves no partial view behind
-    netlist = spice.ppf_netlist(drawn)
+    # Build the layout in memory first, so a failure leaves no partial view behind
     drawing = layout.build(drawn)
-    print(f"\nlayout {drawing.outline.width:.2f} um x {drawing.outline.height:.2f} um = {drawing.area_um2:.0f} um2")
-
-    # Both writers go through a partial file; drop the GDS if the netlist fails
-    gds_path = out / "ppf3.gds"
-    gds.write_gds(drawing.drawing, "ppf3", gds_path, kit)
+    gds_path = out / f"{cell}.gds"
+    gds.write_gds(drawing.drawing, cell, gds_path, kit)
     try:
-        spice.write_text(out / "ppf3.spice", netlist)
+        spice.write_text(out / f"{cell}.spice", netlist)
     except BaseException:
         gds_path.unlink()
         raise
-    print(f"wrote {out / 'ppf3.gds'} and {out / 'ppf3.spice'}")
+    return [gds_path, out / f"{cell}.spice"]
+
+
+def run_sizer(request: sizing_mod.Request, kit_name: str, limits: Path, out: Path | None, as_json: bool) -> int:
+    kit = kitmod.load_kit(kit_name)
+    if out is not None:
+        gds.load_pcells(kit)
+    spec = sizing_mod.load_spec(limits)
+    sized = sizing_mod.size(request, spec)
+    report = sys.stderr if as_json else sys.stdout
+    if as_json:
+        print(json.dumps(sized.as_json(), indent=2))
+    else:
+        print("\n".join(sized.lines()))
+    if out is not None:
+        written = build_views(sized, out, kit)
+        if len(sized.design.stages) == 3:
+            drawn = layout.build(sized.design)
+            print(f"\nlayout {drawn.outline.width:.2f} um x {drawn.outline.height:.2f} um = {drawn.area_um2:.0f} um2", file=report)
+        print(f"wrote {' and '.join(str(path) for path in written)}", file=report)
     return 0
+
+
+def si_number(text: str) -> float:
+    """A number with an optional SI suffix: 950M, 2.15G, 100f."""
+    match = SI_NUMBER.fullmatch(text.strip())
+    if match is None:
+        raise sizing_mod.SizingError(f"cannot read {text!r} as a number (SI suffixes f p n u m k M G T)")
+    return float(match.group(1)) * SI_SCALE[match.group(2) or ""]
 
 
 def print_irr(args: argparse.Namespace) -> int:
@@ -70,14 +97,58 @@ def print_bandwidths() -> int:
     return 0
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="diequad", description="RC polyphase filters on IHP SG13G2")
-    commands = parser.add_subparsers(dest="command", required=True)
+def size_request(args: argparse.Namespace) -> sizing_mod.Request:
+    stages = None
+    if args.stages is not None:
+        if not re.fullmatch(r"\d+", args.stages.strip()):
+            raise sizing_mod.SizingError(f"the stage count must be a whole number from 1 to {sizing_mod.MAX_STAGES}, got {args.stages!r}")
+        stages = int(args.stages)
+    return sizing_mod.Request(
+        band_hz=(si_number(args.band[0]), si_number(args.band[1])),
+        irr_dbc=None if args.irr is None else si_number(args.irr),
+        irr_mismatch_dbc=None if args.irr_mismatch is None else si_number(args.irr_mismatch),
+        source_ohm=si_number(args.source),
+        load_farad=si_number(args.load),
+        stages=stages,
+        lo_amp_db=si_number(args.lo_amp_db),
+        lo_phase_deg=si_number(args.lo_phase_deg),
+    )
 
-    ppf3 = commands.add_parser("ppf3", help="build the default 3-stage filter: netlist and GDS")
+
+class Parser(argparse.ArgumentParser):
+    """Reports a usage error in one line, and reads -1G as a value, not an option."""
+
+    def __init__(self, *args: Any, **kwargs: Any) -> None:
+        super().__init__(*args, **kwargs)
+        self._negative_number_matcher = re.compile(r"^-(\d|\.\d)")
+
+    def error(self, message: str) -> NoReturn:
+        print(f"diequad: {self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = Parser(prog="diequad", description="RC polyphase filters on IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    ppf3 = commands.add_parser("ppf3", help="size the default 0.95 GHz to 2.15 GHz filter and build its netlist and GDS")
     ppf3.add_argument("--out", type=Path, default=Path("build/ppf3"))
     ppf3.add_argument("--kit", default=kitmod.KIT_NAME)
-    ppf3.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners")
+    ppf3.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners and rows")
+
+    size = commands.add_parser("size", help="size a polyphase filter for a band, an IRR target, a source and a load")
+    size.add_argument("--band", nargs=2, metavar=("F_LOW", "F_HIGH"), default=["950M", "2.15G"], help="band edges in Hz")
+    size.add_argument("--irr", metavar="DBC", help="IRR target at every corner with an ideal LO (default: the specification's typical row)")
+    size.add_argument("--irr-mismatch", metavar="DBC", help="IRR target of the 0.1th percentile of mismatch samples at typical (default: the specification's mismatch row)")
+    size.add_argument("--source", metavar="OHM", default="100", help="differential source resistance")
+    size.add_argument("--load", metavar="FARAD", default="100f", help="load on each output")
+    size.add_argument("--stages", metavar="N", help="stage count, 1 to 4 (default: the least that holds the budget)")
+    size.add_argument("--lo-amp-db", metavar="DB", default="0", help="LO amplitude error, magnitude")
+    size.add_argument("--lo-phase-deg", metavar="DEG", default="0", help="LO phase error, magnitude")
+    size.add_argument("--json", action="store_true", help="print one JSON object instead of the tables")
+    size.add_argument("--out", type=Path, help="write the netlist, and the GDS of a 3-stage filter, here")
+    size.add_argument("--kit", default=kitmod.KIT_NAME)
+    size.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners and rows")
 
     budget = commands.add_parser("irr", help="IRR from I/Q errors, and the largest errors for an IRR target")
     budget.add_argument("--amp-db", type=float, help="IF amplitude error (dB)")
@@ -91,12 +162,14 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         if args.command == "ppf3":
-            return build_ppf3(args.out, args.kit, args.limits)
+            return run_sizer(sizing_mod.Request(), args.kit, args.limits, args.out, as_json=False)
+        if args.command == "size":
+            return run_sizer(size_request(args), args.kit, args.limits, args.out, args.json)
         if args.command == "irr":
             return print_irr(args)
         if args.command == "bandwidths":
             return print_bandwidths()
-    except (kitmod.KitError, irr.IrrError, ValueError) as error:
+    except (kitmod.KitError, irr.IrrError, ValueError) as error:  # SizingError is a ValueError
         print(f"diequad: {error}", file=sys.stderr)
         return 2
     return 1

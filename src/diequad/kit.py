@@ -162,9 +162,9 @@ def cmim_farad(w_um: float, l_um: float, corner: str = "typ", temp_c: float = TN
     return (area + perimeter) * (1 + CMIM_TC1 * dt + CMIM_TC2 * dt * dt)
 
 
-def cmim_side_for(c_farad: float) -> float:
+def cmim_side_for(c_farad: float, grid: bool = True) -> float:
     # Solve 1.5 s^2 + 0.16 s = C (fF) for a square plate
     a = CMIM_AREA_F_UM2
     b = 4 * CMIM_PERIM_F_UM
     side = (-b + math.sqrt(b * b + 4 * a * c_farad)) / (2 * a)
-    return snap(side)
+    return snap(side) if grid else side

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import jinja2
 
-from diequad.ppf.design import Ppf3Design
+from diequad.ppf.design import PpfDesign
 from diequad.ppf.model import OUTPUTS, Bench, Stage
 
 PORTS = ("IN_P", "IN_N", "I_P", "I_N", "Q_P", "Q_N", "VSS")
@@ -49,7 +49,7 @@ def node_names(stage_count: int) -> list[list[str]]:
     return inputs
 
 
-def ppf_netlist(design: Ppf3Design, cell: str = "ppf3") -> str:
+def ppf_netlist(design: PpfDesign, cell: str = "ppf3") -> str:
     nodes = node_names(len(design.stages))
     stages = []
     for k, stage in enumerate(design.stages):

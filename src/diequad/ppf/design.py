@@ -1,4 +1,4 @@
-# ppf3 first-cut design, snapped to drawable devices
+# Drawn polyphase stages and the ppf3 first cut
 
 from __future__ import annotations
 
@@ -45,6 +45,10 @@ class DrawnStage:
     def resistor_ohm(self, corner: str = "typ", temp_c: float = kit.TNOM_C) -> float:
         return kit.rppd_ohm(self.unit.w, self.unit.l, corner, temp_c) + self.unit.series_ohm
 
+    def extracted_ohm(self, corner: str = "typ", temp_c: float = kit.TNOM_C) -> float:
+        """The branch as extraction sees it: postsim rppd, contact cuts, stacks and wires."""
+        return kit.rppd_extracted_ohm(self.unit.w, self.unit.l, corner, temp_c) + self.unit.series_ohm
+
     def capacitor_farad(self, corner: str = "typ", temp_c: float = kit.TNOM_C) -> float:
         return kit.cmim_farad(self.cap_side_um, self.cap_side_um, corner, temp_c)
 
@@ -54,46 +58,44 @@ class DrawnStage:
 
 
 @dataclass(frozen=True)
-class Ppf3Design:
+class PpfDesign:
     stages: tuple[DrawnStage, ...]
-    source_ohm: float = 100.0
-    load_ff: float = 100.0
-
-    def describe(self) -> str:
-        lines = ["stage  pole GHz  C fF    side um  R ohm   w um   l um   series ohm"]
-        for stage in self.stages:
-            lines.append(
-                f"{stage.index + 1:>5}  {stage.pole_ghz():8.3f}  {stage.capacitor_farad() * 1e15:6.1f}"
-                f"  {stage.cap_side_um:7.3f}  {stage.resistor_ohm():6.1f}  {stage.res_w_um:5.2f}"
-                f"  {stage.res_l_um:5.3f}  {stage.unit.series_ohm:6.2f}"
-            )
-        return "\n".join(lines)
 
 
-def resistor_length(w_um: float, target_ohm: float) -> float:
-    """Body length that gives target_ohm with the ends and this unit's stacks and wires."""
+def resistor_length(w_um: float, target_ohm: float, extracted: bool = False, grid: bool = True) -> float:
+    """Body length that gives target_ohm with the ends and this unit's stacks and wires.
+
+    With extracted=True the ends are those of the extracted netlist: the postsim
+    ends and Magic's contact cuts. With grid=False the length is not snapped,
+    which the sizer's optimiser uses between grid points.
+    """
+    if extracted:
+        ends = kit.rppd_extracted_ohm(w_um, kit.RPPD_MIN_UM) - kit.rppd_body_ohm(w_um, kit.RPPD_MIN_UM)
+    else:
+        ends = kit.rppd_ends_ohm(w_um)
     length = 1.0
     for _ in range(20):
         series = ResistorUnit(w_um, max(length, kit.RPPD_MIN_UM)).series_ohm
-        body = target_ohm - kit.rppd_ends_ohm(w_um) - series
+        body = target_ohm - ends - series
         if body <= 0:
             return 0.0
         sheet_length = body * (w_um + kit.RPPD_DW_UM) / kit.RPPD_SHEET_OHM["typ"]
-        new = kit.snap(sheet_length)
+        new = kit.snap(sheet_length) if grid else sheet_length
         if abs(new - length) < kit.GRID_UM / 2:
+            length = new
             break
         length = new
     return length
 
 
-def snap_resistor(target_ohm: float) -> ResistorUnit:
-    """Narrowest width on a 0.1 um step whose body reaches MIN_BODY_UM2."""
+def snap_resistor(target_ohm: float, min_body_um2: float = MIN_BODY_UM2, extracted: bool = False, grid: bool = True) -> ResistorUnit:
+    """Narrowest width on a 0.1 um step whose body reaches min_body_um2."""
     for step in range(5, 101):
         w_um = round(step * WIDTH_STEP_UM, 6)
-        length = resistor_length(w_um, target_ohm)
-        if length >= kit.RPPD_MIN_UM and w_um * length >= MIN_BODY_UM2:
+        length = resistor_length(w_um, target_ohm, extracted, grid)
+        if length >= kit.RPPD_MIN_UM and w_um * length >= min_body_um2:
             return ResistorUnit(w_um, length)
-    raise ValueError(f"no rppd up to 10 um wide gives {target_ohm} ohm with {MIN_BODY_UM2} um2 of body")
+    raise ValueError(f"no rppd up to 10 um wide gives {target_ohm:.1f} ohm with {min_body_um2:g} um2 of body")
 
 
 def snap_stage(index: int, target: StageTarget) -> DrawnStage:
@@ -101,5 +103,5 @@ def snap_stage(index: int, target: StageTarget) -> DrawnStage:
     return DrawnStage(index, target, side, snap_resistor(target.r_ohm))
 
 
-def first_cut() -> Ppf3Design:
-    return Ppf3Design(tuple(snap_stage(i, t) for i, t in enumerate(FIRST_CUT)))
+def first_cut() -> PpfDesign:
+    return PpfDesign(tuple(snap_stage(i, t) for i, t in enumerate(FIRST_CUT)))

@@ -2,10 +2,11 @@
 
 from __future__ import annotations
 
+from collections.abc import Sequence
 from dataclasses import dataclass
 
 from diequad import kit
-from diequad.ppf.design import DrawnStage, Ppf3Design
+from diequad.ppf.design import DrawnStage, PpfDesign
 from diequad.ppf.geometry import Box, Device, Drawing, Label
 from diequad.ppf.unit import (
     MIM_M5_MARGIN_UM,
@@ -254,6 +255,20 @@ def outer_link(drawing: Drawing, source: Box, target: Box, track_y: float, upper
     drawing.add("TopMetal1", Box.span(x_target - half, track_y, x_target + half, pad_edge - sign * 0.5))
 
 
+def footprint_um(stages: Sequence[DrawnStage]) -> tuple[float, float]:
+    """Width and height of the outline that build() draws round these stages: the
+    quads side by side, two tracks above and below the tallest, and the VSS ring
+    with its strap column. For a count other than three it is the same floorplan
+    stretched, since only 3-stage layouts are built."""
+    if not stages:
+        raise ValueError("a footprint needs at least one stage")
+    reach = [QuadFrame(stage).reach for stage in stages]
+    outer_track = max(reach) + CHANNEL_CLEAR_UM + TRACK_UM / 2 + TRACK_PITCH_UM
+    half_height = outer_track + TRACK_UM / 2 + RING_CLEAR_UM + RING_UM
+    width = 2 * sum(reach) + GAP_UM * (len(stages) - 1) + 2 * RING_CLEAR_UM + STRAP_UM + 2 * RING_UM
+    return width, 2 * half_height
+
+
 @dataclass(frozen=True)
 class Ppf3Layout:
     drawing: Drawing
@@ -265,7 +280,7 @@ class Ppf3Layout:
         return self.outline.width * self.outline.height
 
 
-def build(design: Ppf3Design) -> Ppf3Layout:
+def build(design: PpfDesign) -> Ppf3Layout:
     stages = design.stages
     if len(stages) != 3:
         raise ValueError("ppf3 has exactly three stages")

@@ -12,7 +12,7 @@ import numpy as np
 import numpy.typing as npt
 
 from diequad import irr, kit
-from diequad.ppf.design import Ppf3Design
+from diequad.ppf.design import PpfDesign
 
 Complex = npt.NDArray[np.complex128]
 Real = npt.NDArray[np.float64]
@@ -33,7 +33,11 @@ class Bench:
     loss_hz: float = 1.5e9
 
     def band(self) -> Real:
-        return np.linspace(self.band_hz[0], self.band_hz[1], self.band_points)
+        """Evenly spaced points over the band, and the loss frequency among them."""
+        points = np.linspace(self.band_hz[0], self.band_hz[1], self.band_points)
+        if self.band_hz[0] < self.loss_hz < self.band_hz[1] and np.min(np.abs(points - self.loss_hz)) > 1.0:
+            points = np.sort(np.append(points, self.loss_hz))
+        return points
 
 
 @dataclass(frozen=True)
@@ -116,6 +120,21 @@ class Figures:
 
 def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench()) -> Response:
     """Solve the filter in its bench at every frequency."""
+    r_ohm = np.array([[[stage.r_ohm] * PHASES for stage in stages]], dtype=np.float64)
+    c_farad = np.array([[[stage.c_farad] * PHASES for stage in stages]], dtype=np.float64)
+    hz, outputs = solve_branches(stages, r_ohm, c_farad, freqs, bench)
+    return Response(hz, {name: values[0] for name, values in outputs.items()})
+
+
+def solve_branches(
+    stages: Sequence[Stage], r_ohm: npt.ArrayLike, c_farad: npt.ArrayLike, freqs: npt.ArrayLike, bench: Bench = Bench()
+) -> tuple[Real, dict[str, Complex]]:
+    """Solve many copies of a filter whose branches differ, as mismatch samples do.
+
+    r_ohm and c_farad hold every branch of every copy, shaped (copies, stages, 4);
+    they replace the stages' own r_ohm and c_farad, and the stages give the rest.
+    Returns the frequencies and each output shaped (copies, frequencies).
+    """
     if not stages:
         raise ValueError("a filter needs at least one stage")
     if stages[0].link_ohm > 0:
@@ -123,6 +142,14 @@ def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench
     hz = np.atleast_1d(np.asarray(freqs, dtype=np.float64))
     if hz.ndim != 1 or hz.size == 0 or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
         raise ValueError("frequencies must be a non-empty list of positive finite values")
+    r = np.asarray(r_ohm, dtype=np.float64)
+    c = np.asarray(c_farad, dtype=np.float64)
+    shape = (r.shape[0] if r.ndim == 3 else 0, len(stages), PHASES)
+    if r.shape != shape or c.shape != shape or shape[0] == 0:
+        raise ValueError(f"branch values must be shaped (copies, {len(stages)}, {PHASES}), got {r.shape} and {c.shape}")
+    if not (np.all(np.isfinite(r)) and np.all(np.isfinite(c)) and np.all(r > 0) and np.all(c > 0)):
+        raise ValueError("every branch needs a finite resistor and capacitor above zero")
+    copies = shape[0]
     s = np.asarray(2j * np.pi * hz, dtype=np.complex128)
 
     # Number the nodes; index -1 is VSS
@@ -138,8 +165,12 @@ def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench
     elements: list[tuple[int, int, Complex]] = []
     outputs = [source_nodes[0], -1, source_nodes[1], -1]
 
-    def conductance(ohm: float) -> Complex:
-        return np.full(hz.shape, 1 / ohm, dtype=np.complex128)
+    def conductance(ohm: float | Real) -> Complex:
+        value = np.reshape(1 / np.asarray(ohm, dtype=np.float64), (-1, 1))
+        return np.asarray(np.broadcast_to(value, (copies, hz.size)), dtype=np.complex128)
+
+    def shunt(farad: float) -> Complex:
+        return np.asarray(np.broadcast_to(s * farad, (copies, hz.size)), dtype=np.complex128)
 
     for number, stage in enumerate(stages):
         # Link from the stage before, merged when it has no resistance
@@ -152,14 +183,14 @@ def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench
         nodes = new_nodes()
 
         # Branches of the four phases
-        branch_c = np.asarray(1 / (stage.c_series_ohm + 1 / (s * stage.c_farad)), dtype=np.complex128)
         for i in range(PHASES):
-            elements.append((inputs[i], nodes[i], conductance(stage.r_ohm)))
-            elements.append((nodes[i], inputs[(i + 1) % PHASES], branch_c))
+            branch_c = 1 / (stage.c_series_ohm + 1 / (s[None, :] * c[:, number, i, None]))
+            elements.append((inputs[i], nodes[i], conductance(r[:, number, i])))
+            elements.append((nodes[i], inputs[(i + 1) % PHASES], np.asarray(branch_c, dtype=np.complex128)))
             if stage.input_shunt_farad > 0:
-                elements.append((inputs[i], -1, s * stage.input_shunt_farad))
+                elements.append((inputs[i], -1, shunt(stage.input_shunt_farad)))
             if stage.output_shunt_farad > 0:
-                elements.append((nodes[i], -1, s * stage.output_shunt_farad))
+                elements.append((nodes[i], -1, shunt(stage.output_shunt_farad)))
         outputs = nodes
 
     # Source resistors and loads
@@ -168,33 +199,33 @@ def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench
             elements.append((node, -1, conductance(bench.source_ohm)))
     if bench.load_farad > 0:
         for node in outputs:
-            elements.append((node, -1, s * bench.load_farad))
+            elements.append((node, -1, shunt(bench.load_farad)))
 
     # Stamp and solve
-    matrix = np.zeros((hz.size, count, count), dtype=np.complex128)
+    matrix = np.zeros((copies, hz.size, count, count), dtype=np.complex128)
     for a, b, y in elements:
         if a >= 0:
-            matrix[:, a, a] += y
+            matrix[:, :, a, a] += y
         if b >= 0:
-            matrix[:, b, b] += y
+            matrix[:, :, b, b] += y
         if a >= 0 and b >= 0:
-            matrix[:, a, b] -= y
-            matrix[:, b, a] -= y
+            matrix[:, :, a, b] -= y
+            matrix[:, :, b, a] -= y
     drive = np.array([bench.source_volt / 2, -bench.source_volt / 2])
-    volts = np.zeros((hz.size, count), dtype=np.complex128)
+    volts = np.zeros((copies, hz.size, count), dtype=np.complex128)
     if bench.source_ohm > 0:
         # Norton equivalent of each half of the source
-        current = np.zeros((hz.size, count, 1), dtype=np.complex128)
-        current[:, source_nodes, 0] = drive / bench.source_ohm
-        volts[:] = np.linalg.solve(matrix, current)[:, :, 0]
+        current = np.zeros((copies, hz.size, count, 1), dtype=np.complex128)
+        current[:, :, source_nodes, 0] = drive / bench.source_ohm
+        volts[:] = np.linalg.solve(matrix, current)[..., 0]
     else:
         # Ideal drive: the inputs are known, so solve for the other nodes alone
-        volts[:, source_nodes] = drive
+        volts[:, :, source_nodes] = drive
         inner = list(range(2, count))
-        current = -matrix[:, inner][:, :, source_nodes] @ drive
-        volts[:, inner] = np.linalg.solve(matrix[:, inner][:, :, inner], current[:, :, None])[:, :, 0]
+        current = -matrix[:, :, inner][:, :, :, source_nodes] @ drive
+        volts[:, :, inner] = np.linalg.solve(matrix[:, :, inner][:, :, :, inner], current[..., None])[..., 0]
     volts /= bench.source_volt
-    return Response(hz, {name: volts[:, outputs[i]] for i, name in enumerate(OUTPUTS)})
+    return hz, {name: volts[:, :, outputs[i]] for i, name in enumerate(OUTPUTS)}
 
 
 def errors(response: Response) -> tuple[Real, Real]:
@@ -260,7 +291,7 @@ def load_corners(limits: Path) -> list[Corner]:
     return corners
 
 
-def kit_stages(design: Ppf3Design, corner: Corner = Corner("tt"), layout: bool = True) -> list[Stage]:
+def kit_stages(design: PpfDesign, corner: Corner = Corner("tt"), layout: bool = True) -> list[Stage]:
     """Stages of a drawn filter at one corner.
 
     With layout=False the stages hold the kit devices alone, as the schematic does.

@@ -13,7 +13,7 @@ Each command sets up its own virtual environment in `.venv` on first use.
 
 | command | what it does |
 |---|---|
-| `make ppf3` | builds the default 0.95 GHz to 2.15 GHz filter into `build/ppf3/` (netlist and GDS) and prints its stage values |
+| `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist and GDS) and prints its stage values (about 20 s) |
 | `make test` | rebuilds every layout and netlist, runs pytest and mypy, runs `signoff run` on every configuration, and prints `signoff/pending` |
 
 `.ci/run` calls `make test` after checking that the tools below are on the machine.
@@ -22,7 +22,8 @@ The package also installs the `diequad` command in `.venv/bin`.
 
 | command | what it does |
 |---|---|
-| `diequad ppf3` | what `make ppf3` runs; it also prints the figures that the kit-aware model predicts at the locked corners |
+| `diequad ppf3` | what `make ppf3` runs: the sizer's answer for the default band and targets, built |
+| `diequad size --band F_LOW F_HIGH` | sizes a filter for a band and prints its stage table, the figures that the kit-aware model predicts at the locked corners, and the mismatch prediction (see `doc/ppf3_sizing.rst` for the options) |
 | `diequad irr --amp-db A --phase-deg P` | the image-rejection ratio for those I/Q errors, with `--lo-amp-db` and `--lo-phase-deg` for LO errors |
 | `diequad irr --target T` | the largest amplitude error and the largest phase error that still give T dBc |
 | `diequad bandwidths` | the ideal 1- to 4-stage bandwidths for 0.2 dB and 1 deg, beside the paper's (about 30 s) |
@@ -51,9 +52,9 @@ each, and CI prints it. No release is cut while it holds a row.
 
 | path | contents |
 |---|---|
-| `src/diequad/` | the package: kit access and device formulas, the IRR budget, the ppf3 design, the four-phase transfer model, layout and netlist writers, the command line |
+| `src/diequad/` | the package: kit access and device formulas, the IRR budget, the four-phase transfer model, the sizer and its mismatch prediction, layout and netlist writers, the command line |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
-| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`) and run notes (`ppf3_first_run.rst`) |
+| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`), the sizer and its sign-off run (`ppf3_sizing.rst`) and the first cut's run (`ppf3_first_run.rst`) |
 | `build/` | everything generated; never committed |
