@@ -4,7 +4,8 @@ Design review
 Before any design work, reviewers who had no part in the plan worked concrete cases
 through it with the kit's models or a nodal model. Each finding below names the
 case that failed, how it was fixed, and the test or run that now covers it. A second
-review of the plan added the cases numbered S1 and on. The row
+review of the plan added the cases numbered S1 and on, and a review of the changes
+before the sizer added T1 to T3. The row
 ``diequad:review:design_review_table`` stays in ``signoff/pending`` until every finding
 names a test or run that exists.
 
@@ -86,8 +87,11 @@ names a test or run that exists.
        came to 17,876 um2 before routing.
      - minor
      - The budget holds 18,000 um2 against the 25,000 um2 limit.
-     - The signoff run measures 13,945 um2 for the routed block
-       (``doc/ppf3_first_run.rst``).
+     - The signoff run measures 13,945 um2 for the first cut
+       (``doc/ppf3_first_run.rst``) and 13,014 um2 for the sized block
+       (``doc/ppf3_sizing.rst``). The sizer counts the drawn footprint
+       (``layout.footprint_um``), which ``tests/test_sizing.py`` holds equal to the
+       drawn outline.
    * - R8
      - The plan expected ``cap_cmim`` to vary only with mm_ok=1, but the mismatch
        library sets mm_ok=1 by default, and the resistor's sigma count is drawn from
@@ -95,9 +99,10 @@ names a test or run that exists.
      - minor
      - No 'tool:' row was needed. Both draws are active in the 40 mismatch samples,
        and every ``rppd`` body is 2 um2 or more.
-     - The signoff run gives 37.96 dBc as the worst of 40 samples. Recording the
-       measured mean and sigma of the draws comes with the sizing issue (row
-       ``diequad:sizing:pole_set``).
+     - ``tests/test_mismatch_draws.py`` measures 400 draws of every ``rppd`` and
+       ``cap_cmim`` size of the sized block in ngspice and holds their mean and
+       sigma to the ones the mismatch prediction uses. The figures are recorded in
+       ``doc/ppf3_sizing.rst``.
    * - R9
      - The next release's three parts stand on the pending list, so the list cannot
        be empty after use cases 1 to 3.
@@ -120,3 +125,38 @@ names a test or run that exists.
      - Not built yet. The rule stands in the pending row ``diequad:gmc_lpf:design``.
        The case was run once outside CI with the deck
        ``tests/cases/gmc_input_cm.sp`` (mos_tt, 27 C).
+   * - T1
+     - Every integrating node of the gm-C filter carries at least its driver's
+       output and the next inverter's input, so f0 can be no higher than
+       gm / 2 pi (Cin + Cout) of the inverter. A supply tuned so that every corner
+       has the slow-cold gm holds that bound near 2.46 GHz to 2.91 GHz, where the
+       ripple row needs f0 near 2.66 GHz before the load is counted.
+     - major
+     - The transconductors run from VDD less only the dropout of a tuning loop. A
+       loop may lower the supply only where a corner has speed to spare, with its
+       lock point set for the typical response and saturating at VDD at the slow
+       corners.
+     - Not built yet. The inverter study and the gm-C design issue cover it (rows
+       ``diequad:gmc_lpf:gmid_tables`` and ``diequad:gmc_lpf:design``).
+   * - T2
+     - A planned ``make mc-score`` target would rerun the signed-off bench over
+       mismatch samples and judge them, which is what ``signoff`` already does.
+     - major
+     - The target is dropped from the plan. You run more samples with
+       ``signoff sim --samples``.
+     - No such target exists in the ``Makefile``. The layout-check issue builds
+       the fault entries that ``signoff`` judges (row
+       ``diequad:ppf3:layout_check``).
+   * - T3
+     - A body sized so that the first percentile of the IRR just holds the target
+       lets 40 of 40 samples hold with a probability of only 0.67. The kit's
+       resistor sigma also has width and length terms, so a 2.6 um x 0.78 um
+       ``rppd`` has about 1.04% where the area law gives 0.79%.
+     - minor
+     - The sizer draws 10,000 samples with each resistor's sigma from the kit's
+       own terms and grows the bodies until the 0.1th percentile of the IRR holds
+       the mismatch target.
+     - ``tests/test_mismatch_draws.py`` holds the draws to ngspice,
+       ``tests/test_mismatch_samples.py`` holds the predicted mean IRR within 1 dB
+       of 40 ngspice samples, and ``tests/test_sizing.py`` grows the bodies for a
+       target 0.3 dB above what 2 um2 gives. Figures in ``doc/ppf3_sizing.rst``.

@@ -15,6 +15,7 @@ from diequad.ppf import mismatch
 from diequad.ppf.sizing import Sizing
 
 COUNT = 400
+# Seeds differ between sizes, so each size is a check of its own
 SEED = 1
 CMIM_HZ = 1e6
 
@@ -27,12 +28,12 @@ SIGMA_RELATIVE = 0.15
 CORRELATION_LIMIT = 4 / math.sqrt(COUNT)
 
 
-def draw_deck(kit: Kit, title: str, section: str, elements: list[str], analysis: str, values: list[str]) -> str:
+def draw_deck(kit: Kit, title: str, section: str, elements: list[str], analysis: str, values: list[str], seed: int) -> str:
     """A deck of many instances that prints value_0, value_1 and so on, one per instance."""
     return "\n".join([
         title,
         *ngspice.corner_lines(kit, section, section),
-        f".option seed={SEED}",
+        f".option seed={seed}",
         *elements,
         ".control",
         "set num_threads=1",
@@ -46,24 +47,24 @@ def draw_deck(kit: Kit, title: str, section: str, elements: list[str], analysis:
     ])
 
 
-def rppd_deck(kit: Kit, w_um: float, l_um: float, section: str, count: int = COUNT) -> str:
+def rppd_deck(kit: Kit, w_um: float, l_um: float, section: str, count: int = COUNT, seed: int = SEED) -> str:
     # Measure from terminal to terminal, so the ends count as in the schematic
     elements = []
     for index in range(count):
         elements += [f"v{index} n{index} 0 dc 1", f"x{index} n{index} 0 0 rppd w={w_um:.3f}u l={l_um:.3f}u"]
     values = [f"let value_{index} = -1 / i(v{index})" for index in range(count)]
     title = f"{count} rppd {w_um:.3f} x {l_um:.3f} um, res_{section}"
-    return draw_deck(kit, title, section, elements, "op", values)
+    return draw_deck(kit, title, section, elements, "op", values, seed)
 
 
-def cmim_deck(kit: Kit, side_um: float, section: str, count: int = COUNT) -> str:
+def cmim_deck(kit: Kit, side_um: float, section: str, count: int = COUNT, seed: int = SEED) -> str:
     # Take C from the impedance's imaginary part, so the 55 mohm series resistor drops out
     elements = []
     for index in range(count):
         elements += [f"v{index} n{index} 0 dc 0 ac 1", f"x{index} n{index} 0 cap_cmim w={side_um:.3f}u l={side_um:.3f}u"]
     values = [f"let value_{index} = 1 / (2 * pi * {CMIM_HZ:g} * imag(1 / i(v{index})))" for index in range(count)]
     title = f"{count} cap_cmim {side_um:.3f} um square, cap_{section}"
-    return draw_deck(kit, title, section, elements, f"ac lin 1 {CMIM_HZ:g} {CMIM_HZ:g}", values)
+    return draw_deck(kit, title, section, elements, f"ac lin 1 {CMIM_HZ:g} {CMIM_HZ:g}", values, seed)
 
 
 def values_of(results: dict[str, float], count: int) -> Real:
@@ -120,24 +121,24 @@ def compare(relative: Real, predicted: mismatch.DrawStats) -> None:
     assert abs(sigma / predicted.sigma - 1) <= SIGMA_RELATIVE
 
 
-def check_rppd(folder: Path, kit: Kit, label: str, w_um: float, l_um: float) -> None:
+def check_rppd(folder: Path, kit: Kit, label: str, w_um: float, l_um: float, seed: int) -> None:
     # Measure without and with mismatch
     typical = measure(rppd_deck(kit, w_um, l_um, "typ"), folder / "typ", kit)
-    drawn = measure(rppd_deck(kit, w_um, l_um, "typ_mismatch"), folder / "typ_mismatch", kit)
+    drawn = measure(rppd_deck(kit, w_um, l_um, "typ_mismatch", seed=seed), folder / "typ_mismatch", kit)
     print(
         f"{label}: rppd {w_um:.3f} x {l_um:.3f} um, typical {typical[0]:.4f} ohm in ngspice at 1 V"
-        f" ({rppd_ohm(w_um, l_um):.4f} ohm by kit.rppd_ohm), {drawn.size} draws at seed {SEED}"
+        f" ({rppd_ohm(w_um, l_um):.4f} ohm by kit.rppd_ohm), {drawn.size} draws at seed {seed}"
     )
     compare(relative_draws(typical, drawn), mismatch.rppd_stats(w_um, l_um))
 
 
-def check_cmim(folder: Path, kit: Kit, label: str, side_um: float) -> None:
+def check_cmim(folder: Path, kit: Kit, label: str, side_um: float, seed: int) -> None:
     # Measure without and with mismatch
     typical = measure(cmim_deck(kit, side_um, "typ"), folder / "typ", kit)
-    drawn = measure(cmim_deck(kit, side_um, "typ_mismatch"), folder / "typ_mismatch", kit)
+    drawn = measure(cmim_deck(kit, side_um, "typ_mismatch", seed=seed), folder / "typ_mismatch", kit)
     print(
         f"{label}: cap_cmim {side_um:.3f} um square, typical {typical[0] * 1e15:.4f} fF in ngspice"
-        f" ({cmim_farad(side_um, side_um) * 1e15:.4f} fF by kit.cmim_farad), {drawn.size} draws at seed {SEED}"
+        f" ({cmim_farad(side_um, side_um) * 1e15:.4f} fF by kit.cmim_farad), {drawn.size} draws at seed {seed}"
     )
     compare(relative_draws(typical, drawn), mismatch.cmim_stats(side_um))
 
@@ -145,17 +146,17 @@ def check_cmim(folder: Path, kit: Kit, label: str, side_um: float) -> None:
 @pytest.mark.parametrize("stage", [0, 1, 2])
 def test_rppd_of_sized_stage(tmp_path: Path, kit: Kit, sized: Sizing, stage: int) -> None:
     drawn = sized.design.stages[stage]
-    check_rppd(tmp_path, kit, f"stage {stage + 1}", drawn.res_w_um, drawn.res_l_um)
+    check_rppd(tmp_path, kit, f"stage {stage + 1}", drawn.res_w_um, drawn.res_l_um, SEED + stage)
 
 
 def test_rppd_of_kit_notes(tmp_path: Path, kit: Kit) -> None:
     # Compare with kit notes: 1.03 % and 1.10 % sigma of the total, +0.95 % mean
-    check_rppd(tmp_path, kit, "kit notes", 2.6, 0.78)
+    check_rppd(tmp_path, kit, "kit notes", 2.6, 0.78, SEED)
 
 
 @pytest.mark.parametrize("stage", [0, 1, 2])
 def test_cmim_of_sized_stage(tmp_path: Path, kit: Kit, sized: Sizing, stage: int) -> None:
-    check_cmim(tmp_path, kit, f"stage {stage + 1}", sized.design.stages[stage].cap_side_um)
+    check_cmim(tmp_path, kit, f"stage {stage + 1}", sized.design.stages[stage].cap_side_um, SEED + stage)
 
 
 # Break a small deck
