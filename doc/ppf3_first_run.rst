@@ -2,8 +2,10 @@ ppf3 first cut: layout and sign-off run
 =======================================
 
 The first cut of ``ppf3`` uses the stage values of the architecture's ideal model,
-snapped to drawable devices by ``diequad.ppf.design.first_cut``. You rebuild it with
-``make ppf3``. The sizing tool of a later issue replaces these values.
+snapped to drawable devices by ``diequad.ppf.design.first_cut``. The sizer's answer
+has since replaced it as the ``ppf3`` that ``make ppf3`` builds
+(``doc/ppf3_sizing.rst``), and the first cut stays in the package for comparison and
+for the tests of the model.
 
 Design
 ------
