@@ -57,9 +57,6 @@ def run_sizer(request: sizing_mod.Request, kit_name: str, limits: Path, out: Pat
         print("\n".join(sized.lines()))
     if out is not None:
         written = build_views(sized, out, kit)
-        if len(sized.design.stages) == 3:
-            drawn = layout.build(sized.design)
-            print(f"\nlayout {drawn.outline.width:.2f} um x {drawn.outline.height:.2f} um = {drawn.area_um2:.0f} um2", file=report)
         print(f"wrote {' and '.join(str(path) for path in written)}", file=report)
     return 0
 

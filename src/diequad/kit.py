@@ -134,10 +134,13 @@ def rppd_contact_cuts(w_um: float) -> int:
     return max(1, math.floor((w_um - 2 * CONT_POLY_ENCLOSURE_UM + CONT_SPACE_UM) / pitch + 1e-9))
 
 
+def rppd_extracted_ends_ohm(w_um: float, temp_c: float = TNOM_C) -> float:
+    """Both ends of an rppd as the extracted netlist holds them: postsim ends plus Magic's contact cuts."""
+    return rppd_ends_ohm(w_um, temp_c, postsim=True) + 2 * CONT_CUT_OHM / rppd_contact_cuts(w_um)
+
+
 def rppd_extracted_ohm(w_um: float, l_um: float, corner: str = "typ", temp_c: float = TNOM_C) -> float:
-    """An rppd as the extracted netlist holds it: postsim ends plus Magic's contact cuts."""
-    contacts = 2 * CONT_CUT_OHM / rppd_contact_cuts(w_um)
-    return rppd_body_ohm(w_um, l_um, corner, temp_c) + rppd_ends_ohm(w_um, temp_c, postsim=True) + contacts
+    return rppd_body_ohm(w_um, l_um, corner, temp_c) + rppd_extracted_ends_ohm(w_um, temp_c)
 
 
 def cmim_bottom_plate_farad(side_um: float) -> float:

@@ -69,10 +69,7 @@ def resistor_length(w_um: float, target_ohm: float, extracted: bool = False, gri
     ends and Magic's contact cuts. With grid=False the length is not snapped,
     which the sizer's optimiser uses between grid points.
     """
-    if extracted:
-        ends = kit.rppd_extracted_ohm(w_um, kit.RPPD_MIN_UM) - kit.rppd_body_ohm(w_um, kit.RPPD_MIN_UM)
-    else:
-        ends = kit.rppd_ends_ohm(w_um)
+    ends = kit.rppd_extracted_ends_ohm(w_um) if extracted else kit.rppd_ends_ohm(w_um)
     length = 1.0
     for _ in range(20):
         series = ResistorUnit(w_um, max(length, kit.RPPD_MIN_UM)).series_ohm

@@ -38,7 +38,7 @@ def rppd_body_factors(w_um: float, l_um: float, counts: Real) -> Real:
     if n.shape[-1:] != (3,):
         raise ValueError(f"rppd draws need three sigma counts each, got shape {n.shape}")
     width = w_um + RPPD_INSTANCE_DW_UM
-    conducting = width + kit.RPPD_DW_UM - RPPD_INSTANCE_DW_UM
+    conducting = w_um + kit.RPPD_DW_UM
     sheet = np.exp(0.01 * n[..., 0] * RPPD_SMM_RSH_PCT / math.sqrt(l_um * width))
     wide = (conducting + n[..., 1] * RPPD_SMM_W_UM / math.sqrt(l_um)) / conducting
     long = (l_um + n[..., 2] * RPPD_SMM_L_UM / math.sqrt(width)) / l_um
