@@ -6,10 +6,11 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from diequad import cli, irr, kit
-from diequad.ppf import layout, model, sizing
+from diequad.ppf import layout, mismatch, model, sizing
 from diequad.ppf.model import Bench, Corner, Figures
 from diequad.ppf.sizing import CornerFigures, Request, SizingError
 
@@ -46,7 +47,7 @@ def test_default_answer(sized: sizing.Sizing, spec: sizing.Spec) -> None:
     assert sized.mismatch.samples >= 10_000 and sized.mismatch.p001_dbc >= spec.irr_mismatch_dbc
 
     # Highest pole first, and the impedance rising towards the output
-    rows = sized.stage_rows()
+    rows = sizing.stage_rows(sized.design)
     assert rows[0]["pole_hz"] > rows[1]["pole_hz"] > rows[2]["pole_hz"]
     assert rows[0]["r_ohm"] < rows[1]["r_ohm"] < rows[2]["r_ohm"]
     for stage in sized.design.stages:
@@ -222,3 +223,20 @@ def test_json_answer(sized: sizing.Sizing, monkeypatch: pytest.MonkeyPatch, caps
     assert answer["predicted"]["irr_min_dbc"] == worst.irr_min_dbc.value
     assert answer["predicted"]["loss_db"] == worst.loss_db.value
     assert answer["mismatch"]["irr_p001_dbc"] == sized.mismatch.p001_dbc
+
+
+def test_loss_point_joins_the_band() -> None:
+    # 121 points from 0.95 GHz to 2.15 GHz hold 1.5 GHz; the geometric centre of 2.4 GHz to 2.5 GHz is not on its grid
+    assert Bench().band().size == 121
+    request = Request(band_hz=(2.4e9, 2.5e9))
+    points = request.bench().band()
+    print(f"loss at {request.bench().loss_hz:.6g} Hz, {points.size} points")
+    assert points.size == 122 and np.any(np.abs(points - math.sqrt(2.4e9 * 2.5e9)) < 1.0)
+    assert np.all(np.diff(points) > 0)
+
+
+def test_mismatch_prediction_refuses_bad_draws(sized: sizing.Sizing) -> None:
+    with pytest.raises(ValueError, match="at least one sample"):
+        mismatch.predict(sized.design, Corner("tt"), samples=0)
+    with pytest.raises(ValueError, match="three sigma counts"):
+        mismatch.rppd_body_factors(1.0, 2.0, np.zeros((5, 2)))

@@ -135,7 +135,7 @@ def predict(
     for start in range(0, samples, CHUNK):
         part = slice(start, min(start + CHUNK, samples))
         _, outputs = model.solve_branches(stages, r_ohm[part], c_farad[part], freqs, bench)
-        ratio = (outputs["I_P"] - outputs["I_N"]) / (outputs["Q_P"] - outputs["Q_N"])
-        values = irr.irr_array(np.abs(ratio), np.degrees(np.angle(ratio * -1j)))
+        amp_db, phase_deg = model.errors_of(outputs["I_P"] - outputs["I_N"], outputs["Q_P"] - outputs["Q_N"])
+        values = irr.irr_array(10 ** (amp_db / 20), phase_deg)
         least[part] = np.min(values, axis=1)
     return MismatchPrediction(corner.name, samples, seed, least)

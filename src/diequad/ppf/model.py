@@ -230,10 +230,21 @@ def solve_branches(
 
 def errors(response: Response) -> tuple[Real, Real]:
     """Amplitude error in dB and signed phase error in degrees of V_I against V_Q."""
-    ratio = response.vi / response.vq
+    return errors_of(response.vi, response.vq)
+
+
+def errors_of(vi: Complex, vq: Complex) -> tuple[Real, Real]:
+    """The same for output arrays of any shape, such as mismatch samples by frequency."""
+    ratio = vi / vq
     amp_db = 20 * np.log10(np.abs(ratio))
     phase_deg = np.degrees(np.angle(ratio * -1j))
     return np.asarray(amp_db, dtype=np.float64), np.asarray(phase_deg, dtype=np.float64)
+
+
+def loss_db(response: Response, hz: float) -> float:
+    """Loss of the weaker of V_I and V_Q at one point of the sweep."""
+    at = response.at(hz)
+    return float(-20 * np.log10(min(abs(response.vi[at]), abs(response.vq[at]))))
 
 
 def difference(reference: Response, other: Response) -> tuple[float, float]:
@@ -250,14 +261,12 @@ def difference(reference: Response, other: Response) -> tuple[float, float]:
 
 def figures_of(band: Response, bench: Bench = Bench()) -> Figures:
     """The four figures over a sweep that holds the loss frequency as one of its points."""
-    at = band.at(bench.loss_hz)
     amp_db, phase_deg = errors(band)
-    weakest = min(abs(band.vi[at]), abs(band.vq[at]))
     return Figures(
         amp_imbalance_db=float(np.max(np.abs(amp_db))),
         phase_error_deg=float(np.max(np.abs(phase_deg))),
         irr_min_dbc=float(np.min(irr.irr_array(10 ** (amp_db / 20), phase_deg))),
-        loss_db=float(-20 * np.log10(weakest)),
+        loss_db=loss_db(band, bench.loss_hz),
     )
 
 

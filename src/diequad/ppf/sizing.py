@@ -339,8 +339,7 @@ def _worst_loss(design: PpfDesign, corners: Sequence[Corner], bench: Bench) -> f
     worst = -math.inf
     for corner in corners:
         response = model.transfer(model.kit_stages(design, corner), [bench.loss_hz], bench)
-        weakest = min(abs(response.vi[0]), abs(response.vq[0]))
-        worst = max(worst, -20 * math.log10(weakest))
+        worst = max(worst, model.loss_db(response, bench.loss_hz))
     return worst
 
 
@@ -431,12 +430,8 @@ def paper_design() -> PpfDesign:
     """The Ka-band paper's set drawn on the kit, for comparison only."""
     side = kit.cmim_side_for(PAPER_C_FARAD)
     farad = kit.cmim_farad(side, side)
-    stages = []
-    for index, ohm in enumerate(PAPER_R_OHM):
-        pole = 1 / (2 * math.pi * ohm * farad)
-        unit = snap_resistor(ohm, MIN_BODY_UM2, extracted=True)
-        stages.append(DrawnStage(index, StageTarget(pole / 1e9, farad * 1e15, ohm), side, unit))
-    return PpfDesign(tuple(stages))
+    poles = [1 / (2 * math.pi * ohm * farad) for ohm in PAPER_R_OHM]
+    return draw(poles, [PAPER_C_FARAD] * len(poles), MIN_BODY_UM2)
 
 
 @dataclass(frozen=True)
@@ -514,7 +509,7 @@ class Sizing:
                 "lo_phase_deg": self.request.lo_phase_deg,
             },
             "budget": {"amp_imbalance_db": self.budget.amp_db, "phase_error_deg": self.budget.phase_deg},
-            "stages": self.stage_rows(),
+            "stages": stage_rows(self.design),
             "predicted": {
                 **worst.as_dict(),
                 "worst_corner": {name: getattr(worst, name).corner for name in model.FIGURE_NAMES},
@@ -536,15 +531,30 @@ class Sizing:
         return result
 
 
-def table_lines(design: PpfDesign) -> list[str]:
-    out = ["  stage  pole GHz   C fF  side um   R ohm  rppd w x l um    series ohm"]
+def stage_rows(design: PpfDesign) -> list[dict[str, float]]:
+    """Each stage at typical, 27 C, with R as the extracted netlist holds it."""
+    rows = []
     for stage in design.stages:
         ohm = stage.extracted_ohm()
         farad = stage.capacitor_farad()
-        pole = 1 / (2 * math.pi * ohm * farad)
+        rows.append({
+            "pole_hz": 1 / (2 * math.pi * ohm * farad),
+            "r_ohm": ohm,
+            "c_farad": farad,
+            "w_um": stage.res_w_um,
+            "l_um": stage.res_l_um,
+            "side_um": stage.cap_side_um,
+            "series_ohm": stage.unit.series_ohm,
+        })
+    return rows
+
+
+def table_lines(design: PpfDesign) -> list[str]:
+    out = ["  stage  pole GHz   C fF  side um   R ohm  rppd w x l um    series ohm"]
+    for number, row in enumerate(stage_rows(design), start=1):
         out.append(
-            f"  {stage.index + 1:>5}  {pole / 1e9:8.3f}  {farad * 1e15:5.1f}  {stage.cap_side_um:7.3f}"
-            f"  {ohm:6.1f}  {stage.res_w_um:5.2f} x {stage.res_l_um:5.3f}  {stage.unit.series_ohm:10.2f}"
+            f"  {number:>5}  {row['pole_hz'] / 1e9:8.3f}  {row['c_farad'] * 1e15:5.1f}  {row['side_um']:7.3f}"
+            f"  {row['r_ohm']:6.1f}  {row['w_um']:5.2f} x {row['l_um']:5.3f}  {row['series_ohm']:10.2f}"
         )
     return out
 
