@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all ppf3 views test pytest mypy signoff figures pending lock clean
+.PHONY: all ppf3 views check-layout test pytest mypy signoff figures pending lock clean
 
 all: ppf3
 
@@ -20,6 +20,10 @@ ppf3: $(STAMP)
 	$(BIN)/diequad ppf3 --out build/ppf3
 
 views: ppf3
+
+# R-C path lengths, via counts and the ground strap, read from the GDS
+check-layout: views
+	$(BIN)/diequad check-layout build/ppf3/ppf3.gds
 
 pytest: $(STAMP)
 	$(BIN)/pytest -q -s
@@ -46,7 +50,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: views pytest mypy signoff pending
+test: views pytest mypy check-layout signoff pending
 
 # Copy the locked specification; CI never runs this
 lock:

@@ -13,7 +13,7 @@ from typing import Any, NoReturn
 from diequad import irr
 from diequad import kit as kitmod
 from diequad import spice
-from diequad.ppf import bandwidth, gds, layout
+from diequad.ppf import bandwidth, check, gds, layout
 from diequad.ppf import sizing as sizing_mod
 
 LIMITS = Path("signoff/ppf3.limits.toml")
@@ -86,6 +86,13 @@ def print_irr(args: argparse.Namespace) -> int:
     return 0
 
 
+def check_layout(gds_path: Path, cell: str | None) -> int:
+    report = check.check_layout(gds_path, cell)
+    print(f"layout check of {gds_path}")
+    print("\n".join(report.lines()))
+    return 0 if report.passed else 1
+
+
 def print_bandwidths() -> int:
     centre = math.sqrt(0.95e9 * 2.15e9)
     print(f"ideal stages, equal capacitors, ideal drive, open outputs, centred on {centre / 1e9:.3f} GHz")
@@ -156,6 +163,10 @@ def main(argv: list[str] | None = None) -> int:
 
     commands.add_parser("bandwidths", help="ideal 1- to 4-stage bandwidths beside the paper's")
 
+    layout_check = commands.add_parser("check-layout", help="R-C path lengths, via counts and the ground strap of a drawn filter")
+    layout_check.add_argument("gds", type=Path, metavar="GDS")
+    layout_check.add_argument("--cell", help="the filter's cell (default: the only top cell)")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "ppf3":
@@ -166,7 +177,9 @@ def main(argv: list[str] | None = None) -> int:
             return print_irr(args)
         if args.command == "bandwidths":
             return print_bandwidths()
-    except (kitmod.KitError, irr.IrrError, ValueError) as error:  # SizingError is a ValueError
+        if args.command == "check-layout":
+            return check_layout(args.gds, args.cell)
+    except (kitmod.KitError, irr.IrrError, ValueError) as error:  # SizingError and LayoutError are ValueErrors
         print(f"diequad: {error}", file=sys.stderr)
         return 2
     return 1
