@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all ppf3 views test pytest mypy signoff figures pending lock clean
+.PHONY: all ppf3 views test pytest mypy signoff figures crossings pending lock clean
 
 all: ppf3
 
@@ -41,6 +41,12 @@ figures:
 			| awk '{ printf "  %s %.4f", $$1, $$3 }'; \
 		echo; \
 	done
+
+# Crossed rppd and MIM corners beside typical, never run by CI
+CROSSINGS := tt,low_r_high_c_cold,low_r_high_c_room,low_r_high_c_hot,high_r_low_c_cold,high_r_low_c_room,high_r_low_c_hot
+
+crossings: views
+	signoff sim benches/ppf3_crossings.toml ac --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
 pending:
 	@echo "signoff/pending:"
