@@ -361,4 +361,5 @@ What was not run
   off.
 - The sizer's optimiser is a local search from a fixed start. It is not shown to find
   the best poles or impedances, only a set that holds the budget.
-- The corner-crossing run was not made for the sized filter.
+- The crossed rppd and MIM corners are not part of the sign-off. They were run once
+  outside it, in ``doc/ppf3_crossings.rst``.

@@ -15,6 +15,7 @@ Each command sets up its own virtual environment in `.venv` on first use.
 |---|---|
 | `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist and GDS) and prints its stage values (about 20 s) |
 | `make test` | rebuilds every layout and netlist, runs pytest and mypy, runs `signoff run` on every configuration, and prints `signoff/pending` |
+| `make crossings` | runs the ac bench on the extracted `ppf3` at typical and at the six crossed rppd and MIM corners of `benches/ppf3_crossings.toml` (about 25 s, never run by CI, see `doc/ppf3_crossings.rst`) |
 
 `.ci/run` calls `make test` after checking that the tools below are on the machine.
 
@@ -56,5 +57,5 @@ each, and CI prints it. No release is cut while it holds a row.
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
-| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`), the sizer and its sign-off run (`ppf3_sizing.rst`) and the first cut's run (`ppf3_first_run.rst`) |
+| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`), the sizer and its sign-off run (`ppf3_sizing.rst`), the crossed rppd and MIM corners (`ppf3_crossings.rst`) and the first cut's run (`ppf3_first_run.rst`) |
 | `build/` | everything generated; never committed |
