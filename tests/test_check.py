@@ -194,6 +194,28 @@ def test_outputs_shorted(tmp_path: Path, sized_gds: Path, sized_report: check.La
     assert "I_P and Q_P are one net" in report.problems
 
 
+def test_input_under_a_plate(tmp_path: Path, sized_gds: Path) -> None:
+    # Drop from the IN_P feed to Metal4 and run under a stage-3 capacitor, the case of review R6
+    drawn = db.Layout()
+    drawn.read(str(sized_gds))
+    top = drawn.top_cell()
+    labels = [shape for shape in top.shapes(drawn.layer(67, gds.LABEL_DATATYPE)).each() if shape.is_text() and shape.text_string == "IN_P"]
+    start = labels[0].text_trans.disp
+    last = max((instance for instance in top.each_inst() if instance.cell.name.startswith("cmim")), key=lambda instance: instance.bbox().right)
+    under = last.bbox().center()
+    via = db.Box(start.x - 95, start.y - 95, start.x + 95, start.y + 95)
+    top.shapes(drawn.layer(*gds.LAYERS["Via4"])).insert(via)
+    metal4 = top.shapes(drawn.layer(*gds.LAYERS["Metal4"]))
+    metal4.insert(db.Box(start.x - 500, start.y - 500, under.x + 500, start.y + 500))
+    metal4.insert(db.Box(under.x - 500, start.y - 500, under.x + 500, under.y))
+    path = tmp_path / "under.gds"
+    drawn.write(str(path))
+    report = check.check_layout(path)
+    print(report.problems)
+    assert report.problems and all(problem.startswith("IN_P passes over or under C3") for problem in report.problems)
+    assert all(problem.endswith("on Metal4") for problem in report.problems)
+
+
 def run_check(gds_path: Path, *extra: str) -> subprocess.CompletedProcess[str]:
     assert DIEQUAD.is_file(), f"{DIEQUAD} is missing; run make ppf3 to install the package"
     print(f"run diequad check-layout {gds_path} {' '.join(extra)}")
@@ -261,3 +283,5 @@ def test_named_cell(sized_gds: Path) -> None:
     print(done.stderr.strip())
     assert done.returncode == 2 and "holds 0 rppd and 0 cmim devices" in done.stderr
     assert run_check(sized_gds, "--cell", "ppf3").returncode == 0
+    absent = run_check(sized_gds, "--cell", "nocell")
+    assert absent.returncode == 2 and "has no cell nocell" in absent.stderr

@@ -368,7 +368,35 @@ def check_layout(path: Path, cell: str | None = None) -> LayoutReport:
         report.straps = find_straps(extraction, ring)
     else:
         problems.append("the stage-1 centre node is not joined to the VSS ring")
+
+    # Wires of other nets over or under a capacitor
+    names = {inputs[1]: "the stage-1 centre node"}
+    names.update({extraction.label_net(label): label for label in (*INPUT_LABELS, *OUTPUTS, "VSS")})
+    plates = {}
+    for i, chain in enumerate(complete):
+        for depth, resistor in enumerate(chain.resistors):
+            stage = stage_count - depth
+            node = extraction.resistors[resistor].nets[chain.node_heads[depth]]
+            names.setdefault(node, f"s{stage}_b{i}")
+            plates[chain.capacitors[depth]] = f"C{stage}{i}"
+    problems += crossings(extraction, plates, names)
     return report
+
+
+def crossings(extraction: Extraction, plates: dict[int, str], names: dict[int, str]) -> list[str]:
+    """Metal of any net but a capacitor's own two inside the footprint of its bottom plate."""
+    problems = []
+    circuit = extraction.l2n.netlist().circuit_by_name(extraction.top.name)
+    for index, capacitor in enumerate(extraction.capacitors):
+        own = set(capacitor.nets.values())
+        for net in circuit.each_net():
+            if net.cluster_id in own:
+                continue
+            for layer in STACK:
+                if not (extraction.l2n.shapes_of_net(net, extraction.layers[layer], True) & capacitor.bottom).is_empty():
+                    name = names.get(net.cluster_id, "a net of no device")
+                    problems.append(f"{name} passes over or under {plates[index]} on {layer}")
+    return problems
 
 
 def judge_stage(figures: list[PathFigure]) -> list[str]:

@@ -25,7 +25,9 @@ TOPMETAL1_MIN_UM = 1.64
 WIRE_UM = 1.70
 PATH_UM = 2.0
 
-# MIM: Metal5 reaches 0.6 um beyond the MIM, and the PCell's TopMetal1 stops 0.55 um inside it
+# MIM: Metal5 reaches 0.6 um beyond the MIM. The PCell's TopMetal1 starts inside the MIM
+# by 0.06 um to 0.565 um in a sweep of sides from 5 um to 30 um, so wires that land
+# on it reach 0.55 um inside the MIM and 0.5 um more.
 MIM_M5_MARGIN_UM = 0.60
 MIM_TM1_INSET_UM = 0.55
 

@@ -14,7 +14,8 @@ Each command sets up its own virtual environment in `.venv` on first use.
 | command | what it does |
 |---|---|
 | `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist and GDS) and prints its stage values (about 20 s) |
-| `make test` | rebuilds every layout and netlist, runs pytest and mypy, runs `signoff run` on every configuration, and prints `signoff/pending` |
+| `make test` | rebuilds every layout and netlist, runs pytest, mypy and the layout check, runs `signoff run` on every configuration, and prints `signoff/pending` |
+| `make check-layout` | builds `ppf3` and measures its R-C path lengths, via counts and ground strap from the GDS (see `doc/ppf3_layout_check.rst`) |
 | `make crossings` | runs the ac bench on the extracted `ppf3` at typical and at the six crossed rppd and MIM corners of `benches/ppf3_crossings.toml` (about 25 s, never run by CI, see `doc/ppf3_crossings.rst`) |
 
 `.ci/run` calls `make test` after checking that the tools below are on the machine.
@@ -28,6 +29,7 @@ The package also installs the `diequad` command in `.venv/bin`.
 | `diequad irr --amp-db A --phase-deg P` | the image-rejection ratio for those I/Q errors, with `--lo-amp-db` and `--lo-phase-deg` for LO errors |
 | `diequad irr --target T` | the largest amplitude error and the largest phase error that still give T dBc |
 | `diequad bandwidths` | the ideal 1- to 4-stage bandwidths for 0.2 dB and 1 deg, beside the paper's (about 30 s) |
+| `diequad check-layout GDS` | the layout check of a drawn filter: exit 0 when every stage's four R-C paths agree within 0.1 um and in via count and the centre node is strapped to VSS, 1 with the failing path named, 2 on a GDS that is missing, unreadable or not a filter |
 
 ## What the machine must have
 
@@ -57,5 +59,5 @@ each, and CI prints it. No release is cut while it holds a row.
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
-| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`), the sizer and its sign-off run (`ppf3_sizing.rst`), the crossed rppd and MIM corners (`ppf3_crossings.rst`) and the first cut's run (`ppf3_first_run.rst`) |
+| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`), the sizer and its sign-off run (`ppf3_sizing.rst`), the crossed rppd and MIM corners (`ppf3_crossings.rst`), the layout check and the planted faults (`ppf3_layout_check.rst`) and the first cut's run (`ppf3_first_run.rst`) |
 | `build/` | everything generated; never committed |
