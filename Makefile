@@ -5,6 +5,11 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
+# Put this folder's own sources first on the import path. The editable install's
+# .pth names the checkout that made the venv, so a venv copied along with the
+# project would otherwise import the original's sources, unpatched.
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+
 .PHONY: all ppf3 views test pytest mypy signoff figures pending lock clean
 
 all: ppf3

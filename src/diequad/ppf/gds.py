@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import sys
+import tempfile
 from pathlib import Path
 
 from diequad import kit as kitmod
@@ -30,10 +31,19 @@ def load_pcells(kit: kitmod.Kit) -> None:
     for path in kit.klayout_python:
         if str(path) not in sys.path:
             sys.path.append(str(path))
+
+    # Load the library with a temporary folder of its own. It writes each module
+    # that has #ifdef lines to <tmp>/<module>_pre.py and deletes it after the
+    # import, so builds that run at once in one temporary folder break each other.
+    shared = tempfile.tempdir
     try:
-        import sg13g2_pycell_lib  # noqa: F401
+        with tempfile.TemporaryDirectory(prefix="diequad-pcells-") as private:
+            tempfile.tempdir = private
+            import sg13g2_pycell_lib  # noqa: F401
     except ImportError as error:
         raise kitmod.KitError(f"the SG13_dev PCell library did not load from {kit.klayout_python[0]}: {error}") from error
+    finally:
+        tempfile.tempdir = shared
 
 
 def write_gds(drawing: Drawing, cell_name: str, path: Path, kit: kitmod.Kit) -> None:
