@@ -89,7 +89,8 @@ class LayoutReport:
         else:
             lines.append("strap: stage-1 centre node is not joined to the VSS ring")
         lines += [f"FAIL {problem}" for problem in self.problems]
-        lines.append("layout check PASS" if self.passed else f"layout check FAIL ({len(self.problems)} problems)")
+        count = len(self.problems)
+        lines.append("layout check PASS" if self.passed else f"layout check FAIL ({count} problem{'' if count == 1 else 's'})")
         return lines
 
 
