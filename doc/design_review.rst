@@ -28,8 +28,12 @@ names a test or run that exists.
        written. The entry names ``spec``, a second entry halves the capacitor in the
        layout only and expects ``lvs``, and a miss stays listed with its figures. The
        filter is not reshaped to expose the fault.
-     - Not built yet. The fault entries come with the planted faults in a later
-       issue (row ``diequad:ppf3:fault_halved_capacitor``).
+     - ``tests/test_faults.py`` computes the fault at the seven corners with the
+       kit-aware model (1.070 deg and 1.095 deg at the high-RC corners, 0.146 dB
+       at worst). The faults check of ``signoff run`` catches
+       ``halved_i_capacitor`` on the phase row (1.144 deg and 1.170 deg after
+       extraction) and ``halved_i_capacitor_layout`` on ``lvs``, in the run of
+       ``doc/ppf3_layout_check.rst``.
    * - R2
      - About 9 ohm per Via1 to Via4 cut was missing from the sizing model. Two
        six-cut stacks left out put the imbalance at 0.196 dB at high_rc_cold, and
@@ -79,9 +83,10 @@ names a test or run that exists.
        the bottom edge and IN_N from the top edge, and no wire passes over or under
        a capacitor plate of another node. IN_N crosses one TopMetal2 link between
        stage 1 and stage 2 at right angles.
-     - The generated layout (``diequad.ppf.layout``) and the signoff run in
-       ``doc/ppf3_first_run.rst``. The path-length and strap check comes in a later
-       issue (row ``diequad:ppf3:layout_check``).
+     - ``diequad check-layout``, run by ``make test``, fails any metal of another
+       net over or under a capacitor plate, and ``tests/test_check.py`` runs IN_P
+       under a stage-3 capacitor on Metal4 to show it. The coupling that remains is
+       in the extracted netlist of every sign-off run (``doc/ppf3_sizing.rst``).
    * - R7
      - The area budget held 8,000 um2, but a trial placement with the kit's PCells
        came to 17,876 um2 before routing.
@@ -144,9 +149,9 @@ names a test or run that exists.
      - major
      - The target is dropped from the plan. You run more samples with
        ``signoff sim --samples``.
-     - No such target exists in the ``Makefile``. The layout-check issue builds
-       the fault entries that ``signoff`` judges (row
-       ``diequad:ppf3:layout_check``).
+     - No such target exists in the ``Makefile``, and the planted faults are
+       ``[[fault]]`` entries that ``signoff run`` judges. A run of 200 samples with
+       ``signoff sim --samples 200`` is recorded in ``doc/ppf3_sizing.rst``.
    * - T3
      - A body sized so that the first percentile of the IRR just holds the target
        lets 40 of 40 samples hold with a probability of only 0.67. The kit's

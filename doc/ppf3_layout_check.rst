@@ -119,3 +119,106 @@ What the check does not see
   because the wire is looked for on one layer.
 - Devices must be instances of the top cell, as the generator writes them. A flattened
   GDS is read as a cell that is not a filter.
+
+Planted faults
+--------------
+
+Six faults are planted in copies of the project by ``signoff run``, each from a patch
+in ``tests/faults/`` that begins by saying it is a deliberate test bug. Each entry of
+``signoff/ppf3.toml`` names the check that must fail on the copy, and the faults check
+fails when it does not. ``tests/test_faults.py`` applies every patch to a copy of the
+tracked files and measures what it draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - what the patch changes
+     - caught by
+     - what the run of commit 8c84a62 printed
+   * - ``halved_i_capacitor``
+     - stage-1 C(0) (XC10, b0 to the centre node) drawn 19.640 um x 9.820 um in
+       schematic and layout
+     - ``spec:phase_error``
+     - 1.1699 deg at high_rc_hot, 2 of 7 corners past 1.0 deg
+   * - ``halved_i_capacitor_layout``
+     - the same capacitor halved in the layout only
+     - ``lvs``
+     - XC10 is 385.73 um2 in the schematic and 192.86 um2 in the layout
+   * - ``iq_short``
+     - a TopMetal1 bridge from the I_P plate to the Q_P plate of stage 3
+     - ``lvs``
+     - the ports I_P and Q_P are shorted
+   * - ``strap_cut``
+     - the Metal5 strap stops 2 um short of its stack on the VSS ring
+     - ``lvs``
+     - 16 nets in the layout against 15, the centre node apart from VSS
+   * - ``strap_cut_layout_check``
+     - the same cut strap
+     - ``make check-layout``
+     - the stage-1 centre node is not joined to the VSS ring
+   * - ``added_jog``
+     - the Metal5 input wire of R20 steps 0.3 um sideways and back, connectivity
+       unchanged
+     - ``make check-layout``
+     - stage 2 phase 0 (I) input side is 2.600 um
+
+The halved capacitor is a weak fault, because stages 2 and 3 reject most of the image
+that a stage-1 error makes. Before its entry was written, the kit-aware model gave
+its figures at the seven corners, and ``tests/test_faults.py`` keeps them. The
+extracted figures come from the fault copy of the same sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase error (deg), model
+     - phase error (deg), extracted
+     - amplitude imbalance (dB), model
+     - amplitude imbalance (dB), extracted
+   * - tt
+     - 0.5988
+     - 0.64849
+     - 0.1342
+     - 0.12071
+   * - typ_cold
+     - 0.5977
+     - 0.64765
+     - 0.1304
+     - 0.11829
+   * - typ_hot
+     - 0.6121
+     - 0.66220
+     - 0.1400
+     - 0.12440
+   * - low_rc_cold
+     - 0.2310
+     - 0.25816
+     - 0.1120
+     - 0.11480
+   * - low_rc_hot
+     - 0.2366
+     - 0.26383
+     - 0.1138
+     - 0.12119
+   * - high_rc_cold
+     - 1.0695
+     - 1.14414
+     - 0.1367
+     - 0.12228
+   * - high_rc_hot
+     - 1.0947
+     - 1.16994
+     - 0.1460
+     - 0.13147
+
+Only the phase row moves past its limit, at the two high-RC corners, and by 0.144 deg
+and 0.170 deg after extraction. The model reads the phase error 0.03 deg to 0.08 deg
+low at every corner, close to its gap on the clean filter. The amplitude row stays inside 0.2 dB everywhere, so
+an entry on that row would fail the faults check itself. The filter is not reshaped
+to make the fault easier to catch.
+
+The layout check also fails on the halved capacitor's copy, because its R0 node wire
+is carried 2 um further onto the shorter plate, and on the I/Q short, where the
+phases of I_P and Q_P cannot be traced apart. Those two copies were run by hand, and
+no entry names the layout check for them.

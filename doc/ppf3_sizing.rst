@@ -220,6 +220,14 @@ In the 40 mismatch samples at tt the least IRR ranges from 38.94 dBc (sample 19)
 44.43 dBc, with a mean of 42.67 dBc and a standard deviation of 1.40 dB. The first cut
 gave 37.96 dBc to 42.68 dBc with a mean of 41.42 dBc.
 
+You get more samples from ``signoff sim`` with ``--samples``. The run
+``signoff sim signoff/ppf3.toml ac --corner tt --samples 200 -j 3 --out build/mc200``
+on commit c8e59da, whose layout and typical figures equal the sign-off run's, gave a
+least IRR of 37.68 dBc (sample 47) to 44.87 dBc with a standard deviation of 1.51 dB.
+In single samples the amplitude imbalance reached 0.186 dB and the phase error
+0.970 deg. Those two rows are judged at the corners without mismatch, so no row is
+missed, but one sample in 200 came within 0.03 deg of the phase limit.
+
 .. list-table::
    :header-rows: 1
 
