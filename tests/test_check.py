@@ -173,6 +173,36 @@ def test_via_count_differs() -> None:
     assert problems == ["stage 2 phase 1 (Q) node side has vias (4, 4, 4, 4, 2, 0) where phase 0 has (4, 4, 4, 4, 3, 0)"]
 
 
+class Traced:
+    """Nets of a made-up filter, as trace_phase reads them from an extraction."""
+
+    def __init__(self, resistors: list[tuple[int, int]], tops: list[int]) -> None:
+        self.resistors = [check.Resistor((None, None), nets) for nets in resistors]
+        self.capacitors = [check.Capacitor(None, None, {"top": top, "bottom": -1}) for top in tops]
+
+    def label_net(self, text: str) -> int:
+        return 10
+
+
+def test_trace_two_stages() -> None:
+    # Output net 10 holds C0 and R0, whose input net 11 holds C1 and R1 from the input net 12
+    problems: list[str] = []
+    chain = check.trace_phase(Traced([(10, 11), (11, 12)], [10, 11]), "I_P", problems)  # type: ignore[arg-type]
+    print(chain, problems)
+    assert chain is not None and not problems
+    assert (chain.resistors, chain.capacitors, chain.input_net) == ([0, 1], [0, 1], 12)
+
+
+def test_trace_loop_fails() -> None:
+    # R2 leads from net 12 back to the output net, which then holds two resistors; any
+    # loop adds a resistor to a net it has passed, so the count stops the trace
+    problems: list[str] = []
+    chain = check.trace_phase(Traced([(10, 11), (11, 12), (12, 10)], [10, 11, 12]), "I_P", problems)  # type: ignore[arg-type]
+    print(problems)
+    assert chain is None
+    assert problems == ["the net of I_P's phase joins 2 resistors where one belongs"]
+
+
 def test_strap_cut(tmp_path: Path, sized_gds: Path, sized_report: check.LayoutReport) -> None:
     # Cut the Metal5 strap just inside the ring, between its stack and the first quad
     strap = sized_report.straps[0]
