@@ -12,7 +12,7 @@ import pytest
 
 from diequad import kit as kitmod
 from diequad.ppf import check, gds, layout, sizing
-from diequad.ppf.unit import MIM_M5_MARGIN_UM, PATH_UM
+from diequad.ppf.unit import MIM_M5_MARGIN_UM, PATH_UM, VIA_ENCLOSURE_UM, VIA_PITCH_UM, VIA_UM, cuts
 
 DIEQUAD = Path(sys.executable).with_name("diequad")
 DBU = 0.001
@@ -109,6 +109,19 @@ def test_via_counts_by_hand(sized_report: check.LayoutReport, sized: sizing.Sizi
             measured = sized_report.path(number, 0, side).vias
             print(f"stage {number} {side} side vias {measured}, by hand {vias}")
             assert measured == vias
+
+
+def test_strap_by_hand(sized_report: check.LayoutReport, sized: sizing.Sizing) -> None:
+    # The strap's stack fills the ring's left side (RING_UM wide) over the strap's
+    # STRAP_UM height, level with the centre of stage-1 C(2): 3 x 6 cuts a via layer
+    drawn = layout.build(sized.design)
+    x = drawn.outline.x0 + layout.RING_UM / 2
+    y = drawn.quads[0].cap_box(2).cy
+    per_layer = cuts(layout.RING_UM, VIA_UM, VIA_PITCH_UM, VIA_ENCLOSURE_UM) * cuts(layout.STRAP_UM, VIA_UM, VIA_PITCH_UM, VIA_ENCLOSURE_UM)
+    strap = sized_report.straps[0]
+    print(f"strap at ({strap.x_um:.3f}, {strap.y_um:.3f}) um with {strap.vias}, by hand ({x:.3f}, {y:.3f}) um with {per_layer} a layer")
+    assert (strap.x_um, strap.y_um) == pytest.approx((x, y), abs=0.006)
+    assert strap.vias == (per_layer,) * 4 + (0, 0)
 
 
 @pytest.mark.parametrize(
