@@ -43,9 +43,10 @@ Each resistor has two R-C paths.
 
 The stack is the footprint of the Metal1 pad over the resistor's head, taken on every
 layer. The wire is the path's metal on its layer outside the stack and outside the
-devices' own metal, and its routed length is its centre line, which is half its
-perimeter less the two edges where it meets the stack and the plate. The vias are the
-cuts of each via layer inside the stack.
+devices' own metal. Its routed length is its centre line, which is half of its
+perimeter once the two edges where it meets the stack and the plate are taken off, and
+which grows by twice the step of any jog. The vias are the cuts of each via layer
+inside the stack.
 
 The check fails (exit 1) and names the path when
 
@@ -71,7 +72,8 @@ position and cut counts.
 The sized block
 ---------------
 
-``make check-layout`` on commit c8e59da gave the table below for the sized ``ppf3``.
+``make check-layout`` on commits c8e59da and c7d5e98 gave the table below for the
+sized ``ppf3``.
 Every stage has the same via counts on all four phases.
 
 .. list-table::
