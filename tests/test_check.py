@@ -88,9 +88,9 @@ def test_path_length_by_hand(sized_report: check.LayoutReport, sized_gds: Path, 
     side_dbu = round(sized.design.stages[0].cap_side_um / DBU)
     insets = []
     for cell in drawn.each_cell():
-        mim = db.Region(cell.shapes(drawn.layer(36, 0))).bbox()
+        mim = db.Region(cell.shapes(drawn.layer(*check.MIM))).bbox()
         if mim.width() == side_dbu:
-            insets.append((db.Region(cell.shapes(drawn.layer(126, 0))).bbox().left - mim.left) * DBU)
+            insets.append((db.Region(cell.shapes(drawn.layer(*gds.LAYERS["TopMetal1"]))).bbox().left - mim.left) * DBU)
     assert len(insets) == 1
     by_hand = PATH_UM + MIM_M5_MARGIN_UM + insets[0]
     node_side = sized_report.path(1, 0, "node")
@@ -242,7 +242,7 @@ def test_input_under_a_plate(tmp_path: Path, sized_gds: Path) -> None:
     drawn = db.Layout()
     drawn.read(str(sized_gds))
     top = drawn.top_cell()
-    labels = [shape for shape in top.shapes(drawn.layer(67, gds.LABEL_DATATYPE)).each() if shape.is_text() and shape.text_string == "IN_P"]
+    labels = [shape for shape in top.shapes(drawn.layer(gds.LAYERS["Metal5"][0], gds.LABEL_DATATYPE)).each() if shape.is_text() and shape.text_string == "IN_P"]
     start = labels[0].text_trans.disp
     last = max((instance for instance in top.each_inst() if instance.cell.name.startswith("cmim")), key=lambda instance: instance.bbox().right)
     under = last.bbox().center()
@@ -279,7 +279,7 @@ def other_cell(path: Path) -> Path:
     drawn = db.Layout()
     drawn.dbu = DBU
     cell = drawn.create_cell("inverter")
-    cell.shapes(drawn.layer(8, 0)).insert(db.Box(0, 0, 2000, 1000))
+    cell.shapes(drawn.layer(*gds.LAYERS["Metal1"])).insert(db.Box(0, 0, 2000, 1000))
     drawn.write(str(path))
     return path
 
@@ -287,7 +287,7 @@ def other_cell(path: Path) -> Path:
 def two_tops(path: Path, sized_gds: Path) -> Path:
     drawn = db.Layout()
     drawn.read(str(sized_gds))
-    drawn.create_cell("spare").shapes(drawn.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    drawn.create_cell("spare").shapes(drawn.layer(*gds.LAYERS["Metal1"])).insert(db.Box(0, 0, 1000, 1000))
     drawn.write(str(path))
     return path
 
@@ -295,7 +295,7 @@ def two_tops(path: Path, sized_gds: Path) -> Path:
 def unlabelled(path: Path, sized_gds: Path) -> Path:
     drawn = db.Layout()
     drawn.read(str(sized_gds))
-    drawn.top_cell().shapes(drawn.layer(126, gds.LABEL_DATATYPE)).clear()
+    drawn.top_cell().shapes(drawn.layer(gds.LAYERS["TopMetal1"][0], gds.LABEL_DATATYPE)).clear()
     drawn.write(str(path))
     return path
 

@@ -79,9 +79,10 @@ class LayoutReport:
             lines.append(f"{figure.stage:5d}  {figure.phase:5d}  {figure.pair:>4s}  {figure.side:6s}  {figure.length_um:9.3f}  {counts}")
         for stage in range(1, self.stage_count + 1):
             for side in SIDES:
-                pair = pair_lengths(self.paths, stage, side)
-                if pair is not None:
-                    lines.append(f"stage {stage} {side} side: I pair {pair[0]:.3f} um, Q pair {pair[1]:.3f} um")
+                chosen = [f for f in self.paths if f.stage == stage and f.side == side]
+                if len(chosen) == PHASES:
+                    pairs = pair_lengths(chosen)
+                    lines.append(f"stage {stage} {side} side: I pair {pairs['I']:.3f} um, Q pair {pairs['Q']:.3f} um")
         if self.centre_joined:
             for strap in self.straps:
                 counts = ", ".join(f"{name} {count}" for name, count in zip(VIAS, strap.vias) if count)
@@ -94,11 +95,9 @@ class LayoutReport:
         return lines
 
 
-def pair_lengths(paths: list[PathFigure], stage: int, side: str) -> tuple[float, float] | None:
-    chosen = [figure for figure in paths if figure.stage == stage and figure.side == side]
-    if len(chosen) != PHASES:
-        return None
-    return (sum(f.length_um for f in chosen if f.pair == "I"), sum(f.length_um for f in chosen if f.pair == "Q"))
+def pair_lengths(figures: list[PathFigure]) -> dict[str, float]:
+    """Total length of the I pair (phases 0 and 2) and of the Q pair (1 and 3)."""
+    return {pair: sum(f.length_um for f in figures if f.pair == pair) for pair in ("I", "Q")}
 
 
 @dataclass(frozen=True)
@@ -413,7 +412,7 @@ def judge_stage(figures: list[PathFigure]) -> list[str]:
     for figure in figures:
         if figure.vias != figures[0].vias:
             problems.append(f"{figure.name} has vias {figure.vias} where phase {figures[0].phase} has {figures[0].vias}")
-    pairs = {pair: sum(f.length_um for f in figures if f.pair == pair) for pair in ("I", "Q")}
+    pairs = pair_lengths(figures)
     longer, shorter = ("I", "Q") if pairs["I"] >= pairs["Q"] else ("Q", "I")
     difference = pairs[longer] - pairs[shorter]
     if difference > TOLERANCE_UM + 1e-9:
@@ -426,7 +425,7 @@ def find_straps(extraction: Extraction, ring: int) -> list[Strap]:
     """Via stacks that land on the ring's Metal1, each with its cut counts."""
     db = extraction.db
     ring_metal = extraction.net_shapes(ring, "Metal1").merged()
-    layer, point = extraction.labels["VSS"]
+    _, point = extraction.labels["VSS"]
     ring_polygon = ring_metal.interacting(db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)))
     landed = extraction.net_shapes(ring, "Via1") & ring_polygon
     straps = []

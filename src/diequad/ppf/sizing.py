@@ -448,22 +448,6 @@ class Sizing:
     def design(self) -> PpfDesign:
         return self.chosen.design
 
-    def stage_rows(self) -> list[dict[str, float]]:
-        rows = []
-        for stage in self.design.stages:
-            ohm = stage.extracted_ohm()
-            farad = stage.capacitor_farad()
-            rows.append({
-                "pole_hz": 1 / (2 * math.pi * ohm * farad),
-                "r_ohm": ohm,
-                "c_farad": farad,
-                "w_um": stage.res_w_um,
-                "l_um": stage.res_l_um,
-                "side_um": stage.cap_side_um,
-                "series_ohm": stage.unit.series_ohm,
-            })
-        return rows
-
     def lines(self) -> list[str]:
         low, high = self.request.band_hz
         out = [f"PPF sizer: {low / 1e9:g} GHz to {high / 1e9:g} GHz, source {self.request.source_ohm:g} ohm"
