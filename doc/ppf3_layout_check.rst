@@ -222,5 +222,6 @@ to make the fault easier to catch.
 
 The layout check also fails on the halved capacitor's copy, because its R0 node wire
 is carried 2 um further onto the shorter plate, and on the I/Q short, where the
-phases of I_P and Q_P cannot be traced apart. Those two copies were run by hand, and
-no entry names the layout check for them.
+phases of I_P and Q_P cannot be traced apart. Those two copies were patched, built
+and checked once outside the faults check on commit dc65a7e, and no entry names the
+layout check for them.
