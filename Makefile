@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 # project would otherwise import the original's sources, unpatched.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all ppf3 views check-layout test pytest mypy signoff figures crossings pending lock clean
+.PHONY: all ppf3 gmc_inv views gmid inverter-study check-layout test pytest mypy signoff figures crossings pending lock clean
 
 all: ppf3
 
@@ -24,7 +24,21 @@ $(STAMP): pyproject.toml
 ppf3: $(STAMP)
 	$(BIN)/diequad ppf3 --out build/ppf3
 
-views: ppf3
+# Inverter transconductor cell of the gm-C low-pass, sized from the gm/ID tables
+gmc_inv: $(STAMP)
+	$(BIN)/diequad inverter --out build/gmc_lpf
+
+views: ppf3 gmc_inv
+
+# Regenerate the committed gm/ID tables of sg13_lv_nmos and sg13_lv_pmos
+gmid: $(STAMP)
+	$(BIN)/diequad gmid --out src/diequad/gmc/tables --work build/gmid
+
+# Inverter study of doc/gmc_inverter_study.rst, never run by CI
+inverter-study: $(STAMP)
+	@mkdir -p build
+	$(BIN)/diequad inverter-study --work build/inverter_study > build/inverter_study.txt
+	@cat build/inverter_study.txt
 
 # R-C path lengths, via counts and the ground strap, read from the GDS
 check-layout: views

@@ -15,6 +15,7 @@ from diequad import cli, spice
 from diequad.ppf import bandwidth, sizing
 
 DIEQUAD = Path(sys.executable).with_name("diequad")
+GMC_LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "gmc_lpf.limits.toml"
 
 
 def diequad(args: list[str], environ: dict[str, str]) -> subprocess.CompletedProcess[str]:
@@ -123,3 +124,55 @@ def test_bandwidths_command(
     counts = [line.split()[0] for line in printed.splitlines() if line.split()]
     assert [count for count in counts if count.isdigit()] == ["1", "2", "3", "4"]
     assert "1.480 to  1.690" in printed and "0.600 to  6.470" in printed
+
+
+# gm-C commands: arguments, and the message expected on stderr
+GMC_PROBLEMS = {
+    "gmid on kit nokit": (["gmid", "--kit", "nokit"], "unknown kit 'nokit'"),
+    "gmid into a file": (["gmid", "--out", "/dev/null/tables"], "/dev/null/tables"),
+    "inverter into a file": (["inverter", "--out", "/dev/null/cell"], "/dev/null/cell"),
+    "inverter without tables": (["inverter", "--tables", "no_tables"], "there is no gm/ID table of sg13_lv_nmos at tt"),
+    "inverter with one width": (["inverter", "--wn", "2u"], "give --wn and --wp together"),
+    "inverter with widths and a ratio": (["inverter", "--wn", "2u", "--wp", "4u", "--ratio", "2"], "give --ratio with --gm"),
+    "inverter past its supply": (["inverter", "--vdd", "1.33"], "supply must lie from 0.9 V to 1.32 V"),
+    "inverter with a garbled gm": (["inverter", "--gm", "6mS"], "cannot read '6mS' as a number"),
+    "study without limits": (["inverter-study", "--no-simulate", "--limits", "absent.limits.toml"], "cannot read the corners"),
+}
+
+
+@pytest.mark.parametrize("case", GMC_PROBLEMS)
+def test_gmc_problem(tmp_path: Path, case: str) -> None:
+    args, message = GMC_PROBLEMS[case]
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    work = ["--work", str(run_folder / "work")] if args[0] != "inverter" else []
+    limits = [] if "--limits" in args else ["--limits", str(GMC_LIMITS)]
+    done = subprocess.run(
+        [str(DIEQUAD), *args, *work, *limits], cwd=run_folder, env=dict(os.environ), capture_output=True, text=True, timeout=300
+    )
+    left = sorted(str(path.relative_to(run_folder)) for path in run_folder.rglob("*") if "work" not in path.parts)
+    print(f"{case}: exit {done.returncode}, stderr {done.stderr.strip()!r}, left {left}")
+    assert done.returncode == 2
+    assert done.stderr.startswith("diequad: ") and message in done.stderr
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert left == []
+
+
+def test_inverter_command(tmp_path: Path) -> None:
+    done = diequad(["inverter", "--wn", "2u", "--wp", "4u", "--single", "--out", str(tmp_path)], dict(os.environ))
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    corners = [line.split()[1] for line in done.stdout.splitlines() if line.strip().startswith("table")]
+    assert corners == ["tt", "slow", "slow_cold", "fast", "fast_hot"]
+    netlist = (tmp_path / "gmc_inv.spice").read_text()
+    assert "w=2.000u l=0.130u ng=1" in netlist and "w=4.000u l=0.130u ng=1" in netlist
+
+
+def test_inverter_study_without_ngspice() -> None:
+    done = diequad(["inverter-study", "--no-simulate"], dict(os.environ))
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    assert "ngspice: not run" in done.stdout and "ngspice  " not in done.stdout
+    headings = [line.split(".")[0] for line in done.stdout.splitlines() if line[:2].rstrip(".").isdigit()]
+    assert headings == ["1", "2", "3", "4", "5", "6", "7"]
+    assert "highest bound at slow_cold: L 0.18 um" in done.stdout

@@ -5,18 +5,25 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 from typing import Any, NoReturn
 
 from diequad import irr
 from diequad import kit as kitmod
-from diequad import spice
+from diequad import ngspice, spice
+from diequad.gmc import gmid, inverter, lookup, report
 from diequad.ppf import bandwidth, check, gds, layout
 from diequad.ppf import sizing as sizing_mod
 
 LIMITS = Path("signoff/ppf3.limits.toml")
+GMC_LIMITS = Path("signoff/gmc_lpf.limits.toml")
+
+# About the integrator transconductor of the inverter study's biquad: 20 um of NMOS in ten fingers
+DEFAULT_GM_S = 6e-3
 SI_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnumkMGT]?)")
 SI_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9, "T": 1e12}
 
@@ -101,6 +108,82 @@ def print_bandwidths() -> int:
     return 0
 
 
+def build_gmid(args: argparse.Namespace) -> int:
+    kit = kitmod.load_kit(args.kit)
+    corners = gmid.load_corners(args.limits)
+    written = gmid.build_tables(kit, corners, args.out, args.work, jobs=args.jobs)
+    print(f"wrote {len(written)} tables to {args.out}")
+    return 0
+
+
+def gmc_tables(corners: tuple[gmid.Corner, ...], folder: Path) -> dict[tuple[str, str], lookup.Table]:
+    return lookup.tables_for([corner.name for corner in corners], folder)
+
+
+def ripple_limit(limits: Path) -> float:
+    try:
+        table = tomllib.loads(limits.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise gmid.GmidError(f"cannot read the specification {limits}: {error}") from error
+    for row in table.get("spec", []):
+        if isinstance(row, dict) and row.get("name") == "ripple" and isinstance(row.get("max"), (int, float)):
+            return float(row["max"])
+    raise gmid.GmidError(f"the specification {limits} has no max for the row 'ripple'")
+
+
+def inverter_shape(args: argparse.Namespace, corners: tuple[gmid.Corner, ...], tables: dict[tuple[str, str], lookup.Table]) -> inverter.Shape:
+    """The shape given, or the slow_cold search's length and ratio sized for --gm at the first corner."""
+    if args.ratio is not None and any(value is not None for value in (args.wn, args.wp)):
+        raise gmid.GmidError("give --ratio with --gm, not with --wn and --wp")
+    given = [args.wn, args.wp]
+    if any(value is not None for value in given):
+        if None in given or args.gm is not None:
+            raise gmid.GmidError("give --wn and --wp together, or --gm alone")
+        return inverter.Shape(si_number(args.wn) * 1e6, si_number(args.wp) * 1e6, si_number(args.l) * 1e6 if args.l else 0.13, not args.single)
+    search = next((corner for corner in corners if corner.name == report.SEARCH_CORNER), corners[0])
+    best, _ = inverter.best_shape(tables[("sg13_lv_nmos", search.name)], tables[("sg13_lv_pmos", search.name)], search.vdd_v, gmid.LENGTHS_UM)
+    l_um = si_number(args.l) * 1e6 if args.l else best.l_um
+    ratio = si_number(args.ratio) if args.ratio is not None else best.ratio
+    first = corners[0]
+    gm = si_number(args.gm) if args.gm is not None else DEFAULT_GM_S
+    return inverter.size_for_gm(
+        gm, ratio, l_um, tables[("sg13_lv_nmos", first.name)], tables[("sg13_lv_pmos", first.name)], first.vdd_v, not args.single
+    )
+
+
+def print_inverter(args: argparse.Namespace) -> int:
+    corners = gmid.load_corners(args.limits)
+    tables = gmc_tables(corners, args.tables)
+    shape = inverter_shape(args, corners, tables)
+    kit = kitmod.load_kit(args.kit)
+    print(f"inverter {shape.label()} (PMOS to NMOS ratio {shape.ratio:.2f}) from the tables in {args.tables}")
+    for corner in corners:
+        vdd = corner.vdd_v if args.vdd is None else si_number(args.vdd)
+        print(f"  table    {inverter.predict(shape, tables[('sg13_lv_nmos', corner.name)], tables[('sg13_lv_pmos', corner.name)], vdd).line()}")
+        if args.simulate:
+            folder = args.work / f"{corner.name}_{vdd:g}V"
+            print(f"  ngspice  {inverter.simulate(shape, corner, vdd, folder, kit).line()}")
+    if args.out is not None:
+        path = args.out / f"{inverter.CELL}.spice"
+        spice.write_text(path, inverter.cell_netlist(shape))
+        print(f"wrote {path}")
+    return 0
+
+
+def run_study(args: argparse.Namespace) -> int:
+    corners = gmid.load_corners(args.limits)
+    options = report.Options(
+        corners=corners,
+        tables=gmc_tables(corners, args.tables),
+        ripple_max_db=ripple_limit(args.limits),
+        work=None if args.no_simulate else args.work,
+        jobs=args.jobs,
+        kit=kitmod.load_kit(args.kit),
+    )
+    report.study_lines(options)
+    return 0
+
+
 def size_request(args: argparse.Namespace) -> sizing_mod.Request:
     stages = None
     if args.stages is not None:
@@ -163,6 +246,36 @@ def main(argv: list[str] | None = None) -> int:
 
     commands.add_parser("bandwidths", help="ideal 1- to 4-stage bandwidths beside the paper's")
 
+    sweep = commands.add_parser("gmid", help="sweep sg13_lv_nmos and sg13_lv_pmos in ngspice and write the gm/ID tables")
+    sweep.add_argument("--out", type=Path, default=gmid.TABLES, help="folder for the tables")
+    sweep.add_argument("--work", type=Path, default=Path("build/gmid"), help="run folders, one a sweep")
+    sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="sweeps run at once")
+    sweep.add_argument("--kit", default=kitmod.KIT_NAME)
+    sweep.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners")
+
+    cell = commands.add_parser("inverter", help="the inverter transconductor at every gm-C corner, from the tables and ngspice")
+    cell.add_argument("--wn", metavar="METRE", help="NMOS width (with --wp), such as 2u")
+    cell.add_argument("--wp", metavar="METRE", help="PMOS width (with --wn)")
+    cell.add_argument("--l", metavar="METRE", help="gate length (default: the slow_cold search's with --gm, 0.13u with --wn)")
+    cell.add_argument("--gm", metavar="SIEMENS", help="size the shape for this gm at the first corner (default 6m)")
+    cell.add_argument("--ratio", metavar="WP/WN", help="PMOS to NMOS width ratio with --gm (default: the slow_cold search's)")
+    cell.add_argument("--vdd", metavar="VOLT", help="supply at every corner (default: the corner's own)")
+    cell.add_argument("--single", action="store_true", help="draw each device as one finger (default: folded into fingers near 2 um)")
+    cell.add_argument("--simulate", action="store_true", help="also run the cell in ngspice")
+    cell.add_argument("--work", type=Path, default=Path("build/inverter"), help="run folders for --simulate")
+    cell.add_argument("--out", type=Path, help=f"write the cell's netlist ({inverter.CELL}.spice) here")
+    cell.add_argument("--tables", type=Path, default=gmid.TABLES, help="folder of the gm/ID tables")
+    cell.add_argument("--kit", default=kitmod.KIT_NAME)
+    cell.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners")
+
+    inverter_study = commands.add_parser("inverter-study", help="the inverter's speed bound over the corners and the biquad it allows")
+    inverter_study.add_argument("--no-simulate", action="store_true", help="table figures only, no ngspice runs")
+    inverter_study.add_argument("--work", type=Path, default=Path("build/inverter_study"), help="run folders")
+    inverter_study.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice runs at once")
+    inverter_study.add_argument("--tables", type=Path, default=gmid.TABLES, help="folder of the gm/ID tables")
+    inverter_study.add_argument("--kit", default=kitmod.KIT_NAME)
+    inverter_study.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners and rows")
+
     layout_check = commands.add_parser("check-layout", help="R-C path lengths, via counts and the ground strap of a drawn filter")
     layout_check.add_argument("gds", type=Path, metavar="GDS")
     layout_check.add_argument("--cell", help="the filter's cell (default: the only top cell)")
@@ -179,7 +292,14 @@ def main(argv: list[str] | None = None) -> int:
             return print_bandwidths()
         if args.command == "check-layout":
             return check_layout(args.gds, args.cell)
-    except (kitmod.KitError, irr.IrrError, ValueError) as error:  # SizingError and LayoutError are ValueErrors
+        if args.command in ("gmid", "inverter", "inverter-study"):
+            try:
+                return {"gmid": build_gmid, "inverter": print_inverter, "inverter-study": run_study}[args.command](args)
+            except OSError as error:
+                raise gmid.GmidError(f"{error.filename or ''}: {error.strerror or error}") from error
+            except ngspice.NgspiceError as error:
+                raise gmid.GmidError(str(error)) from error
+    except (kitmod.KitError, irr.IrrError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors
         print(f"diequad: {error}", file=sys.stderr)
         return 2
     return 1

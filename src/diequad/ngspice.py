@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import subprocess
+from collections.abc import Sequence
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,11 @@ from diequad.kit import TNOM_C, Kit
 Real = npt.NDArray[np.float64]
 
 RESULT = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
+
+# OSDI modules of the kit's resistors, and of its transistors with the NQS
+# variant that the MOS library names too
+RESISTOR_MODULES = ("r3_cmc.osdi",)
+MOS_MODULES = ("psp103.osdi", "psp103_nqs.osdi")
 
 # ngspice goes on after control-section errors and skips malformed element
 # lines with a warning, still exiting 0; treat those messages as failures.
@@ -47,16 +53,19 @@ def standalone_deck(
     return "\n".join([title, *corner_lines(kit, res, cap, temp_c), f'.include "{netlist_path}"', body])
 
 
-def execute(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> str:
+def execute(deck: str, folder: Path, kit: Kit, timeout_s: int = 120, modules: Sequence[str] = RESISTOR_MODULES) -> str:
     """Run a deck in batch mode in its own folder and return what ngspice printed."""
     program = shutil.which("ngspice")
     if program is None:
         raise NgspiceError("ngspice is not on PATH")
+    for module in modules:
+        if not (kit.osdi / module).is_file():
+            raise NgspiceError(f"the kit has no OSDI module {kit.osdi / module}")
 
     # Write the deck and a local .spiceinit, so no home .spiceinit takes part
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(f"osdi {kit.osdi / 'r3_cmc.osdi'}\n")
+    (folder / ".spiceinit").write_text("".join(f"osdi {kit.osdi / module}\n" for module in modules))
 
     # Run in batch mode
     try:
@@ -76,9 +85,9 @@ def execute(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> str:
     return done.stdout
 
 
-def run(deck: str, folder: Path, kit: Kit, timeout_s: int = 120) -> dict[str, float]:
+def run(deck: str, folder: Path, kit: Kit, timeout_s: int = 120, modules: Sequence[str] = RESISTOR_MODULES) -> dict[str, float]:
     """Run a deck and collect its name = value lines."""
-    printed = execute(deck, folder, kit, timeout_s)
+    printed = execute(deck, folder, kit, timeout_s, modules)
     results: dict[str, float] = {}
     for line in printed.splitlines():
         match = RESULT.match(line)

@@ -135,3 +135,7 @@ def write_text(path: Path, text: str) -> None:
     partial = path.with_name("partial-" + path.name)
     partial.write_text(text)
     partial.replace(path)
+
+
+def render(template: str, **values: object) -> str:
+    return _environment().get_template(template).render(**values)
