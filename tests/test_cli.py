@@ -158,6 +158,16 @@ def test_gmc_problem(tmp_path: Path, case: str) -> None:
     assert left == []
 
 
+def test_study_with_the_current_row_in_amperes(tmp_path: Path) -> None:
+    limits = tmp_path / "gmc_lpf.limits.toml"
+    limits.write_text(GMC_LIMITS.read_text().replace('max = 6\nstretch = true\nunit = "mA"', 'max = 0.006\nstretch = true\nunit = "A"'))
+    assert 'unit = "A"' in limits.read_text()
+    done = diequad(["inverter-study", "--no-simulate", "--limits", str(limits)], dict(os.environ))
+    print(f"exit {done.returncode}, stderr {done.stderr.strip()!r}")
+    assert done.returncode == 2
+    assert "the row 'supply_current'" in done.stderr and "expected 'mA'" in done.stderr
+
+
 def test_inverter_command(tmp_path: Path) -> None:
     done = diequad(["inverter", "--wn", "2u", "--wp", "4u", "--single", "--out", str(tmp_path)], dict(os.environ))
     print(done.stdout)

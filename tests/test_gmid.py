@@ -47,6 +47,12 @@ def test_weak_inversion_gm_id(corners: dict[str, gmid.Corner], device: str, corn
     )
     assert 0.88 * hand <= ratio[peak] <= 1.01 * hand
 
+    # The short device for reference only
+    short = curve(table, "gm_s_per_um", 0.13, 0.6) / curve(table, "id_a_per_um", 0.13, 0.6)
+    top = int(np.argmax(short))
+    short_slope = 1 + curve(table, "gmb_s_per_um", 0.13, 0.6)[top] / curve(table, "gm_s_per_um", 0.13, 0.6)[top]
+    print(f"  at L 0.13 um the peak is {short[top]:.2f} /V, {short[top] * short_slope * thermal - 1:+.1%} from 1/(n kT/q), not judged")
+
 
 @pytest.mark.parametrize("device", gmid.DEVICES)
 def test_gm_against_the_slope_of_a_second_run(tmp_path: Path, kit: Kit, corners: dict[str, gmid.Corner], device: str) -> None:

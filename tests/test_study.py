@@ -140,6 +140,29 @@ def test_supply_loop(corners: dict[str, gmid.Corner], tables: dict[tuple[str, st
     assert study.supply_for_gm(FILTER_SHAPE, nmos, pmos, 1e-9, 1.3) == (0.9, "floor")
 
 
+def test_largest_scale_for_the_current_row(corners: dict[str, gmid.Corner], tables: dict[tuple[str, str], lookup.Table]) -> None:
+    biquad = study.Biquad(0.864)
+    ordered = list(corners.values())
+    scale, locks = study.largest_scale(FILTER_SHAPE, ordered, tables, 2.9e9, 0.02, biquad, 6e-3)
+    worst = max(locks, key=lambda lock: lock.reach.current_a)
+    wider = study.lock_table(FILTER_SHAPE, ordered, tables, scale * 1.02, 2.9e9, 0.02, biquad)
+    print(f"6 mA allows {scale:.2f} units, {worst.corner} draws {worst.reach.current_a * 1e3:.3f} mA; 2% wider draws {max(lock.reach.current_a for lock in wider) * 1e3:.3f} mA")
+    assert worst.reach.current_a == pytest.approx(6e-3, rel=1e-3)
+    assert max(lock.reach.current_a for lock in wider) > 6e-3
+
+    # The same with the corners in the other order
+    again, _ = study.largest_scale(FILTER_SHAPE, ordered[::-1], tables, 2.9e9, 0.02, biquad, 6e-3)
+    assert again == pytest.approx(scale, rel=1e-4)
+
+    # Limits that no scale in the search meets
+    with pytest.raises(gmid.GmidError, match="already draw more than") as raised:
+        study.largest_scale(FILTER_SHAPE, ordered, tables, 2.9e9, 0.02, biquad, 1e-6)
+    print(f"1 uA: {raised.value}")
+    with pytest.raises(gmid.GmidError, match="still draw less than") as raised:
+        study.largest_scale(FILTER_SHAPE, ordered, tables, 2.9e9, 0.02, biquad, 1.0)
+    print(f"1 A: {raised.value}")
+
+
 def biquad_deck(kit: Kit, corner: gmid.Corner, vdd: float, unit: inverter.Figures, found: study.Reach) -> str:
     """The study's biquad from kit devices, output conductance cancelled as in Nauta's filter."""
     gm, gds, share = unit.gm_s, unit.gds_s, 0.5

@@ -120,15 +120,18 @@ def gmc_tables(corners: tuple[gmid.Corner, ...], folder: Path) -> dict[tuple[str
     return lookup.tables_for([corner.name for corner in corners], folder)
 
 
-def ripple_limit(limits: Path) -> float:
+def row_max(limits: Path, name: str, unit: str) -> float:
     try:
         table = tomllib.loads(limits.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise gmid.GmidError(f"cannot read the specification {limits}: {error}") from error
     for row in table.get("spec", []):
-        if isinstance(row, dict) and row.get("name") == "ripple" and isinstance(row.get("max"), (int, float)):
-            return float(row["max"])
-    raise gmid.GmidError(f"the specification {limits} has no max for the row 'ripple'")
+        value = row.get("max") if isinstance(row, dict) and row.get("name") == name else None
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            if row.get("unit") != unit:
+                raise gmid.GmidError(f"the row {name!r} of {limits} is in {row.get('unit')!r}, expected {unit!r}")
+            return float(value)
+    raise gmid.GmidError(f"the specification {limits} has no max for the row {name!r}")
 
 
 def inverter_shape(args: argparse.Namespace, corners: tuple[gmid.Corner, ...], tables: dict[tuple[str, str], lookup.Table]) -> inverter.Shape:
@@ -175,7 +178,8 @@ def run_study(args: argparse.Namespace) -> int:
     options = report.Options(
         corners=corners,
         tables=gmc_tables(corners, args.tables),
-        ripple_max_db=ripple_limit(args.limits),
+        ripple_max_db=row_max(args.limits, "ripple", "dB"),
+        current_max_a=row_max(args.limits, "supply_current", "mA") * 1e-3,
         work=None if args.no_simulate else args.work,
         jobs=args.jobs,
         kit=kitmod.load_kit(args.kit),

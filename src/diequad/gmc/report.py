@@ -29,6 +29,7 @@ class Options:
     corners: tuple[Corner, ...]
     tables: dict[tuple[str, str], Table]
     ripple_max_db: float
+    current_max_a: float
     work: Path | None = None
     jobs: int = 1
     scales: Sequence[float] = SCALES
@@ -187,4 +188,15 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
                 f"  ripple {study.ripple_db(held.f0_hz, held.q):5.2f} dB  -3 dB {study.f3db_hz(held.f0_hz, held.q) / 1e9:4.2f} GHz"
                 f"  {held.current_a * 1e3:5.2f} mA   untuned at VDD: f0 {untuned.f0_hz / 1e9:4.2f} GHz, {untuned.current_a * 1e3:5.2f} mA"
             )
+
+    # Widest integrators that the current row allows
+    scale, locks = study.largest_scale(shape, options.corners, options.tables, f0_lock, options.dropout_v, biquad, options.current_max_a)
+    worst = max(locks, key=lambda lock: lock.reach.current_a)
+    out(f"  the current row of {options.current_max_a * 1e3:g} mA allows integrators of up to {scale:.1f} units ({worst.corner} draws the most)")
+    for lock in locks:
+        held = lock.reach
+        out(
+            f"    {lock.corner:<10} {lock.supply_v:5.3f} V {lock.state:<9}  f0 {held.f0_hz / 1e9:4.2f} GHz"
+            f"  ripple {study.ripple_db(held.f0_hz, held.q):5.2f} dB  -3 dB {study.f3db_hz(held.f0_hz, held.q) / 1e9:4.2f} GHz  {held.current_a * 1e3:5.2f} mA"
+        )
     return lines

@@ -244,3 +244,28 @@ def lock_table(
         locked(shape, corner, tables[("sg13_lv_nmos", corner.name)], tables[("sg13_lv_pmos", corner.name)], design, gm_lock, dropout_v, biquad)
         for corner in corners
     ]
+
+
+def largest_scale(
+    shape: Shape,
+    corners: Sequence[Corner],
+    tables: dict[tuple[str, str], Table],
+    f0_hz: float,
+    dropout_v: float,
+    biquad: Biquad,
+    current_max_a: float,
+    scales: tuple[float, float] = (10.0, 400.0),
+) -> tuple[float, list[Lock]]:
+    """The widest integrators whose locked biquad draws at most current_max_a at every corner."""
+
+    def excess(scale: float) -> float:
+        locks = lock_table(shape, corners, tables, scale, f0_hz, dropout_v, biquad)
+        return max(lock.reach.current_a for lock in locks) - current_max_a
+
+    low, high = scales
+    if excess(low) > 0:
+        raise GmidError(f"integrators of {low:g} units already draw more than {current_max_a * 1e3:g} mA at some corner")
+    if excess(high) < 0:
+        raise GmidError(f"integrators of {high:g} units still draw less than {current_max_a * 1e3:g} mA at every corner")
+    scale = float(brentq(excess, low, high, xtol=1e-3))
+    return scale, lock_table(shape, corners, tables, scale, f0_hz, dropout_v, biquad)
