@@ -56,15 +56,22 @@ names a test or run that exists.
      - major
      - slow_cold and fast_hot are locked corners of ``gmc_lpf``. The transconductors
        run from a supply tuned by a replica locked to an ``rppd`` conductance.
-     - Not built yet. The gm-C design issue covers it (rows
-       ``diequad:gmc_lpf:design`` and ``diequad:gmc_lpf:crossings``).
+     - The spread is measured in the inverter study (``doc/gmc_inverter_study.rst``,
+       ``make inverter-study`` on commit ee59eda). The review's inverter keeps 0.52
+       and 0.22 of its typical gm at ``slow`` and ``slow_cold`` and draws 3.4 times
+       its typical current at ``fast_hot``, and ``tests/test_inverter.py`` holds the
+       tables to ngspice at every corner. The tuned supply is not built yet. The
+       gm-C design issue covers it (rows ``diequad:gmc_lpf:design`` and
+       ``diequad:gmc_lpf:crossings``).
    * - R4
      - A second-order low-pass that holds 0.5 dB of ripple to 2.15 GHz has its -3 dB
        point at 3.11 GHz or above. The planned response gave 0.70 dB of ripple.
      - major
      - The response is chosen from the ripple row at the weakest corner, with the
        -3 dB point at 3.2 GHz or more there.
-     - Not built yet. The gm-C design issue covers it (row
+     - ``tests/test_study.py`` holds the least f0 that meets the ripple row, 2.647 GHz
+       at Q 0.864 with the -3 dB point at 3.113 GHz, and the ripple formula by hand.
+       The filter's response is not chosen yet. The gm-C design issue covers it (row
        ``diequad:gmc_lpf:design``).
    * - R5
      - xschem printed "Symbol not found", wrote "IS MISSING" into the netlist and
@@ -127,8 +134,10 @@ names a test or run that exists.
        from the tuned supply: inputs AC-coupled with a corner below 1 MHz and biased
        from a self-biased inverter on the tuned supply, or both rails regulated
        symmetrically about VDD/2.
-     - Not built yet. The rule stands in the pending row ``diequad:gmc_lpf:design``.
-       The case was run once outside CI with the deck
+     - The inverter study plans AC coupling of the input transconductor with a bias
+       from a replica inverter on the tuned supply, and sizes its coupling
+       (``doc/gmc_inverter_study.rst``). Not built yet. The rule stands in the pending
+       row ``diequad:gmc_lpf:design``. The case was run once outside CI with the deck
        ``tests/cases/gmc_input_cm.sp`` (mos_tt, 27 C).
    * - T1
      - Every integrating node of the gm-C filter carries at least its driver's
@@ -141,8 +150,14 @@ names a test or run that exists.
        loop may lower the supply only where a corner has speed to spare, with its
        lock point set for the typical response and saturating at VDD at the slow
        corners.
-     - Not built yet. The inverter study and the gm-C design issue cover it (rows
-       ``diequad:gmc_lpf:gmid_tables`` and ``diequad:gmc_lpf:design``).
+     - The inverter study (``doc/gmc_inverter_study.rst``, ``make inverter-study`` on
+       commit ee59eda) gives the bound at every corner and supply, and
+       ``tests/test_inverter.py`` holds it to ngspice (10.42 GHz and 2.50 GHz for the
+       review's inverter). The study's biquad, checked against a transistor-level
+       run in ``tests/test_study.py``, puts the ripple row's f0 out of reach at
+       ``slow`` and ``slow_cold`` at any width, and plans the supply loop with its
+       lock point at ``tt``. The loop is not built yet. The gm-C design issue covers
+       it (row ``diequad:gmc_lpf:design``).
    * - T2
      - A planned ``make mc-score`` target would rerun the signed-off bench over
        mismatch samples and judge them, which is what ``signoff`` already does.

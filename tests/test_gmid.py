@@ -147,8 +147,8 @@ def test_gm_id_lookup() -> None:
 
 
 # Points off the grid: on a stored length, and between two. In the triode region
-# gds bends too sharply for the three VDS points, and two cases there miss.
-TRIODE_MISS = pytest.mark.xfail(reason="listed miss: gds in the triode region is 3.5% and 6.1% off", strict=False)
+# the figures bend too sharply for the three VDS points, and two cases there miss.
+TRIODE_MISS = pytest.mark.xfail(reason="listed miss: in the triode region gds is up to 6.1%, gm 1.7% and cgd 2.4% off", strict=False)
 OFF_GRID = [
     ("sg13_lv_nmos", 0.13, 0.45, 0.545),
     ("sg13_lv_pmos", 0.13, 0.75, 0.705),

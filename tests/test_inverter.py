@@ -80,7 +80,7 @@ def test_finger_counts() -> None:
 
 
 def test_best_shape_in_both_orders() -> None:
-    # slow_cold favours L 0.18 um (3.2 GHz against 2.6 GHz at 0.13 um single-finger widths) and a low ratio
+    # slow_cold favours L 0.18 um (4.07 GHz against 3.42 GHz at L 0.13 um, folded) and a low ratio
     nmos, pmos = pair("slow_cold")
     for lengths in ((0.13, 0.18), (0.18, 0.13)):
         shape, figures = inverter.best_shape(nmos, pmos, 1.08, lengths)

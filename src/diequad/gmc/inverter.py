@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from collections.abc import Mapping, Sequence
+from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -97,7 +97,7 @@ def predict(shape: Shape, nmos: Table, pmos: Table, vdd_v: float) -> Figures:
     if nmos.corner != pmos.corner:
         raise TableError(f"the NMOS table is at {nmos.corner} and the PMOS table at {pmos.corner}")
 
-    # Trip point where both VDS stay inside the tables
+    # Solve the trip point inside the tables
     low = max(nmos.vds_v[0], vdd_v - pmos.vds_v[-1])
     high = min(nmos.vds_v[-1], vdd_v - pmos.vds_v[0])
 
@@ -110,7 +110,7 @@ def predict(shape: Shape, nmos: Table, pmos: Table, vdd_v: float) -> Figures:
         raise TableError(f"the trip point of {shape.label()} at {vdd_v:g} V lies outside the {nmos.corner} tables")
     trip = float(brentq(excess, low, high, xtol=1e-7))
 
-    # Both devices at the trip point
+    # Sum both devices at the trip point
     n = nmos.at(shape.l_um, trip, trip)
     p = pmos.at(shape.l_um, vdd_v - trip, vdd_v - trip)
     if shape.folded:
@@ -199,11 +199,3 @@ def simulate(shape: Shape, corner: Corner, vdd_v: float, folder: Path, kit: kitm
     if missing:
         raise ngspice.NgspiceError(f"the inverter bench in {folder} printed no {', '.join(missing)}")
     return Figures(corner.name, vdd_v, **{name: found[name] for name in names})
-
-
-def spread(figures: Mapping[str, Figures], reference: str = "tt") -> dict[str, tuple[float, float]]:
-    """gm and current of every corner as a share of the reference corner's."""
-    if reference not in figures:
-        raise GmidError(f"no figures at the reference corner {reference}")
-    base = figures[reference]
-    return {name: (found.gm_s / base.gm_s, found.current_a / base.current_a) for name, found in figures.items()}

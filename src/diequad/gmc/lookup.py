@@ -13,7 +13,7 @@ import numpy.typing as npt
 from scipy.interpolate import CubicHermiteSpline, CubicSpline
 from scipy.optimize import brentq
 
-from diequad.gmc.gmid import COLUMNS, DEVICES, MEASURED, TABLES, table_name
+from diequad.gmc.gmid import COLUMNS, DEVICES, MEASURED, TABLES, OperatingPoint, table_name
 
 Array = npt.NDArray[np.float64]
 
@@ -30,39 +30,6 @@ GDS = MEASURED.index("gds_s_per_um")
 
 class TableError(ValueError):
     pass
-
-
-@dataclass(frozen=True)
-class OperatingPoint:
-    """One bias point of one device, per um of width, PMOS as magnitudes."""
-
-    device: str
-    corner: str
-    l_um: float
-    vds_v: float
-    vgs_v: float
-    id_a_per_um: float
-    gm_s_per_um: float
-    gds_s_per_um: float
-    gmb_s_per_um: float
-    cgg_f_per_um: float
-    cgd_f_per_um: float
-    cdd_f_per_um: float
-    cgg_folded_f_per_um: float
-    cgd_folded_f_per_um: float
-    cdd_folded_f_per_um: float
-
-    @property
-    def gm_id_per_v(self) -> float:
-        return self.gm_s_per_um / self.id_a_per_um
-
-    @property
-    def gm_gds(self) -> float:
-        return self.gm_s_per_um / self.gds_s_per_um
-
-    @property
-    def ft_hz(self) -> float:
-        return self.gm_s_per_um / (2 * math.pi * self.cgg_f_per_um)
 
 
 def _axis(values: list[float], name: str, path: Path) -> Array:
@@ -211,7 +178,7 @@ def load_table(path: Path, device: str | None = None, corner: str | None = None)
         raise TableError(f"the gm/ID table {path} has no column {', '.join(missing)}")
     where = {name: header.index(name) for name in needed}
 
-    # Rows, each checked whole
+    # Check each row whole
     records: dict[tuple[float, float, float], list[float]] = {}
     names: set[tuple[str, str]] = set()
     for number, fields in enumerate(reader, start=2):
@@ -233,7 +200,7 @@ def load_table(path: Path, device: str | None = None, corner: str | None = None)
     if not records:
         raise TableError(f"the gm/ID table {path} has no rows")
 
-    # One device and corner, the ones asked for
+    # Check the device and corner
     if len(names) != 1:
         raise TableError(f"the gm/ID table {path} mixes devices or corners: {sorted(names)}")
     found_device, found_corner = names.pop()
@@ -244,7 +211,7 @@ def load_table(path: Path, device: str | None = None, corner: str | None = None)
     if corner is not None and found_corner != corner:
         raise TableError(f"the gm/ID table {path} holds the corner {found_corner}, not {corner}")
 
-    # A full grid
+    # Fill the full grid
     lengths = _axis([key[0] for key in records], "l_um", path)
     drains = _axis([key[1] for key in records], "vds_v", path)
     gates = _axis([key[2] for key in records], "vgs_v", path)

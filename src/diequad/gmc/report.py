@@ -94,13 +94,13 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
     if options.work is None:
         out("ngspice: not run (--no-simulate)")
 
-    # Reference inverter
+    # Compare the reference inverter
     out()
     out(f"1. Reference inverter, {REFERENCE_SHAPE.label()}, at each corner's supply")
     for text in compare_lines(options, REFERENCE_SHAPE, [(corner, corner.vdd_v) for corner in options.corners]):
         out(text)
 
-    # Shape search
+    # Search the shapes at slow_cold
     search = _corner(options, SEARCH_CORNER)
     nmos, pmos = _pair(options, search.name)
     out()
@@ -115,7 +115,7 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
     best, figures = best_shape(nmos, pmos, search.vdd_v, options.lengths_um)
     out(f"  highest bound at {search.name}: L {best.l_um:g} um, ratio {best.ratio:g}, {figures.bound_hz / 1e9:.2f} GHz")
 
-    # That shape over the corners and supplies
+    # Run that shape over corners and supplies
     unit = Shape(1.0, best.ratio, best.l_um, folded=True)
     drawn = Shape(FINGER_UM * FOLDED_FINGERS, FINGER_UM * FOLDED_FINGERS * best.ratio, best.l_um, folded=True)
     out()
@@ -127,7 +127,7 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
         bounds = [predict(unit, *_pair(options, corner.name), vdd).bound_hz / 1e9 for vdd in SUPPLIES_V]
         out(f"  {corner.name:<10} " + "  ".join(f"{value:6.2f}" for value in bounds))
 
-    # Best shape at every corner
+    # Find the best shape at every corner
     out()
     out("4. Highest bound at each corner's supply (table, folded)")
     shapes: dict[str, Shape] = {}
@@ -136,14 +136,14 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
         shapes[corner.name] = shape
         out(f"  {corner.name:<10} L {shape.l_um:g} um, ratio {shape.ratio:3.1f}: {found.bound_hz / 1e9:5.2f} GHz")
 
-    # Target response
+    # Find the target response
     f0, q = study.least_f0(options.ripple_max_db)
     biquad = study.Biquad(q)
     out()
     out(f"5. Ripple row: {options.ripple_max_db:g} dB from {study.RIPPLE_BAND_HZ[0] / 1e6:g} MHz to {study.RIPPLE_BAND_HZ[1] / 1e9:g} GHz")
     out(f"  least f0 {f0 / 1e9:.3f} GHz at Q {q:.3f}, -3 dB at {study.f3db_hz(f0, q) / 1e9:.3f} GHz")
 
-    # Biquad ceiling and cost
+    # Reach the target at every corner
     candidates = {f"slow_cold shape (L {best.l_um:g} um, ratio {best.ratio:g})": unit}
     slow_shape = shapes.get("slow")
     if slow_shape is not None and slow_shape != best:
@@ -164,7 +164,7 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
                 text += "  out of reach"
             out(text)
 
-    # Supply loop on the shape of the slowest corner that the biquad can serve
+    # Lock the supply loop on the slow corner's shape
     f0_lock = F0_MARGIN * f0
     shape = unit if slow_shape is None else Shape(1.0, slow_shape.ratio, slow_shape.l_um, folded=True)
     out()
@@ -189,7 +189,7 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
                 f"  {held.current_a * 1e3:5.2f} mA   untuned at VDD: f0 {untuned.f0_hz / 1e9:4.2f} GHz, {untuned.current_a * 1e3:5.2f} mA"
             )
 
-    # Widest integrators that the current row allows
+    # Find the widest integrators the current row allows
     scale, locks = study.largest_scale(shape, options.corners, options.tables, f0_lock, options.dropout_v, biquad, options.current_max_a)
     worst = max(locks, key=lambda lock: lock.reach.current_a)
     out(f"  the current row of {options.current_max_a * 1e3:g} mA allows integrators of up to {scale:.1f} units ({worst.corner} draws the most)")
