@@ -129,8 +129,9 @@ Three further checks hold the tables to physics. Below threshold gm/ID is close 
 1 / (n kT/q), where the slope factor n is 1 + gmb/gm of the same point. At L 1 um and
 VDS 0.6 V the peak gm/ID lies 1.6% to 9.0% below that figure at all five corners for
 both devices in the test figures. At L 0.13 um, which the test prints but does not
-judge, it lies 9% to 28% below, because of the short channel. gm also matches the slope of the drain current between two points
-10 mV apart in a second run within 0.01%. Finally, the NMOS sinks 21.11 uA per um into
+judge, it lies 9% to 28% below, because of the short channel. gm also matches the
+slope of the drain current between two points 10 mV apart in a second run within
+0.01%. Finally, the NMOS sinks 21.11 uA per um into
 its drain at VGS and VDS of 0.6 V, the PMOS sources 13.12 uA per um from its drain
 when biased from 1.2 V the ordinary way round, and each equals its own table.
 
@@ -334,9 +335,9 @@ common-mode set as in Nauta's transconductor, a diode-connected and a cross-coup
 inverter each half the integrator's width. It holds the common mode without loading
 the difference. The estimate takes the inverters' output conductance as cancelled,
 which the drawn filter does by making the cross-coupled inverter at the output a
-little wider and the damping inverter a little narrower. Both integrators invert, so the common mode sees
-positive feedback round the loop. With these sets the common-mode loop gain is 0.46
-for integrators of 20 unit inverters. ``diequad.gmc.study`` solves this biquad for f0
+little wider and the damping inverter a little narrower. Both integrators invert,
+so the common mode sees positive feedback round the loop. With these sets the
+common-mode loop gain is 0.46 for integrators of 20 unit inverters. ``diequad.gmc.study`` solves this biquad for f0
 and Q from the inverter figures. As the widths grow the load stops counting, and f0
 approaches a ceiling of about 0.36 of the inverter's bound.
 
@@ -472,12 +473,14 @@ Every internal node sits at the trip point of an inverter on the tuned supply,
 because its common-mode set holds it there. The source's common mode is VDD/2, which
 is 0.6 V at ``tt`` while the trip point on the locked 1.105 V supply is 0.54 V. Design
 review finding S1 showed that such an offset turns the input inverter into an NMOS
-stage and pulls node 1 away from its trip point. The input transconductor's gates are
-therefore AC-coupled through MIM capacitors and biased from a replica inverter with
-its input tied to its output on the tuned supply, so that they sit at the same trip
-point as every other node. With integrators of 20 units the input inverter's gate
-capacitance is 50 fF. A coupling capacitor of ten times that (0.5 pF) loses 0.8 dB of
-gain, and a corner of 0.5 MHz then needs about 580 kohm of bias resistance. That is
+stage, whose extra current would also pull node 1 off its trip point. The input
+transconductor's gates are therefore AC-coupled through MIM capacitors and biased
+from a replica inverter with its input tied to its output on the tuned supply, so
+that they sit at the same trip point as every other node. With integrators of 20
+units the input inverter's gate capacitance is 50.14 fF at ``tt`` on the locked
+supply, as ``diequad inverter --wn 20u --wp 22u --l 0.13u --vdd 1.105`` prints. A
+coupling capacitor of ten times that (0.5 pF) loses 0.8 dB of gain, and a corner of
+0.5 MHz then needs about 580 kohm of bias resistance. That is
 too long in ``rppd``, so the bias will go through MOS devices of the kit in their off
 state. The corner costs 0.011 dB of ripple at 10 MHz (0.043 dB at 1 MHz), which the
 response must leave room for.
@@ -492,6 +495,7 @@ You rerun the whole study with::
 It prints seven sections: the design review's inverter against ngspice, the shape
 search at ``slow_cold``, that shape at every corner and supply, the best shape of
 each corner, the target response, the biquad at every corner for both shapes, and
-the supply loop with the widest integrators that the current row allows. ``diequad inverter-study --no-simulate`` prints the table figures
-without running ngspice. ``diequad inverter`` gives one inverter at every corner, for
-example ``diequad inverter --wn 2u --wp 4u --single --simulate``.
+the supply loop with the widest integrators that the current row allows.
+``diequad inverter-study --no-simulate`` prints the table figures without running
+ngspice. ``diequad inverter`` gives one inverter at every corner, for example
+``diequad inverter --wn 2u --wp 4u --single --simulate``.

@@ -300,7 +300,8 @@ def main(argv: list[str] | None = None) -> int:
             try:
                 return {"gmid": build_gmid, "inverter": print_inverter, "inverter-study": run_study}[args.command](args)
             except OSError as error:
-                raise gmid.GmidError(f"{error.filename or ''}: {error.strerror or error}") from error
+                where = f"{error.filename}: " if error.filename else ""
+                raise gmid.GmidError(f"{where}{error.strerror or error}") from error
             except ngspice.NgspiceError as error:
                 raise gmid.GmidError(str(error)) from error
     except (kitmod.KitError, irr.IrrError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors
