@@ -337,9 +337,10 @@ the difference. The estimate takes the inverters' output conductance as cancelle
 which the drawn filter does by making the cross-coupled inverter at the output a
 little wider and the damping inverter a little narrower. Both integrators invert,
 so the common mode sees positive feedback round the loop. With these sets the
-common-mode loop gain is 0.46 for integrators of 20 unit inverters. ``diequad.gmc.study`` solves this biquad for f0
-and Q from the inverter figures. As the widths grow the load stops counting, and f0
-approaches a ceiling of about 0.36 of the inverter's bound.
+common-mode loop gain is 0.46 for integrators of 20 unit inverters.
+``diequad.gmc.study`` solves this biquad for f0 and Q from the inverter figures. As
+the widths grow the load stops counting, and f0 approaches a ceiling of about 0.36 of
+the inverter's bound.
 
 The estimate was compared with the same biquad drawn from kit devices in ngspice,
 at ``tt`` and 1.2 V with integrators of 20 unit inverters of L 0.13 um. The test
