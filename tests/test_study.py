@@ -23,12 +23,12 @@ def corners() -> dict[str, gmid.Corner]:
 
 
 @pytest.fixture(scope="module")
-def tables(corners: dict[str, gmid.Corner]) -> dict[tuple[str, str], lookup.Table]:
+def tables(corners: dict[str, gmid.Corner]) -> dict[str, tuple[lookup.Table, lookup.Table]]:
     return lookup.tables_for(list(corners))
 
 
-def unit_at(tables: dict[tuple[str, str], lookup.Table], corner: str, vdd: float) -> inverter.Figures:
-    return inverter.predict(FILTER_SHAPE, tables[("sg13_lv_nmos", corner)], tables[("sg13_lv_pmos", corner)], vdd)
+def unit_at(tables: dict[str, tuple[lookup.Table, lookup.Table]], corner: str, vdd: float) -> inverter.Figures:
+    return inverter.predict(FILTER_SHAPE, *tables[corner], vdd)
 
 
 def hand_ripple_db(f0: float, q: float, low: float, high: float) -> float:
@@ -78,7 +78,7 @@ def test_bad_response_fails() -> None:
         study.least_f0(0.0)
 
 
-def test_ceiling_against_wide_integrators(tables: dict[tuple[str, str], lookup.Table]) -> None:
+def test_ceiling_against_wide_integrators(tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:
     unit = unit_at(tables, "tt", 1.2)
     biquad = study.Biquad(0.864)
     top = study.ceiling_hz(unit, biquad)
@@ -88,7 +88,7 @@ def test_ceiling_against_wide_integrators(tables: dict[tuple[str, str], lookup.T
     assert wide.q == pytest.approx(0.864, rel=1e-6)
 
 
-def test_scale_for_a_target(tables: dict[tuple[str, str], lookup.Table]) -> None:
+def test_scale_for_a_target(tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:
     unit = unit_at(tables, "tt", 1.2)
     biquad = study.Biquad(0.864)
     found = study.scale_for(unit, 2.9e9, biquad)
@@ -103,7 +103,7 @@ def test_scale_for_a_target(tables: dict[tuple[str, str], lookup.Table]) -> None
     print(f"past the ceiling: {raised.value}")
 
 
-def test_damping_and_common_mode_by_hand(tables: dict[tuple[str, str], lookup.Table]) -> None:
+def test_damping_and_common_mode_by_hand(tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:
     # Q = w0 C1 / (d gm) with the drawn damping, and the common-mode loop
     # s^2 / ((2 k s + d) 2 k s), which is s / (s + d) at k = 0.5
     unit = unit_at(tables, "tt", 1.2)
@@ -124,7 +124,7 @@ def test_reference_share_by_hand(corners: dict[str, gmid.Corner]) -> None:
     assert study.reference_share(corners["slow_cold"]) == pytest.approx(260 / (286 * cold), rel=1e-6)
 
 
-def test_supply_loop(corners: dict[str, gmid.Corner], tables: dict[tuple[str, str], lookup.Table]) -> None:
+def test_supply_loop(corners: dict[str, gmid.Corner], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:
     biquad = study.Biquad(0.864)
     locks = {lock.corner: lock for lock in study.lock_table(FILTER_SHAPE, list(corners.values()), tables, 20.0, 2.9e9, 0.02, biquad)}
     for lock in locks.values():
@@ -135,12 +135,12 @@ def test_supply_loop(corners: dict[str, gmid.Corner], tables: dict[tuple[str, st
     assert locks["slow_cold"].supply_v == pytest.approx(1.06)
 
     # A gm beyond the top supply saturates; one below the floor's stays at the floor
-    nmos, pmos = tables[("sg13_lv_nmos", "fast_hot")], tables[("sg13_lv_pmos", "fast_hot")]
+    nmos, pmos = tables["fast_hot"]
     assert study.supply_for_gm(FILTER_SHAPE, nmos, pmos, 1.0, 1.3) == (1.3, "saturated")
     assert study.supply_for_gm(FILTER_SHAPE, nmos, pmos, 1e-9, 1.3) == (0.9, "floor")
 
 
-def test_largest_scale_for_the_current_row(corners: dict[str, gmid.Corner], tables: dict[tuple[str, str], lookup.Table]) -> None:
+def test_largest_scale_for_the_current_row(corners: dict[str, gmid.Corner], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:
     biquad = study.Biquad(0.864)
     ordered = list(corners.values())
     scale, locks = study.largest_scale(FILTER_SHAPE, ordered, tables, 2.9e9, 0.02, biquad, 6e-3)
@@ -218,7 +218,7 @@ def biquad_deck(kit: Kit, corner: gmid.Corner, vdd: float, unit: inverter.Figure
     return "\n".join(lines) + "\n"
 
 
-def test_reach_against_a_transistor_biquad(tmp_path: Path, kit: Kit, corners: dict[str, gmid.Corner], tables: dict[tuple[str, str], lookup.Table]) -> None:
+def test_reach_against_a_transistor_biquad(tmp_path: Path, kit: Kit, corners: dict[str, gmid.Corner], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:
     # Second simulation: the estimate's biquad drawn from kit devices at tt, 1.2 V
     unit = unit_at(tables, "tt", 1.2)
     found = study.reach(unit, 20.0, study.Biquad(0.864))

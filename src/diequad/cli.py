@@ -8,7 +8,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 from typing import Any, NoReturn
 
@@ -116,25 +115,11 @@ def build_gmid(args: argparse.Namespace) -> int:
     return 0
 
 
-def gmc_tables(corners: tuple[gmid.Corner, ...], folder: Path) -> dict[tuple[str, str], lookup.Table]:
+def gmc_tables(corners: tuple[gmid.Corner, ...], folder: Path) -> dict[str, tuple[lookup.Table, lookup.Table]]:
     return lookup.tables_for([corner.name for corner in corners], folder)
 
 
-def row_max(limits: Path, name: str, unit: str) -> float:
-    try:
-        table = tomllib.loads(limits.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise gmid.GmidError(f"cannot read the specification {limits}: {error}") from error
-    for row in table.get("spec", []):
-        value = row.get("max") if isinstance(row, dict) and row.get("name") == name else None
-        if isinstance(value, (int, float)) and not isinstance(value, bool):
-            if row.get("unit") != unit:
-                raise gmid.GmidError(f"the row {name!r} of {limits} is in {row.get('unit')!r}, expected {unit!r}")
-            return float(value)
-    raise gmid.GmidError(f"the specification {limits} has no max for the row {name!r}")
-
-
-def inverter_shape(args: argparse.Namespace, corners: tuple[gmid.Corner, ...], tables: dict[tuple[str, str], lookup.Table]) -> inverter.Shape:
+def inverter_shape(args: argparse.Namespace, corners: tuple[gmid.Corner, ...], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> inverter.Shape:
     """The shape given, or the slow_cold search's length and ratio sized for --gm at the first corner."""
     if args.ratio is not None and any(value is not None for value in (args.wn, args.wp)):
         raise gmid.GmidError("give --ratio with --gm, not with --wn and --wp")
@@ -142,16 +127,14 @@ def inverter_shape(args: argparse.Namespace, corners: tuple[gmid.Corner, ...], t
     if any(value is not None for value in given):
         if None in given or args.gm is not None:
             raise gmid.GmidError("give --wn and --wp together, or --gm alone")
-        return inverter.Shape(si_number(args.wn) * 1e6, si_number(args.wp) * 1e6, si_number(args.l) * 1e6 if args.l else 0.13, not args.single)
+        return inverter.Shape(si_number(args.wn) * 1e6, si_number(args.wp) * 1e6, si_number(args.l) * 1e6 if args.l is not None else 0.13, not args.single)
     search = next((corner for corner in corners if corner.name == report.SEARCH_CORNER), corners[0])
-    best, _ = inverter.best_shape(tables[("sg13_lv_nmos", search.name)], tables[("sg13_lv_pmos", search.name)], search.vdd_v, gmid.LENGTHS_UM)
-    l_um = si_number(args.l) * 1e6 if args.l else best.l_um
+    best, _ = inverter.best_shape(*tables[search.name], search.vdd_v, gmid.LENGTHS_UM)
+    l_um = si_number(args.l) * 1e6 if args.l is not None else best.l_um
     ratio = si_number(args.ratio) if args.ratio is not None else best.ratio
     first = corners[0]
     gm = si_number(args.gm) if args.gm is not None else DEFAULT_GM_S
-    return inverter.size_for_gm(
-        gm, ratio, l_um, tables[("sg13_lv_nmos", first.name)], tables[("sg13_lv_pmos", first.name)], first.vdd_v, not args.single
-    )
+    return inverter.size_for_gm(gm, ratio, l_um, *tables[first.name], first.vdd_v, not args.single)
 
 
 def print_inverter(args: argparse.Namespace) -> int:
@@ -162,7 +145,7 @@ def print_inverter(args: argparse.Namespace) -> int:
     print(f"inverter {shape.label()} (PMOS to NMOS ratio {shape.ratio:.2f}) from the tables in {args.tables}")
     for corner in corners:
         vdd = corner.vdd_v if args.vdd is None else si_number(args.vdd)
-        print(f"  table    {inverter.predict(shape, tables[('sg13_lv_nmos', corner.name)], tables[('sg13_lv_pmos', corner.name)], vdd).line()}")
+        print(f"  table    {inverter.predict(shape, *tables[corner.name], vdd).line()}")
         if args.simulate:
             folder = args.work / f"{corner.name}_{vdd:g}V"
             print(f"  ngspice  {inverter.simulate(shape, corner, vdd, folder, kit).line()}")
@@ -178,13 +161,13 @@ def run_study(args: argparse.Namespace) -> int:
     options = report.Options(
         corners=corners,
         tables=gmc_tables(corners, args.tables),
-        ripple_max_db=row_max(args.limits, "ripple", "dB"),
-        current_max_a=row_max(args.limits, "supply_current", "mA") * 1e-3,
+        ripple_max_db=gmid.row_max(args.limits, "ripple", "dB"),
+        current_max_a=gmid.row_max(args.limits, "supply_current", "mA") * 1e-3,
         work=None if args.no_simulate else args.work,
         jobs=args.jobs,
         kit=kitmod.load_kit(args.kit),
     )
-    report.study_lines(options)
+    report.print_study(options)
     return 0
 
 
@@ -296,16 +279,18 @@ def main(argv: list[str] | None = None) -> int:
             return print_bandwidths()
         if args.command == "check-layout":
             return check_layout(args.gds, args.cell)
-        if args.command in ("gmid", "inverter", "inverter-study"):
-            try:
-                return {"gmid": build_gmid, "inverter": print_inverter, "inverter-study": run_study}[args.command](args)
-            except OSError as error:
-                where = f"{error.filename}: " if error.filename else ""
-                raise gmid.GmidError(f"{where}{error.strerror or error}") from error
-            except ngspice.NgspiceError as error:
-                raise gmid.GmidError(str(error)) from error
-    except (kitmod.KitError, irr.IrrError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors
+        if args.command == "gmid":
+            return build_gmid(args)
+        if args.command == "inverter":
+            return print_inverter(args)
+        if args.command == "inverter-study":
+            return run_study(args)
+    except (kitmod.KitError, irr.IrrError, ngspice.NgspiceError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors
         print(f"diequad: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        where = f"{error.filename}: " if error.filename else ""
+        print(f"diequad: {where}{error.strerror or error}", file=sys.stderr)
         return 2
     return 1
 

@@ -103,6 +103,21 @@ def load_corners(limits: Path) -> tuple[Corner, ...]:
     return tuple(corners)
 
 
+def row_max(limits: Path, name: str, unit: str) -> float:
+    """The max of one row of a limits file, in the unit given."""
+    try:
+        table = tomllib.loads(limits.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise GmidError(f"cannot read the specification {limits}: {error}") from error
+    for row in table.get("spec", []):
+        value = row.get("max") if isinstance(row, dict) and row.get("name") == name else None
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            if row.get("unit") != unit:
+                raise GmidError(f"the row {name!r} of {limits} is in {row.get('unit')!r}, expected {unit!r}")
+            return float(value)
+    raise GmidError(f"the specification {limits} has no max for the row {name!r}")
+
+
 def polarity(device: str) -> int:
     if device not in DEVICES:
         raise GmidError(f"unknown device {device!r}; the tables hold {', '.join(DEVICES)}")

@@ -241,5 +241,7 @@ def table_for(device: str, corner: str, folder: Path = TABLES) -> Table:
     return load_table(path, device, corner)
 
 
-def tables_for(corners: Sequence[str], folder: Path = TABLES) -> dict[tuple[str, str], Table]:
-    return {(device, corner): table_for(device, corner, folder) for device in DEVICES for corner in corners}
+def tables_for(corners: Sequence[str], folder: Path = TABLES) -> dict[str, tuple[Table, Table]]:
+    """The NMOS and PMOS tables of every corner."""
+    nmos, pmos = DEVICES
+    return {corner: (table_for(nmos, corner, folder), table_for(pmos, corner, folder)) for corner in corners}

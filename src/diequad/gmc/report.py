@@ -4,7 +4,7 @@ from __future__ import annotations
 
 from collections.abc import Callable, Sequence
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from diequad import kit as kitmod
@@ -27,7 +27,7 @@ SCALES = (20.0, 40.0)
 @dataclass(frozen=True)
 class Options:
     corners: tuple[Corner, ...]
-    tables: dict[tuple[str, str], Table]
+    tables: dict[str, tuple[Table, Table]]
     ripple_max_db: float
     current_max_a: float
     work: Path | None = None
@@ -35,11 +35,7 @@ class Options:
     scales: Sequence[float] = SCALES
     dropout_v: float = DROPOUT_V
     kit: kitmod.Kit | None = None
-    lengths_um: Sequence[float] = field(default=LENGTHS_UM)
-
-
-def _pair(options: Options, corner: str) -> tuple[Table, Table]:
-    return options.tables[("sg13_lv_nmos", corner)], options.tables[("sg13_lv_pmos", corner)]
+    lengths_um: Sequence[float] = LENGTHS_UM
 
 
 def _corner(options: Options, name: str) -> Corner:
@@ -65,7 +61,7 @@ def _simulated(options: Options, runs: Sequence[tuple[Shape, Corner, float]]) ->
 
 def compare_lines(options: Options, shape: Shape, runs: Sequence[tuple[Corner, float]]) -> list[str]:
     """Table and ngspice figures of one shape, run by run."""
-    predicted = [predict(shape, *_pair(options, corner.name), vdd) for corner, vdd in runs]
+    predicted = [predict(shape, *options.tables[corner.name], vdd) for corner, vdd in runs]
     simulated = _simulated(options, [(shape, corner, vdd) for corner, vdd in runs])
     lines = []
     for index, figures in enumerate(predicted):
@@ -80,13 +76,16 @@ def compare_lines(options: Options, shape: Shape, runs: Sequence[tuple[Corner, f
     return lines
 
 
-def study_lines(options: Options, say: Callable[[str], None] = print) -> list[str]:
-    lines: list[str] = []
+def lock_line(lock: study.Lock) -> str:
+    held = lock.reach
+    return (
+        f"    {lock.corner:<10} {lock.supply_v:5.3f} V {lock.state:<9}  f0 {held.f0_hz / 1e9:4.2f} GHz Q {held.q:5.3f}"
+        f"  ripple {study.ripple_db(held.f0_hz, held.q):5.2f} dB  -3 dB {study.f3db_hz(held.f0_hz, held.q) / 1e9:4.2f} GHz"
+        f"  {held.current_a * 1e3:5.2f} mA"
+    )
 
-    def out(text: str = "") -> None:
-        lines.append(text)
-        say(text)
 
+def print_study(options: Options, out: Callable[[str], None] = print) -> None:
     unit_note = "figures of one inverter at its trip point; 'unit' inverters are folded with an NMOS of 1 um"
     out("gm-C inverter study")
     out(f"corners: {', '.join(f'{c.name} ({c.process}, {c.vdd_v:g} V, {c.temp_c:g} C)' for c in options.corners)}")
@@ -95,15 +94,15 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
         out("ngspice: not run (--no-simulate)")
 
     # Compare the reference inverter
-    out()
+    out("")
     out(f"1. Reference inverter, {REFERENCE_SHAPE.label()}, at each corner's supply")
     for text in compare_lines(options, REFERENCE_SHAPE, [(corner, corner.vdd_v) for corner in options.corners]):
         out(text)
 
     # Search the shapes at slow_cold
     search = _corner(options, SEARCH_CORNER)
-    nmos, pmos = _pair(options, search.name)
-    out()
+    nmos, pmos = options.tables[search.name]
+    out("")
     out(f"2. Shape search at {search.name}, {search.vdd_v:g} V, folded: PMOS to NMOS ratio {RATIOS[0]:g} to {RATIOS[-1]:g} at each length")
     for l_um in options.lengths_um:
         try:
@@ -118,28 +117,28 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
     # Run that shape over corners and supplies
     unit = Shape(1.0, best.ratio, best.l_um, folded=True)
     drawn = Shape(FINGER_UM * FOLDED_FINGERS, FINGER_UM * FOLDED_FINGERS * best.ratio, best.l_um, folded=True)
-    out()
+    out("")
     out(f"3. L {best.l_um:g} um, ratio {best.ratio:g} at each corner's supply, drawn as {drawn.label()}")
     for text in compare_lines(options, drawn, [(corner, corner.vdd_v) for corner in options.corners]):
         out(text)
     out(f"   and against the supply (table, bound in GHz at {', '.join(f'{v:g} V' for v in SUPPLIES_V)})")
     for corner in options.corners:
-        bounds = [predict(unit, *_pair(options, corner.name), vdd).bound_hz / 1e9 for vdd in SUPPLIES_V]
+        bounds = [predict(unit, *options.tables[corner.name], vdd).bound_hz / 1e9 for vdd in SUPPLIES_V]
         out(f"  {corner.name:<10} " + "  ".join(f"{value:6.2f}" for value in bounds))
 
     # Find the best shape at every corner
-    out()
+    out("")
     out("4. Highest bound at each corner's supply (table, folded)")
     shapes: dict[str, Shape] = {}
     for corner in options.corners:
-        shape, found = best_shape(*_pair(options, corner.name), corner.vdd_v, options.lengths_um)
+        shape, found = best_shape(*options.tables[corner.name], corner.vdd_v, options.lengths_um)
         shapes[corner.name] = shape
         out(f"  {corner.name:<10} L {shape.l_um:g} um, ratio {shape.ratio:3.1f}: {found.bound_hz / 1e9:5.2f} GHz")
 
     # Find the target response
     f0, q = study.least_f0(options.ripple_max_db)
     biquad = study.Biquad(q)
-    out()
+    out("")
     out(f"5. Ripple row: {options.ripple_max_db:g} dB from {study.RIPPLE_BAND_HZ[0] / 1e6:g} MHz to {study.RIPPLE_BAND_HZ[1] / 1e9:g} GHz")
     out(f"  least f0 {f0 / 1e9:.3f} GHz at Q {q:.3f}, -3 dB at {study.f3db_hz(f0, q) / 1e9:.3f} GHz")
 
@@ -148,13 +147,13 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
     slow_shape = shapes.get("slow")
     if slow_shape is not None and slow_shape != best:
         candidates[f"slow shape (L {slow_shape.l_um:g} um, ratio {slow_shape.ratio:g})"] = Shape(1.0, slow_shape.ratio, slow_shape.l_um, folded=True)
-    out()
+    out("")
     out(f"6. Biquad at Q {q:.3f} with {biquad.load_f * 1e15:g} fF per output, gain {biquad.gain:g}, common-mode sets of {biquad.cm_share:g} of each kind")
     out(f"  at each corner's supply less {options.dropout_v * 1e3:g} mV: the inverter's bound, the biquad's ceiling, and what {f0 / 1e9:.2f} GHz takes")
     for title, shape in candidates.items():
         out(f"  {title}")
         for corner in options.corners:
-            found = predict(shape, *_pair(options, corner.name), corner.vdd_v - options.dropout_v)
+            found = predict(shape, *options.tables[corner.name], corner.vdd_v - options.dropout_v)
             top = study.ceiling_hz(found, biquad)
             text = f"    {corner.name:<10} bound {found.bound_hz / 1e9:5.2f} GHz  ceiling {top / 1e9:5.2f} GHz"
             if top > f0:
@@ -167,7 +166,7 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
     # Lock the supply loop on the slow corner's shape
     f0_lock = F0_MARGIN * f0
     shape = unit if slow_shape is None else Shape(1.0, slow_shape.ratio, slow_shape.l_um, folded=True)
-    out()
+    out("")
     out(
         f"7. Supply loop on L {shape.l_um:g} um, ratio {shape.ratio:g}: unit gm held at {f0_lock / 1e9:.2f} GHz at tt times the rppd"
         f" reference's conductance share, supply at most VDD less {options.dropout_v * 1e3:g} mV"
@@ -181,22 +180,12 @@ def study_lines(options: Options, say: Callable[[str], None] = print) -> list[st
             continue
         out(f"    damping {locks[0].reach.damping:.1f} units, common-mode loop gain {locks[0].reach.cm_loop_gain:.2f}")
         for lock in locks:
-            held = lock.reach
-            untuned = study.reach(predict(shape, *_pair(options, lock.corner), _corner(options, lock.corner).vdd_v), scale, biquad, held.damping)
-            out(
-                f"    {lock.corner:<10} {lock.supply_v:5.3f} V {lock.state:<9}  f0 {held.f0_hz / 1e9:4.2f} GHz Q {held.q:5.3f}"
-                f"  ripple {study.ripple_db(held.f0_hz, held.q):5.2f} dB  -3 dB {study.f3db_hz(held.f0_hz, held.q) / 1e9:4.2f} GHz"
-                f"  {held.current_a * 1e3:5.2f} mA   untuned at VDD: f0 {untuned.f0_hz / 1e9:4.2f} GHz, {untuned.current_a * 1e3:5.2f} mA"
-            )
+            untuned = study.reach(predict(shape, *options.tables[lock.corner], _corner(options, lock.corner).vdd_v), scale, biquad, lock.reach.damping)
+            out(f"{lock_line(lock)}   untuned at VDD: f0 {untuned.f0_hz / 1e9:4.2f} GHz, {untuned.current_a * 1e3:5.2f} mA")
 
     # Find the widest integrators the current row allows
     scale, locks = study.largest_scale(shape, options.corners, options.tables, f0_lock, options.dropout_v, biquad, options.current_max_a)
     worst = max(locks, key=lambda lock: lock.reach.current_a)
     out(f"  the current row of {options.current_max_a * 1e3:g} mA allows integrators of up to {scale:.1f} units ({worst.corner} draws the most)")
     for lock in locks:
-        held = lock.reach
-        out(
-            f"    {lock.corner:<10} {lock.supply_v:5.3f} V {lock.state:<9}  f0 {held.f0_hz / 1e9:4.2f} GHz"
-            f"  ripple {study.ripple_db(held.f0_hz, held.q):5.2f} dB  -3 dB {study.f3db_hz(held.f0_hz, held.q) / 1e9:4.2f} GHz  {held.current_a * 1e3:5.2f} mA"
-        )
-    return lines
+        out(lock_line(lock))

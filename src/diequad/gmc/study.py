@@ -228,7 +228,7 @@ def lock_point(shape: Shape, nmos: Table, pmos: Table, scale: float, f0_hz: floa
 def lock_table(
     shape: Shape,
     corners: Sequence[Corner],
-    tables: dict[tuple[str, str], Table],
+    tables: dict[str, tuple[Table, Table]],
     scale: float,
     f0_hz: float,
     dropout_v: float,
@@ -238,18 +238,14 @@ def lock_table(
     typical = next((corner for corner in corners if corner.name == reference), None)
     if typical is None:
         raise GmidError(f"no corner named {reference} to set the lock point at")
-    nmos, pmos = tables[("sg13_lv_nmos", reference)], tables[("sg13_lv_pmos", reference)]
-    gm_lock, design = lock_point(shape, nmos, pmos, scale, f0_hz, typical.vdd_v - dropout_v, biquad)
-    return [
-        locked(shape, corner, tables[("sg13_lv_nmos", corner.name)], tables[("sg13_lv_pmos", corner.name)], design, gm_lock, dropout_v, biquad)
-        for corner in corners
-    ]
+    gm_lock, design = lock_point(shape, *tables[reference], scale, f0_hz, typical.vdd_v - dropout_v, biquad)
+    return [locked(shape, corner, *tables[corner.name], design, gm_lock, dropout_v, biquad) for corner in corners]
 
 
 def largest_scale(
     shape: Shape,
     corners: Sequence[Corner],
-    tables: dict[tuple[str, str], Table],
+    tables: dict[str, tuple[Table, Table]],
     f0_hz: float,
     dropout_v: float,
     biquad: Biquad,
