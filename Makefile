@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 # project would otherwise import the original's sources, unpatched.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all ppf3 gmc_inv views gmid inverter-study check-layout test pytest mypy signoff figures crossings pending lock clean
+.PHONY: all ppf3 gmc_inv gmc_lpf views gmid inverter-study check-layout test pytest mypy signoff figures crossings gmc-crossings pending lock clean
 
 all: ppf3
 
@@ -28,7 +28,11 @@ ppf3: $(STAMP)
 gmc_inv: $(STAMP)
 	$(BIN)/diequad inverter --out build/gmc_lpf
 
-views: ppf3 gmc_inv
+# gm-C low-pass with its supply loop, sized from the gm/ID tables
+gmc_lpf: $(STAMP)
+	$(BIN)/diequad gmc-lpf --out build/gmc_lpf
+
+views: ppf3 gmc_inv gmc_lpf
 
 # Regenerate the committed gm/ID tables of sg13_lv_nmos and sg13_lv_pmos
 gmid: $(STAMP)
@@ -53,6 +57,7 @@ mypy: $(STAMP)
 signoff: views
 	signoff run signoff/ppf3.toml
 	@$(MAKE) --no-print-directory figures
+	signoff run signoff/gmc_lpf.toml
 
 # Print the four bench figures of every corner and mismatch sample of the last run
 figures:

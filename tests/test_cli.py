@@ -134,7 +134,7 @@ GMC_PROBLEMS = {
     "inverter without tables": (["inverter", "--tables", "no_tables"], "there is no gm/ID table of sg13_lv_nmos at tt"),
     "inverter with one width": (["inverter", "--wn", "2u"], "give --wn and --wp together"),
     "inverter with widths and a ratio": (["inverter", "--wn", "2u", "--wp", "4u", "--ratio", "2"], "give --ratio with --gm"),
-    "inverter past its supply": (["inverter", "--vdd", "1.33"], "supply must lie from 0.9 V to 1.32 V"),
+    "inverter past its supply": (["inverter", "--vdd", "1.33"], "supply must lie from 0.75 V to 1.32 V"),
     "inverter with a garbled gm": (["inverter", "--gm", "6mS"], "cannot read '6mS' as a number"),
     "study without limits": (["inverter-study", "--no-simulate", "--limits", "absent.limits.toml"], "cannot read the corners"),
 }

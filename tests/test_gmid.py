@@ -248,10 +248,10 @@ def test_missing_and_foreign_tables_fail(tmp_path: Path) -> None:
 
 
 def test_sweep_output_that_does_not_parse() -> None:
-    good = "row 0.3000 0.0000 1e-12 1e-11 1e-12 1e-12 1e-15 1e-16 1e-15 1e-15 1e-16 1e-15"
+    good = "row 0.3000 0.0000 1e-12 1e-11 1e-12 1e-12 1e-15 1e-16 2e-16 1e-15 1e-15 1e-16 2e-16 1e-15"
     cases = {
         "no rows": ("", "printed 0 rows, expected 1"),
-        "short row": (good.rsplit(" ", 1)[0], "a row of 11 values"),
+        "short row": (good.rsplit(" ", 1)[0], "a row of 13 values"),
         "garbled value": (good.replace("1e-11", "1e-1x"), "not all numbers"),
         "other bias": (good.replace("0.3000", "0.6000"), "where 0.3 V, 0 V was due"),
         "current out of an NMOS": (good.replace("0.0000 1e-12", "0.0000 -1e-12"), "wrong sign"),

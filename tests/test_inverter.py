@@ -94,10 +94,10 @@ def test_best_shape_in_both_orders() -> None:
 
 def test_supply_just_outside_fails() -> None:
     nmos, pmos = pair("tt")
-    for vdd in (0.9, 1.32):
+    for vdd in (0.75, 1.32):
         print(f"{vdd} V: {inverter.predict(REFERENCE, nmos, pmos, vdd).line()}")
-    for vdd in (0.899, 1.321):
-        with pytest.raises(gmid.GmidError, match="supply must lie from 0.9 V to 1.32 V") as raised:
+    for vdd in (0.749, 1.321):
+        with pytest.raises(gmid.GmidError, match="supply must lie from 0.75 V to 1.32 V") as raised:
             inverter.predict(REFERENCE, nmos, pmos, vdd)
         print(f"{vdd} V: {raised.value}")
 

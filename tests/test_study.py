@@ -137,7 +137,7 @@ def test_supply_loop(corners: dict[str, gmid.Corner], tables: dict[str, tuple[lo
     # A gm beyond the top supply saturates; one below the floor's stays at the floor
     nmos, pmos = tables["fast_hot"]
     assert study.supply_for_gm(FILTER_SHAPE, nmos, pmos, 1.0, 1.3) == (1.3, "saturated")
-    assert study.supply_for_gm(FILTER_SHAPE, nmos, pmos, 1e-9, 1.3) == (0.9, "floor")
+    assert study.supply_for_gm(FILTER_SHAPE, nmos, pmos, 1e-9, 1.3) == (0.75, "floor")
 
 
 def test_largest_scale_for_the_current_row(corners: dict[str, gmid.Corner], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:

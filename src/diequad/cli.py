@@ -14,7 +14,7 @@ from typing import Any, NoReturn
 from diequad import irr
 from diequad import kit as kitmod
 from diequad import ngspice, spice
-from diequad.gmc import gmid, inverter, lookup, report
+from diequad.gmc import design, gmid, inverter, lookup, report
 from diequad.ppf import bandwidth, check, gds, layout
 from diequad.ppf import sizing as sizing_mod
 
@@ -156,13 +156,39 @@ def print_inverter(args: argparse.Namespace) -> int:
     return 0
 
 
+def build_gmc_lpf(args: argparse.Namespace) -> int:
+    corners = gmid.load_corners(args.limits)
+    rows = design.load_rows(args.limits)
+    tables = gmc_tables(corners, args.tables)
+    scale = None if args.scale is None else si_number(args.scale)
+    f0 = None if args.f0 is None else si_number(args.f0)
+    drawn = design.design(corners, tables, rows, scale=scale, f0_hz=f0)
+    print("\n".join(drawn.lines()))
+    if args.simulate:
+        kit = kitmod.load_kit(args.kit)
+        netlist = args.work / f"{design.CELL}.spice"
+        spice.write_text(netlist, design.netlist(drawn))
+        print(f"ngspice, {args.bench}:")
+        for corner in corners:
+            found = design.simulate(args.bench, netlist, corner, args.work / corner.name, kit)
+            print(
+                f"  {corner.name:<10} {found['vddf_v']:.3f} V  -3 dB {found['f3db_ghz']:5.2f} GHz"
+                f"  ripple {found['ripple_db']:5.2f} dB  IDD {found['idd_ma']:5.2f} mA"
+            )
+    if args.out is not None:
+        path = args.out / f"{design.CELL}.spice"
+        spice.write_text(path, design.netlist(drawn))
+        print(f"wrote {path}")
+    return 0
+
+
 def run_study(args: argparse.Namespace) -> int:
     corners = gmid.load_corners(args.limits)
     options = report.Options(
         corners=corners,
         tables=gmc_tables(corners, args.tables),
-        ripple_max_db=gmid.row_max(args.limits, "ripple", "dB"),
-        current_max_a=gmid.row_max(args.limits, "supply_current", "mA") * 1e-3,
+        ripple_max_db=gmid.row_limit(args.limits, "ripple", "dB", "max"),
+        current_max_a=gmid.row_limit(args.limits, "supply_current", "mA", "max") * 1e-3,
         work=None if args.no_simulate else args.work,
         jobs=args.jobs,
         kit=kitmod.load_kit(args.kit),
@@ -263,6 +289,17 @@ def main(argv: list[str] | None = None) -> int:
     inverter_study.add_argument("--kit", default=kitmod.KIT_NAME)
     inverter_study.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners and rows")
 
+    lowpass = commands.add_parser("gmc-lpf", help="size the gm-C low-pass and its supply loop from the tables, and write its schematic")
+    lowpass.add_argument("--scale", metavar="UNITS", help="integrators of this many unit inverters (default: the widest that the current row allows)")
+    lowpass.add_argument("--f0", metavar="HZ", help="f0 of the typical response (default: 1.1 times the least that holds the ripple row)")
+    lowpass.add_argument("--simulate", action="store_true", help="also run the ac bench in ngspice at every corner")
+    lowpass.add_argument("--bench", type=Path, default=Path("benches/gmc_lpf_ac.sp"), help="ac bench for --simulate")
+    lowpass.add_argument("--work", type=Path, default=Path("build/gmc_lpf_runs"), help="run folders for --simulate")
+    lowpass.add_argument("--out", type=Path, help=f"write the schematic ({design.CELL}.spice) here")
+    lowpass.add_argument("--tables", type=Path, default=gmid.TABLES, help="folder of the gm/ID tables")
+    lowpass.add_argument("--kit", default=kitmod.KIT_NAME)
+    lowpass.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners and rows")
+
     layout_check = commands.add_parser("check-layout", help="R-C path lengths, via counts and the ground strap of a drawn filter")
     layout_check.add_argument("gds", type=Path, metavar="GDS")
     layout_check.add_argument("--cell", help="the filter's cell (default: the only top cell)")
@@ -283,6 +320,8 @@ def main(argv: list[str] | None = None) -> int:
             return build_gmid(args)
         if args.command == "inverter":
             return print_inverter(args)
+        if args.command == "gmc-lpf":
+            return build_gmc_lpf(args)
         if args.command == "inverter-study":
             return run_study(args)
     except (kitmod.KitError, irr.IrrError, ngspice.NgspiceError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors

@@ -44,15 +44,17 @@ COLUMNS = (
     "gmb_s_per_um",
     "cgg_f_per_um",
     "cgd_f_per_um",
+    "cdg_f_per_um",
     "cdd_f_per_um",
     "cgg_folded_f_per_um",
     "cgd_folded_f_per_um",
+    "cdg_folded_f_per_um",
     "cdd_folded_f_per_um",
     "ft_hz",
     "gm_id_per_v",
     "gm_gds",
 )
-MEASURED = COLUMNS[5:15]
+MEASURED = COLUMNS[5:17]
 
 TABLES = Path(__file__).resolve().parent / "tables"
 GENERATOR = "diequad gmid (diequad.gmc.gmid)"
@@ -103,19 +105,21 @@ def load_corners(limits: Path) -> tuple[Corner, ...]:
     return tuple(corners)
 
 
-def row_max(limits: Path, name: str, unit: str) -> float:
-    """The max of one row of a limits file, in the unit given."""
+def row_limit(limits: Path, name: str, unit: str, bound: str) -> float:
+    """The max or min of one row of a limits file, in the unit given."""
+    if bound not in ("max", "min"):
+        raise GmidError(f"a row's bound is max or min, not {bound!r}")
     try:
         table = tomllib.loads(limits.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise GmidError(f"cannot read the specification {limits}: {error}") from error
     for row in table.get("spec", []):
-        value = row.get("max") if isinstance(row, dict) and row.get("name") == name else None
+        value = row.get(bound) if isinstance(row, dict) and row.get("name") == name else None
         if isinstance(value, (int, float)) and not isinstance(value, bool):
             if row.get("unit") != unit:
                 raise GmidError(f"the row {name!r} of {limits} is in {row.get('unit')!r}, expected {unit!r}")
             return float(value)
-    raise GmidError(f"the specification {limits} has no max for the row {name!r}")
+    raise GmidError(f"the specification {limits} has no {bound} for the row {name!r}")
 
 
 def polarity(device: str) -> int:
@@ -170,9 +174,11 @@ class OperatingPoint:
     gmb_s_per_um: float
     cgg_f_per_um: float
     cgd_f_per_um: float
+    cdg_f_per_um: float
     cdd_f_per_um: float
     cgg_folded_f_per_um: float
     cgd_folded_f_per_um: float
+    cdg_folded_f_per_um: float
     cdd_folded_f_per_um: float
 
     @property
@@ -213,7 +219,7 @@ def parse_rows(printed: str, device: str, corner: str, l_um: float, vds_v: Seque
             raise GmidError(f"the {device} sweep printed the bias {numbers[0]:g} V, {numbers[1]:g} V where {sign * drain:g} V, {sign * gate:g} V was due")
 
         # Drain current flows in for the NMOS and out for the PMOS
-        current, gm, gds, gmb, cgg, cgd, cdd, cgg_folded, cgd_folded, cdd_folded = numbers[2:]
+        current, gm, gds, gmb, cgg, cgd, cdg, cdd, cgg_folded, cgd_folded, cdg_folded, cdd_folded = numbers[2:]
         current *= sign
         if current <= 0:
             raise GmidError(f"the {device} drain current at VGS {gate:g} V, VDS {drain:g} V has the wrong sign ({sign * current:g} A into the drain)")
@@ -222,8 +228,8 @@ def parse_rows(printed: str, device: str, corner: str, l_um: float, vds_v: Seque
         single, folded = FINGER_UM, FINGER_UM * FOLDED_FINGERS
         rows.append(OperatingPoint(
             device, corner, l_um, drain, gate,
-            current / single, gm / single, gds / single, gmb / single, cgg / single, cgd / single, cdd / single,
-            cgg_folded / folded, cgd_folded / folded, cdd_folded / folded,
+            current / single, gm / single, gds / single, gmb / single, cgg / single, cgd / single, cdg / single, cdd / single,
+            cgg_folded / folded, cgd_folded / folded, cdg_folded / folded, cdd_folded / folded,
         ))
     return rows
 

@@ -21,7 +21,7 @@ PORTS = ("IN", "OUT", "VDD", "VSS")
 PROBE_HZ = 1e9
 
 # Supply range the study covers: the tuned supply can sit anywhere in it
-SUPPLY_RANGE_V = (0.9, 1.32)
+SUPPLY_RANGE_V = (0.75, 1.32)
 
 # Shapes the study tries at slow_cold
 RATIOS = tuple(round(0.5 + 0.1 * step, 1) for step in range(46))
