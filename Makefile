@@ -76,6 +76,13 @@ CROSSINGS := tt,low_r_high_c_cold,low_r_high_c_room,low_r_high_c_hot,high_r_low_
 crossings: views
 	signoff sim benches/ppf3_crossings.toml ac --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
+# gm-C low-pass at crossed corners, never run by CI
+GMC_CROSSINGS := slow_cold_high_vdd,fast_hot_low_vdd,slow_fast_passives,slow_cold_fast_passives,fast_slow_passives,fast_hot_slow_passives
+
+gmc-crossings: gmc_lpf
+	signoff sim benches/gmc_lpf_crossings.toml ac --corner $(GMC_CROSSINGS) --samples 0 -j 3 --out build/gmc_crossings
+	signoff sim benches/gmc_lpf_crossings.toml startup --corner $(GMC_CROSSINGS) --samples 0 -j 3 --out build/gmc_crossings_startup
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending

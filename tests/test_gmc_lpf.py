@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 import pytest
 
 from diequad import cli, ngspice, spice
@@ -93,7 +94,7 @@ def test_lock_against_ngspice(drawn: design.Design, ac_runs: dict[str, dict[str,
 def test_f0_never_above_the_inverter_bound(drawn: design.Design, ac_runs: dict[str, dict[str, float]], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:
     for figures in drawn.corners:
         run = ac_runs[figures.corner]
-        bound = design.unit_two_port(*tables[figures.corner], run["vddf_v"]).figures.bound_hz
+        bound = design.unit_two_port(drawn.drawing.unit, *tables[figures.corner], run["vddf_v"]).figures.bound_hz
         print(
             f"{figures.corner:<10} bound {figures.bound_hz / 1e9:.3f} GHz; f0 predicted {figures.measured.f0_hz / 1e9:.3f} GHz"
             f" ({figures.measured.f0_hz / figures.bound_hz:.1%} of it); ngspice f0 {run['f0_ghz']:.3f} GHz"
@@ -127,7 +128,7 @@ def test_nodal_response_of_an_ideal_biquad() -> None:
     # conductance, no load and a source of negligible impedance: the nodal
     # model must give the textbook biquad of gm and C
     figures = design.Figures("ideal", 1.2, 0.6, gm_s=1e-4, gds_s=1e-15, current_a=1e-6, cin_f=1e-15, cout_f=1e-15)
-    port = design.TwoPort(figures, 0.0, 0.0)
+    port = design.TwoPort(figures, design.UNIT, 0.0, 0.0)
     sizes = design.Sizes(scale=10.0, damping=4.0, cross_out=5.0, cm=5.0)
     source = design.Source(coupling_f=1.0, bias_ohm=1e15)
     f_hz = design.frequencies()
@@ -323,3 +324,49 @@ def test_widest_integrators_within_the_current_row(drawn: design.Design, corners
     wider_worst = max(figures.current_a for figures in wider.corners)
     print(f"{drawn.sizes.scale:g} units: {worst.corner} draws {worst.current_a * 1e3:.3f} mA; {drawn.sizes.scale + 0.5:g} units draw {wider_worst * 1e3:.3f} mA; budget {budget * 1e3:.2f} mA")
     assert worst.current_a <= budget < wider_worst
+
+
+def split_supply(netlist: str) -> str:
+    """The schematic with the replica's and the lock inverter's PMOS sources on VDDF_SENSE."""
+    split, count = re.subn(r"^(XP_(?:LOCK_CM|REPLICA) \S+ \S+) VDDF VDDF ", r"\1 VDDF_SENSE VDDF_SENSE ", netlist, flags=re.M)
+    assert count == 2, "the schematic no longer has the replica's and the lock inverter's PMOS"
+    return split
+
+
+def loop_gain(cell: str, corner: gmid.Corner, folder: Path, kit: Kit) -> dict[str, float]:
+    netlist = folder / "split.spice"
+    spice.write_text(netlist, cell)
+    return design.simulate(CASES / "gmc_lpf_loop.sp", netlist, corner, folder, kit)
+
+
+def test_loop_gain_method_against_a_hand_calculation(tmp_path: Path, corners: tuple[gmid.Corner, ...], kit: Kit) -> None:
+    # T = 100 / ((1 + jf / 1 MHz)(1 + jf / 50 MHz)): unity where |T| = 1, margin 180 - both pole angles
+    found = loop_gain(stand_in("gmc_lpf_two_pole_loop.spice"), corners[0], tmp_path, kit)
+
+    def magnitude(f: float) -> float:
+        return 100 / math.sqrt((1 + (f / 1e6) ** 2) * (1 + (f / 50e6) ** 2))
+
+    unity = float(brentq(lambda f: magnitude(f) - 1, 1e6, 1e9))
+    margin = 180 - math.degrees(math.atan(unity / 1e6) + math.atan(unity / 50e6))
+    print(f"two-pole loop: unity {found['unity_hz'] / 1e6:.3f} MHz, margin {found['margin_deg']:.2f} deg; by hand {unity / 1e6:.3f} MHz, {margin:.2f} deg")
+    assert found["dc_gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert found["unity_hz"] == pytest.approx(unity, rel=0.01)
+    assert found["margin_deg"] == pytest.approx(margin, abs=0.5)
+
+
+def test_supply_loop_phase_margin(tmp_path: Path, drawn: design.Design, netlist: Path, corners: tuple[gmid.Corner, ...], kit: Kit) -> None:
+    # The locked corners only; where the loop saturates its gain is below 1
+    cell = split_supply(netlist.read_text())
+    locked = [corner for corner in corners if next(f for f in drawn.corners if f.corner == corner.name).state == "locked"]
+
+    def one(corner: gmid.Corner) -> dict[str, float]:
+        return loop_gain(cell, corner, tmp_path / corner.name, kit)
+
+    with ThreadPoolExecutor(max_workers=len(locked)) as pool:
+        found = dict(zip((corner.name for corner in locked), pool.map(one, locked)))
+    for name, figures in found.items():
+        print(f"{name:<10} loop gain {figures['dc_gain_db']:.1f} dB at 1 kHz, unity at {figures['unity_hz'] / 1e6:.1f} MHz, phase margin {figures['margin_deg']:.1f} deg")
+    assert [corner.name for corner in locked] == ["tt", "fast", "fast_hot"]
+    for name, figures in found.items():
+        assert figures["margin_deg"] > 45, name
+        assert figures["dc_gain_db"] > 40, name

@@ -9,6 +9,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from dataclasses import replace
 from typing import Any, NoReturn
 
 from diequad import irr
@@ -162,7 +163,13 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
     tables = gmc_tables(corners, args.tables)
     scale = None if args.scale is None else si_number(args.scale)
     f0 = None if args.f0 is None else si_number(args.f0)
-    drawn = design.design(corners, tables, rows, scale=scale, f0_hz=f0)
+    drawing = design.Drawing()
+    if args.length is not None:
+        unit = drawing.unit
+        drawing = replace(drawing, unit=inverter.Shape(unit.wn_um, unit.wp_um, si_number(args.length) * 1e6, unit.folded))
+    if args.pass_width is not None:
+        drawing = replace(drawing, pass_w_um=si_number(args.pass_width) * 1e6)
+    drawn = design.design(corners, tables, rows, drawing, scale=scale, f0_hz=f0)
     print("\n".join(drawn.lines()))
     if args.simulate:
         kit = kitmod.load_kit(args.kit)
@@ -292,6 +299,8 @@ def main(argv: list[str] | None = None) -> int:
     lowpass = commands.add_parser("gmc-lpf", help="size the gm-C low-pass and its supply loop from the tables, and write its schematic")
     lowpass.add_argument("--scale", metavar="UNITS", help="integrators of this many unit inverters (default: the widest that the current row allows)")
     lowpass.add_argument("--f0", metavar="HZ", help="f0 of the typical response (default: 1.1 times the least that holds the ripple row)")
+    lowpass.add_argument("--length", metavar="METRE", help="gate length of the unit inverter (default 0.13u)")
+    lowpass.add_argument("--pass-width", metavar="METRE", help="width of the pass device (default 600u)")
     lowpass.add_argument("--simulate", action="store_true", help="also run the ac bench in ngspice at every corner")
     lowpass.add_argument("--bench", type=Path, default=Path("benches/gmc_lpf_ac.sp"), help="ac bench for --simulate")
     lowpass.add_argument("--work", type=Path, default=Path("build/gmc_lpf_runs"), help="run folders for --simulate")

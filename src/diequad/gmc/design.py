@@ -59,9 +59,10 @@ TOP_HZ = 40e9
 
 
 @dataclass(frozen=True)
-class Loop:
-    """Fixed sizes of the supply loop, the input bias and their bias current."""
+class Drawing:
+    """Fixed parts of the drawing: the unit inverter, the supply drawing, the input coupling and their bias current."""
 
+    unit: Shape = UNIT
     replica_units: float = 4.0
     lock_cm_units: float = 4.0
     input_bias_units: float = 2.0
@@ -88,7 +89,7 @@ class Loop:
     gate_cap_side_um: float = 20.0
 
     # Pass device and the tuned supply's decoupling
-    pass_w_um: float = 600.0
+    pass_w_um: float = 1200.0
     pass_l_um: float = 0.13
     decap_w_um: float = 200.0
     decap_l_um: float = 2.0
@@ -171,12 +172,12 @@ def drawn_width(units: float, per_unit_um: float) -> tuple[float, int]:
     return round(finger * count, 6), count
 
 
-def drawn_units(units: float) -> float:
-    return drawn_width(units, UNIT.wn_um)[0] / UNIT.wn_um
+def drawn_units(units: float, unit: Shape) -> float:
+    return drawn_width(units, unit.wn_um)[0] / unit.wn_um
 
 
-def filter_units(sizes: Sizes) -> float:
-    return sum(drawn_units(stage.units) for stage in stages(sizes))
+def filter_units(sizes: Sizes, unit: Shape) -> float:
+    return sum(drawn_units(stage.units, unit) for stage in stages(sizes))
 
 
 def output_cross(scale: float, gm_gds: float) -> float:
@@ -203,18 +204,19 @@ class TwoPort:
     """
 
     figures: Figures
+    unit: Shape
     cgd_f: float
     cdg_f: float
 
 
-def unit_two_port(nmos: Table, pmos: Table, supply_v: float) -> TwoPort:
-    figures = predict(UNIT, nmos, pmos, supply_v)
+def unit_two_port(unit: Shape, nmos: Table, pmos: Table, supply_v: float) -> TwoPort:
+    figures = predict(unit, nmos, pmos, supply_v)
     trip = figures.trip_v
-    n = nmos.at(UNIT.l_um, trip, trip)
-    p = pmos.at(UNIT.l_um, supply_v - trip, supply_v - trip)
-    cgd = n.cgd_folded_f_per_um * UNIT.wn_um + p.cgd_folded_f_per_um * UNIT.wp_um
-    cdg = n.cdg_folded_f_per_um * UNIT.wn_um + p.cdg_folded_f_per_um * UNIT.wp_um
-    return TwoPort(figures, cgd, cdg)
+    n = nmos.at(unit.l_um, trip, trip)
+    p = pmos.at(unit.l_um, supply_v - trip, supply_v - trip)
+    cgd = n.cgd_folded_f_per_um * unit.wn_um + p.cgd_folded_f_per_um * unit.wp_um
+    cdg = n.cdg_folded_f_per_um * unit.wn_um + p.cdg_folded_f_per_um * unit.wp_um
+    return TwoPort(figures, unit, cgd, cdg)
 
 
 def frequencies() -> Real:
@@ -235,10 +237,10 @@ class Source:
         return 1 / (2 * math.pi * self.bias_ohm * self.coupling_f)
 
 
-def source_at(loop: Loop, corner: Corner) -> Source:
+def source_at(drawing: Drawing, corner: Corner) -> Source:
     return Source(
-        kitmod.cmim_farad(loop.coupling_side_um, loop.coupling_side_um, corner.cap, corner.temp_c),
-        kitmod.rppd_ohm(loop.input_resistor_w_um, loop.input_resistor_l_um, corner.res, corner.temp_c),
+        kitmod.cmim_farad(drawing.coupling_side_um, drawing.coupling_side_um, corner.cap, corner.temp_c),
+        kitmod.rppd_ohm(drawing.input_resistor_w_um, drawing.input_resistor_l_um, corner.res, corner.temp_c),
     )
 
 
@@ -254,7 +256,7 @@ def response(sizes: Sizes, port: TwoPort, source: Source, f_hz: Real, load_f: fl
     s = 2j * np.pi * f_hz
     admittance = np.zeros((f_hz.size, len(NODES), len(NODES)), dtype=np.complex128)
     for stage in stages(sizes):
-        units = drawn_units(stage.units)
+        units = drawn_units(stage.units, port.unit)
         gate, output = index[stage.gate], index[stage.output]
         admittance[:, gate, gate] += units * s * unit.cin_f
         admittance[:, gate, output] -= units * s * port.cgd_f
@@ -352,13 +354,13 @@ def peak_db(q: float) -> float:
 
 # Supply loop
 
-def bias_current(loop: Loop, corner: Corner, pmos: Table) -> float:
+def bias_current(drawing: Drawing, corner: Corner, pmos: Table) -> float:
     """Current of the PMOS diode into the bias rppd, (VDD - VSG) / R, with VSG from the table."""
-    resistor = kitmod.rppd_ohm(loop.bias_resistor_w_um, loop.bias_resistor_l_um, corner.res, corner.temp_c)
+    resistor = kitmod.rppd_ohm(drawing.bias_resistor_w_um, drawing.bias_resistor_l_um, corner.res, corner.temp_c)
     low, high = pmos.vds_v[0], min(pmos.vds_v[-1], corner.vdd_v)
 
     def excess(vsg: float) -> float:
-        return pmos.at(loop.mirror_l_um, vsg, vsg).id_a_per_um * loop.mirror_w_um - (corner.vdd_v - vsg) / resistor
+        return pmos.at(drawing.mirror_l_um, vsg, vsg).id_a_per_um * drawing.mirror_w_um - (corner.vdd_v - vsg) / resistor
 
     if excess(low) * excess(high) > 0:
         raise TableError(f"the bias diode's gate voltage at {corner.name} lies outside the {pmos.corner} tables")
@@ -366,54 +368,55 @@ def bias_current(loop: Loop, corner: Corner, pmos: Table) -> float:
     return (corner.vdd_v - vsg) / resistor
 
 
-def replica_current(loop: Loop, nmos: Table, pmos: Table, supply_v: float, offset_v: float) -> float:
+def replica_current(drawing: Drawing, nmos: Table, pmos: Table, supply_v: float, offset_v: float) -> float:
     """Current the replica sinks with its input offset_v above the trip point and its output at the trip point."""
-    trip = predict(UNIT, nmos, pmos, supply_v).trip_v
-    down = nmos.at(UNIT.l_um, trip, trip + offset_v).id_a_per_um * UNIT.wn_um
-    up = pmos.at(UNIT.l_um, supply_v - trip, supply_v - trip - offset_v).id_a_per_um * UNIT.wp_um
-    return loop.replica_units * (down - up)
+    unit = drawing.unit
+    trip = predict(unit, nmos, pmos, supply_v).trip_v
+    down = nmos.at(unit.l_um, trip, trip + offset_v).id_a_per_um * unit.wn_um
+    up = pmos.at(unit.l_um, supply_v - trip, supply_v - trip - offset_v).id_a_per_um * unit.wp_um
+    return drawing.replica_units * (down - up)
 
 
-def reference_ohm(loop: Loop, length_um: float, corner: Corner) -> float:
-    return kitmod.rppd_ohm(loop.reference_w_um, length_um, corner.res, corner.temp_c)
+def reference_ohm(drawing: Drawing, length_um: float, corner: Corner) -> float:
+    return kitmod.rppd_ohm(drawing.reference_w_um, length_um, corner.res, corner.temp_c)
 
 
-def reference_length(loop: Loop, corner: Corner, tables: tuple[Table, Table], supply_v: float) -> float:
+def reference_length(drawing: Drawing, corner: Corner, tables: tuple[Table, Table], supply_v: float) -> float:
     """rppd length whose conductance the replica's gm meets at supply_v, on the layout grid."""
     nmos, pmos = tables
-    bias = bias_current(loop, corner, pmos)
+    bias = bias_current(drawing, corner, pmos)
 
     # Offset at which the replica sinks the bias current, then the rppd that drops it
-    if replica_current(loop, nmos, pmos, supply_v, MAX_OFFSET_V) < bias:
+    if replica_current(drawing, nmos, pmos, supply_v, MAX_OFFSET_V) < bias:
         raise GmidError(
             f"the replica cannot sink {bias * 1e6:.1f} uA with its input {MAX_OFFSET_V * 1e3:g} mV above the trip point at {supply_v:.3f} V"
         )
-    offset = float(brentq(lambda volt: replica_current(loop, nmos, pmos, supply_v, volt) - bias, 1e-4, MAX_OFFSET_V, xtol=1e-8))
+    offset = float(brentq(lambda volt: replica_current(drawing, nmos, pmos, supply_v, volt) - bias, 1e-4, MAX_OFFSET_V, xtol=1e-8))
     target = offset / bias
     shortest = kitmod.RPPD_MIN_UM
-    if reference_ohm(loop, shortest, corner) > target:
-        raise GmidError(f"the reference of {target:.0f} ohm is below the shortest rppd {loop.reference_w_um:g} um wide")
+    if reference_ohm(drawing, shortest, corner) > target:
+        raise GmidError(f"the reference of {target:.0f} ohm is below the shortest rppd {drawing.reference_w_um:g} um wide")
     longest = shortest
-    while reference_ohm(loop, longest, corner) < target:
+    while reference_ohm(drawing, longest, corner) < target:
         longest *= 2
-    return kitmod.snap(float(brentq(lambda length: reference_ohm(loop, length, corner) - target, shortest, longest, xtol=1e-4)))
+    return kitmod.snap(float(brentq(lambda length: reference_ohm(drawing, length, corner) - target, shortest, longest, xtol=1e-4)))
 
 
-def pass_conductance(loop: Loop, pmos: Table, vdd_v: float) -> float:
+def pass_conductance(drawing: Drawing, pmos: Table, vdd_v: float) -> float:
     """Conductance of the fully-on pass device near zero drain voltage, from its 0.3 V and 0.6 V points."""
     vsg = min(vdd_v - PASS_GATE_FLOOR_V, pmos.vgs_v[-1])
-    near = pmos.at(loop.pass_l_um, 0.3, vsg).id_a_per_um
-    far = pmos.at(loop.pass_l_um, 0.6, vsg).id_a_per_um
-    return (4 * near - far) / 0.6 * loop.pass_w_um
+    near = pmos.at(drawing.pass_l_um, 0.3, vsg).id_a_per_um
+    far = pmos.at(drawing.pass_l_um, 0.6, vsg).id_a_per_um
+    return (4 * near - far) / 0.6 * drawing.pass_w_um
 
 
-def lock_supply(loop: Loop, corner: Corner, nmos: Table, pmos: Table, reference_l_um: float, top_v: float) -> tuple[float, str, float]:
+def lock_supply(drawing: Drawing, corner: Corner, nmos: Table, pmos: Table, reference_l_um: float, top_v: float) -> tuple[float, str, float]:
     """Supply where the replica sinks the bias current, or top_v where it cannot reach it, and the bias current."""
-    bias = bias_current(loop, corner, pmos)
-    offset = bias * reference_ohm(loop, reference_l_um, corner)
+    bias = bias_current(drawing, corner, pmos)
+    offset = bias * reference_ohm(drawing, reference_l_um, corner)
 
     def excess(supply: float) -> float:
-        return replica_current(loop, nmos, pmos, supply, offset) / bias - 1
+        return replica_current(drawing, nmos, pmos, supply, offset) / bias - 1
 
     if excess(top_v) <= 0:
         return top_v, "saturated", bias
@@ -449,23 +452,23 @@ class CornerFigures:
         )
 
 
-def at_corner(loop: Loop, corner: Corner, tables: tuple[Table, Table], sizes: Sizes, reference_l_um: float) -> CornerFigures:
+def at_corner(drawing: Drawing, corner: Corner, tables: tuple[Table, Table], sizes: Sizes, reference_l_um: float) -> CornerFigures:
     nmos, pmos = tables
-    units = filter_units(sizes) + loop.fixed_units
+    units = filter_units(sizes, drawing.unit) + drawing.fixed_units
 
     # Saturated supply: VDD less the pass device's drop at the current drawn
-    conductance = pass_conductance(loop, pmos, corner.vdd_v)
+    conductance = pass_conductance(drawing, pmos, corner.vdd_v)
     ceiling = min(corner.vdd_v, SUPPLY_RANGE_V[1])
     top = ceiling
     for _ in range(4):
-        top = ceiling - units * predict(UNIT, nmos, pmos, top).current_a / conductance
+        top = ceiling - units * predict(drawing.unit, nmos, pmos, top).current_a / conductance
 
-    supply, state, bias = lock_supply(loop, corner, nmos, pmos, reference_l_um, top)
-    port = unit_two_port(nmos, pmos, supply)
-    source = source_at(loop, corner)
+    supply, state, bias = lock_supply(drawing, corner, nmos, pmos, reference_l_um, top)
+    port = unit_two_port(drawing.unit, nmos, pmos, supply)
+    source = source_at(drawing, corner)
     f_hz = frequencies()
     found = measure(f_hz, response(sizes, port, source, f_hz))
-    current = units * port.figures.current_a + loop.mirror_copies * bias
+    current = units * port.figures.current_a + drawing.mirror_copies * bias
     return CornerFigures(corner.name, supply, state, port, bias, found, current, source.highpass_hz)
 
 
@@ -504,14 +507,14 @@ class Target:
         return peak_db(self.q)
 
 
-def typical_lock(scale: float, loop: Loop, corner: Corner, tables: tuple[Table, Table], target: Target) -> tuple[float, Sizes]:
+def typical_lock(scale: float, drawing: Drawing, corner: Corner, tables: tuple[Table, Table], target: Target) -> tuple[float, Sizes]:
     """Supply at the design corner, and the widths drawn for it, whose response has the target's -3 dB point and peak."""
     nmos, pmos = tables
     top = min(corner.vdd_v, SUPPLY_RANGE_V[1]) - DESIGN_DROPOUT_V
-    source = source_at(loop, corner)
+    source = source_at(drawing, corner)
 
     def shaped(supply: float) -> tuple[Sizes, Measured]:
-        port = unit_two_port(nmos, pmos, supply)
+        port = unit_two_port(drawing.unit, nmos, pmos, supply)
         gm_gds = port.figures.gm_s / port.figures.gds_s
         return damping_for(scale, port, source, target.peak_db, output_cross(scale, gm_gds))
 
@@ -535,7 +538,7 @@ class Design:
     sizes: Sizes
     gm_gds: float
     reference_l_um: float
-    loop: Loop
+    drawing: Drawing
     corners: tuple[CornerFigures, ...]
 
     def typical(self) -> CornerFigures:
@@ -546,25 +549,25 @@ class Design:
         lines = [
             f"target at {DESIGN_CORNER}: f0 {self.target.f0_hz / 1e9:.3f} GHz, Q {self.target.q:.3f},"
             f" -3 dB {self.target.f3db_hz / 1e9:.3f} GHz, peak {self.target.peak_db:.3f} dB",
-            f"unit inverter {UNIT.label()}; integrators {sizes.scale:g} units, damping {sizes.damping:.2f},"
+            f"unit inverter {self.drawing.unit.label()}; integrators {sizes.scale:g} units, damping {sizes.damping:.2f},"
             f" common-mode sets {sizes.cm:g}, output cross pair {sizes.cross_out:.2f} (gm/gds {self.gm_gds:.2f})",
-            f"reference rppd {self.loop.reference_w_um:g} um x {self.reference_l_um:g} um;"
-            f" {filter_units(sizes) + self.loop.fixed_units:.1f} unit inverters on the tuned supply",
+            f"reference rppd {self.drawing.reference_w_um:g} um x {self.reference_l_um:g} um;"
+            f" {filter_units(sizes, self.drawing.unit) + self.drawing.fixed_units:.1f} unit inverters on the tuned supply",
             "predicted at each corner:",
         ]
         return lines + [f"  {figures.line()}" for figures in self.corners]
 
 
-def size_at(scale: float, corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]], target: Target, loop: Loop) -> Design:
+def size_at(scale: float, corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]], target: Target, drawing: Drawing) -> Design:
     """The filter with integrators of scale units, locked for the target at the design corner."""
     typical = next((corner for corner in corners if corner.name == DESIGN_CORNER), None)
     if typical is None:
         raise GmidError(f"the specification has no corner {DESIGN_CORNER} to set the lock point at")
-    supply, sizes = typical_lock(scale, loop, typical, tables[typical.name], target)
-    length = reference_length(loop, typical, tables[typical.name], supply)
-    figures = tuple(at_corner(loop, corner, tables[corner.name], sizes, length) for corner in corners)
+    supply, sizes = typical_lock(scale, drawing, typical, tables[typical.name], target)
+    length = reference_length(drawing, typical, tables[typical.name], supply)
+    figures = tuple(at_corner(drawing, corner, tables[corner.name], sizes, length) for corner in corners)
     port = next(found.port for found in figures if found.corner == DESIGN_CORNER)
-    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, loop, figures)
+    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, drawing, figures)
 
 
 def check_tables(corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]]) -> None:
@@ -583,7 +586,7 @@ def design(
     corners: Sequence[Corner],
     tables: dict[str, tuple[Table, Table]],
     rows: Rows,
-    loop: Loop = Loop(),
+    drawing: Drawing = Drawing(),
     scale: float | None = None,
     f0_hz: float | None = None,
 ) -> Design:
@@ -600,13 +603,13 @@ def design(
         raise GmidError(f"the typical f0 must be a positive frequency, got {f0_hz!r}")
     target = Target(f0_hz, q)
     if scale is not None:
-        return size_at(scale, corners, tables, target, loop)
+        return size_at(scale, corners, tables, target, drawing)
 
     # Widest integrators within the current row's share
     budget = rows.current_max_a * CURRENT_SHARE
 
     def excess(units: float) -> float:
-        return max(figures.current_a for figures in size_at(units, corners, tables, target, loop).corners) - budget
+        return max(figures.current_a for figures in size_at(units, corners, tables, target, drawing).corners) - budget
 
     # Narrow integrators cannot reach the target past the load, so start from the narrowest that can
     low, high = SCALE_RANGE
@@ -623,7 +626,7 @@ def design(
     if excess(high) < 0:
         raise GmidError(f"integrators of {high:g} units still draw less than {budget * 1e3:.2f} mA at every corner")
     widest = float(brentq(excess, low, high, xtol=0.01))
-    return size_at(math.floor(widest * 2) / 2, corners, tables, target, loop)
+    return size_at(math.floor(widest * 2) / 2, corners, tables, target, drawing)
 
 
 # Schematic
@@ -653,13 +656,13 @@ class Group:
     lines: tuple[str, ...]
 
 
-def inverter_lines(name: str, gate: str, output: str, units: float, supply: str = "VDDF") -> list[str]:
+def inverter_lines(name: str, gate: str, output: str, units: float, unit: Shape, supply: str = "VDDF") -> list[str]:
     """NMOS and PMOS of one inverter of units unit inverters, folded."""
-    wn, count_n = drawn_width(units, UNIT.wn_um)
-    wp, count_p = drawn_width(units, UNIT.wp_um)
+    wn, count_n = drawn_width(units, unit.wn_um)
+    wp, count_p = drawn_width(units, unit.wp_um)
     return [
-        Mos(f"N_{name}", output, gate, "VSS", "VSS", "sg13_lv_nmos", wn, UNIT.l_um, count_n).line(),
-        Mos(f"P_{name}", output, gate, supply, supply, "sg13_lv_pmos", wp, UNIT.l_um, count_p).line(),
+        Mos(f"N_{name}", output, gate, "VSS", "VSS", "sg13_lv_nmos", wn, unit.l_um, count_n).line(),
+        Mos(f"P_{name}", output, gate, supply, supply, "sg13_lv_pmos", wp, unit.l_um, count_p).line(),
     ]
 
 
@@ -673,15 +676,15 @@ def cmim_line(name: str, top: str, bottom: str, side_um: float) -> str:
 
 def groups(drawn: Design) -> list[Group]:
     """The schematic's devices, grouped as the template prints them."""
-    sizes, loop = drawn.sizes, drawn.loop
+    sizes, drawing = drawn.sizes, drawn.drawing
     found: list[Group] = []
 
     # Input coupling and bias; the MIM's bottom plate faces the source
     lines = []
     for side, _ in SIDES:
-        lines.append(cmim_line(f"C_IN_{side}", f"GATE_{side}", f"IN_{side}", loop.coupling_side_um))
-        lines.append(rppd_line(f"R_IN_{side}", f"GATE_{side}", "INPUT_BIAS", loop.input_resistor_w_um, loop.input_resistor_l_um))
-    lines += inverter_lines("INPUT_BIAS", "INPUT_BIAS", "INPUT_BIAS", loop.input_bias_units)
+        lines.append(cmim_line(f"C_IN_{side}", f"GATE_{side}", f"IN_{side}", drawing.coupling_side_um))
+        lines.append(rppd_line(f"R_IN_{side}", f"GATE_{side}", "INPUT_BIAS", drawing.input_resistor_w_um, drawing.input_resistor_l_um))
+    lines += inverter_lines("INPUT_BIAS", "INPUT_BIAS", "INPUT_BIAS", drawing.input_bias_units, drawing.unit)
     found.append(Group("input coupling, biased at the trip point of the tuned supply", tuple(lines)))
 
     # Filter inverters
@@ -696,19 +699,19 @@ def groups(drawn: Design) -> list[Group]:
         lines = []
         for stage in every:
             if stage.name.rsplit("_", 1)[0] in roles:
-                lines += inverter_lines(stage.name, stage.gate, stage.output, stage.units)
+                lines += inverter_lines(stage.name, stage.gate, stage.output, stage.units, drawing.unit)
         found.append(Group(titles[roles[0]], tuple(lines)))
 
     # Bias current and its copies
     def mirror(name: str, drain: str, copies: int = 1) -> str:
-        return Mos(name, drain, "BIAS_P", "VDD", "VDD", "sg13_lv_pmos", loop.mirror_w_um * copies, loop.mirror_l_um, copies).line()
+        return Mos(name, drain, "BIAS_P", "VDD", "VDD", "sg13_lv_pmos", drawing.mirror_w_um * copies, drawing.mirror_l_um, copies).line()
 
     def sink(name: str, drain: str, gate: str) -> str:
-        return Mos(name, drain, gate, "VSS", "VSS", "sg13_lv_nmos", loop.sink_w_um, loop.mirror_l_um, 1).line()
+        return Mos(name, drain, gate, "VSS", "VSS", "sg13_lv_nmos", drawing.sink_w_um, drawing.mirror_l_um, 1).line()
 
     lines = [
         mirror("P_BIAS", "BIAS_P"),
-        rppd_line("R_BIAS", "BIAS_P", "VSS", loop.bias_resistor_w_um, loop.bias_resistor_l_um),
+        rppd_line("R_BIAS", "BIAS_P", "VSS", drawing.bias_resistor_w_um, drawing.bias_resistor_l_um),
         mirror("P_MIRROR_REFERENCE", "LOCK_IN"),
         mirror("P_MIRROR_REPLICA", "LOCK_OUT"),
         mirror("P_MIRROR_SINK", "BIAS_N"),
@@ -718,36 +721,36 @@ def groups(drawn: Design) -> list[Group]:
     found.append(Group("bias current: a PMOS diode into an rppd, and its copies", tuple(lines)))
 
     # Reference and replica
-    lines = [rppd_line("R_REFERENCE", "LOCK_IN", "LOCK_CM", loop.reference_w_um, drawn.reference_l_um)]
-    lines += inverter_lines("LOCK_CM", "LOCK_CM", "LOCK_CM", loop.lock_cm_units)
-    lines += inverter_lines("REPLICA", "LOCK_IN", "LOCK_OUT", loop.replica_units)
+    lines = [rppd_line("R_REFERENCE", "LOCK_IN", "LOCK_CM", drawing.reference_w_um, drawn.reference_l_um)]
+    lines += inverter_lines("LOCK_CM", "LOCK_CM", "LOCK_CM", drawing.lock_cm_units, drawing.unit)
+    lines += inverter_lines("REPLICA", "LOCK_IN", "LOCK_OUT", drawing.replica_units, drawing.unit)
     found.append(Group("lock: the replica sinks the bias current when its gm meets the reference's conductance", tuple(lines)))
 
     # Error amplifier
     def pair(name: str, drain: str, gate: str) -> str:
-        return Mos(name, drain, gate, "AMP_TAIL", "VDD", "sg13_lv_pmos", loop.pair_w_um, loop.amplifier_l_um, loop.pair_fingers).line()
+        return Mos(name, drain, gate, "AMP_TAIL", "VDD", "sg13_lv_pmos", drawing.pair_w_um, drawing.amplifier_l_um, drawing.pair_fingers).line()
 
     def amplifier_nmos(name: str, drain: str, gate: str) -> str:
-        return Mos(name, drain, gate, "VSS", "VSS", "sg13_lv_nmos", loop.amplifier_nmos_w_um, loop.amplifier_l_um, 1).line()
+        return Mos(name, drain, gate, "VSS", "VSS", "sg13_lv_nmos", drawing.amplifier_nmos_w_um, drawing.amplifier_l_um, 1).line()
 
     lines = [
-        mirror("P_AMP_TAIL", "AMP_TAIL", loop.tail_copies),
+        mirror("P_AMP_TAIL", "AMP_TAIL", drawing.tail_copies),
         pair("P_AMP_SENSE", "AMP_MIRROR", "LOCK_OUT"),
         pair("P_AMP_REFERENCE", "AMP_OUT", "LOCK_CM"),
         amplifier_nmos("N_AMP_DIODE", "AMP_MIRROR", "AMP_MIRROR"),
         amplifier_nmos("N_AMP_MIRROR", "AMP_OUT", "AMP_MIRROR"),
-        Mos("N_AMP_STAGE2", "PASS_GATE", "AMP_OUT", "VSS", "VSS", "sg13_lv_nmos", loop.stage2_w_um, loop.amplifier_l_um, loop.stage2_fingers).line(),
-        mirror("P_AMP_LOAD", "PASS_GATE", loop.load_copies),
-        cmim_line("C_MILLER", "PASS_GATE", "AMP_ZERO", loop.miller_side_um),
-        rppd_line("R_ZERO", "AMP_ZERO", "AMP_OUT", loop.bias_resistor_w_um, loop.zero_resistor_l_um),
-        cmim_line("C_PASS_GATE", "PASS_GATE", "VSS", loop.gate_cap_side_um),
+        Mos("N_AMP_STAGE2", "PASS_GATE", "AMP_OUT", "VSS", "VSS", "sg13_lv_nmos", drawing.stage2_w_um, drawing.amplifier_l_um, drawing.stage2_fingers).line(),
+        mirror("P_AMP_LOAD", "PASS_GATE", drawing.load_copies),
+        cmim_line("C_MILLER", "PASS_GATE", "AMP_ZERO", drawing.miller_side_um),
+        rppd_line("R_ZERO", "AMP_ZERO", "AMP_OUT", drawing.bias_resistor_w_um, drawing.zero_resistor_l_um),
+        cmim_line("C_PASS_GATE", "PASS_GATE", "VSS", drawing.gate_cap_side_um),
     ]
     found.append(Group("error amplifier: PMOS pair, NMOS common source, Miller capacitor", tuple(lines)))
 
     # Pass device and decoupling
     lines = [
-        Mos("P_PASS", "VDDF", "PASS_GATE", "VDD", "VDD", "sg13_lv_pmos", loop.pass_w_um, loop.pass_l_um, max(1, round(loop.pass_w_um / PASS_FINGER_UM))).line(),
-        Mos("N_DECAP", "VSS", "VDDF", "VSS", "VSS", "sg13_lv_nmos", loop.decap_w_um, loop.decap_l_um, loop.decap_fingers).line(),
+        Mos("P_PASS", "VDDF", "PASS_GATE", "VDD", "VDD", "sg13_lv_pmos", drawing.pass_w_um, drawing.pass_l_um, max(1, round(drawing.pass_w_um / PASS_FINGER_UM))).line(),
+        Mos("N_DECAP", "VSS", "VDDF", "VSS", "VSS", "sg13_lv_nmos", drawing.decap_w_um, drawing.decap_l_um, drawing.decap_fingers).line(),
     ]
     found.append(Group("pass device from VDD to the tuned supply VDDF, and its decoupling", tuple(lines)))
 
