@@ -60,9 +60,13 @@ names a test or run that exists.
        ``make inverter-study`` on commit ee59eda). The review's inverter keeps 0.52
        and 0.22 of its typical gm at ``slow`` and ``slow_cold`` and draws 3.4 times
        its typical current at ``fast_hot``, and ``tests/test_inverter.py`` holds the
-       tables to ngspice at every corner. The tuned supply is not built yet. The
-       gm-C design issue covers it (rows ``diequad:gmc_lpf:design`` and
-       ``diequad:gmc_lpf:crossings``).
+       tables to ngspice at every corner. The drawn filter's supply loop
+       (``doc/gmc_lpf.rst``) locks at ``tt``, ``fast`` and ``fast_hot`` and
+       saturates at the slow corners. ``tests/test_gmc_lpf.py`` holds its predicted
+       supply and current to ngspice at all five corners, its phase margin above
+       45 deg and its start-up, and ``signoff/gmc_lpf.toml`` measures every row at
+       the five corners. ``make gmc-crossings`` records the crossed corners, two of
+       which miss the ripple row (row ``diequad:gmc_lpf:crossings``).
    * - R4
      - A second-order low-pass that holds 0.5 dB of ripple to 2.15 GHz has its -3 dB
        point at 3.11 GHz or above. The planned response gave 0.70 dB of ripple.
@@ -71,8 +75,12 @@ names a test or run that exists.
        -3 dB point at 3.2 GHz or more there.
      - ``tests/test_study.py`` holds the least f0 that meets the ripple row, 2.647 GHz
        at Q 0.864 with the -3 dB point at 3.113 GHz, and the ripple formula by hand.
-       The filter's response is not chosen yet. The gm-C design issue covers it (row
-       ``diequad:gmc_lpf:design``).
+       The drawn filter takes the Q that peaks 0.3 dB and sets f0 at ``tt`` 12.1%
+       above the least f0 at that Q, for the reference's rise at ``wcs`` and 120 C
+       (``doc/gmc_lpf.rst``). ``tests/test_gmc_lpf.py`` holds that target by hand,
+       and the ac bench on the schematic reads 0.32 dB, 0.37 dB and 0.23 dB of ripple
+       at ``tt``, ``fast`` and ``fast_hot``. ``slow`` and ``slow_cold`` miss, out of
+       reach after three recorded attempts (row ``diequad:gmc_lpf:design``).
    * - R5
      - xschem printed "Symbol not found", wrote "IS MISSING" into the netlist and
        exited 0, so a check on the exit code passes a broken symbol.
@@ -134,10 +142,12 @@ names a test or run that exists.
        from the tuned supply: inputs AC-coupled with a corner below 1 MHz and biased
        from a self-biased inverter on the tuned supply, or both rails regulated
        symmetrically about VDD/2.
-     - The inverter study plans AC coupling of the input transconductor with a bias
-       from a replica inverter on the tuned supply, and sizes its coupling
-       (``doc/gmc_inverter_study.rst``). Not built yet. The rule stands in the pending
-       row ``diequad:gmc_lpf:design``. The case was run once outside CI with the deck
+     - The drawn filter couples its inputs through 18 um MIM capacitors and biases
+       the input transconductor's gates through ``rppd`` of 0.5 um by 1100 um from a
+       diode-connected inverter on the tuned supply (``doc/gmc_lpf.rst``). Its nodal
+       prediction, which holds that coupling, agrees with the ac bench in
+       ``tests/test_gmc_lpf.py``, and the start-up test checks that the gates reach
+       their operating point. The case was run once outside CI with the deck
        ``tests/cases/gmc_input_cm.sp`` (mos_tt, 27 C).
    * - T1
      - Every integrating node of the gm-C filter carries at least its driver's
@@ -155,9 +165,10 @@ names a test or run that exists.
        ``tests/test_inverter.py`` holds it to ngspice (10.42 GHz and 2.50 GHz for the
        review's inverter). The study's biquad, checked against a transistor-level
        run in ``tests/test_study.py``, puts the ripple row's f0 out of reach at
-       ``slow`` and ``slow_cold`` at any width, and plans the supply loop with its
-       lock point at ``tt``. The loop is not built yet. The gm-C design issue covers
-       it (row ``diequad:gmc_lpf:design``).
+       ``slow`` and ``slow_cold`` at any width. The drawn filter's loop lowers
+       ``VDDF`` to 0.891 V at ``fast_hot`` and leaves it within 9 mV of VDD at the slow
+       corners (``doc/gmc_lpf.rst``), and ``tests/test_gmc_lpf.py`` holds its f0 below
+       the bound at every corner (31% to 32% of it).
    * - T2
      - A planned ``make mc-score`` target would rerun the signed-off bench over
        mismatch samples and judge them, which is what ``signoff`` already does.

@@ -7,8 +7,8 @@ output and the input of the inverter it drives, so its own speed,
 gm / 2 pi (Cin + Cout), bounds the filter's f0 whatever the widths. This page gives
 the gm/ID tables that the tool sweeps itself, the transconductor cell ``gmc_inv``, its
 speed bound at the five corners of ``signoff/gmc_lpf.limits.toml``, and what that bound
-allows a second-order low-pass with the specification's 100 fF load. The filter
-itself is not drawn yet.
+allows a second-order low-pass with the specification's 100 fF load. The filter as
+drawn from this study is described in ``doc/gmc_lpf.rst``.
 
 Unless a figure names another run, it comes from one run of ``make inverter-study``
 on commit ee59eda, with ngspice-45 and the ihp-sg13g2 kit 0.3.0. The run keeps its
@@ -76,10 +76,10 @@ the imaginary parts over omega the capacitances.
      - drain current
    * - ``gm_s_per_um``, ``gds_s_per_um``, ``gmb_s_per_um``
      - transconductance, output conductance and bulk transconductance
-   * - ``cgg_f_per_um``, ``cgd_f_per_um``, ``cdd_f_per_um``
-     - total gate capacitance, gate to drain (-dQg/dVd) and total drain capacitance of
-       one finger alone
-   * - ``cgg_folded_f_per_um`` and the two beside it
+   * - ``cgg_f_per_um``, ``cgd_f_per_um``, ``cdg_f_per_um``, ``cdd_f_per_um``
+     - total gate capacitance, gate to drain (-dQg/dVd), drain to gate (-dQd/dVg)
+       and total drain capacitance of one finger alone
+   * - ``cgg_folded_f_per_um`` and the three beside it
      - the same of ten folded fingers
    * - ``ft_hz``, ``gm_id_per_v``, ``gm_gds``
      - gm / 2 pi Cgg of one finger, gm/ID and gm/gds
@@ -481,10 +481,10 @@ that they sit at the same trip point as every other node. With integrators of 20
 units the input inverter's gate capacitance is 50.14 fF at ``tt`` on the locked
 supply, as ``diequad inverter --wn 20u --wp 22u --l 0.13u --vdd 1.105`` prints. A
 coupling capacitor of ten times that (0.5 pF) loses 0.8 dB of gain, and a corner of
-0.5 MHz then needs about 580 kohm of bias resistance. That is
-too long in ``rppd``, so the bias will go through MOS devices of the kit in their off
-state. The corner costs 0.011 dB of ripple at 10 MHz (0.043 dB at 1 MHz), which the
-response must leave room for.
+0.5 MHz then needs about 580 kohm of bias resistance. The corner costs 0.011 dB of
+ripple at 10 MHz (0.043 dB at 1 MHz), which the response must leave room for. The
+drawn filter takes that resistance from an ``rppd`` of 0.5 um by 1100 um
+(``doc/gmc_lpf.rst``).
 
 Running the study
 -----------------

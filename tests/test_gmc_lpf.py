@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ from scipy.optimize import brentq
 import pytest
 
 from diequad import cli, ngspice, spice
-from diequad.gmc import design, gmid, lookup, study
+from diequad.gmc import design, gmid, inverter, lookup, study
 from diequad.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,7 +128,7 @@ def test_nodal_response_of_an_ideal_biquad() -> None:
     # A unit inverter with no capacitance between its ports, no output
     # conductance, no load and a source of negligible impedance: the nodal
     # model must give the textbook biquad of gm and C
-    figures = design.Figures("ideal", 1.2, 0.6, gm_s=1e-4, gds_s=1e-15, current_a=1e-6, cin_f=1e-15, cout_f=1e-15)
+    figures = inverter.Figures("ideal", 1.2, 0.6, gm_s=1e-4, gds_s=1e-15, current_a=1e-6, cin_f=1e-15, cout_f=1e-15)
     port = design.TwoPort(figures, design.UNIT, 0.0, 0.0)
     sizes = design.Sizes(scale=10.0, damping=4.0, cross_out=5.0, cm=5.0)
     source = design.Source(coupling_f=1.0, bias_ohm=1e15)
@@ -284,6 +285,7 @@ def test_design_errors_write_nothing(tmp_path: Path, capsys: pytest.CaptureFixtu
         "unreachable target": (["--scale", "40", "--f0", "6G"], "cannot reach a -3 dB point of"),
         "ripple row below the peak margin": (["--limits", str(tight)], "leaves no peak above the design's 0.2 dB margin"),
         "garbled scale": (["--scale", "forty"], "cannot read 'forty' as a number"),
+        "no integrators": (["--scale", "0"], "must be a positive number of unit inverters"),
     }
     for case, (args, message) in cases.items():
         out = tmp_path / case.replace(" ", "_")
@@ -315,6 +317,18 @@ def test_rows_of_a_bad_limits_file(tmp_path: Path) -> None:
         gmid.row_limit(LIMITS, "cutoff", "GHz", "typ")
     rows = design.load_rows(LIMITS)
     assert (rows.ripple_max_db, rows.cutoff_min_hz, rows.current_max_a) == (0.5, 2.5e9, 6e-3)
+
+
+def test_predicted_misses(drawn: design.Design) -> None:
+    # The rows judged on the prediction, in both orders of a row's bound
+    misses = drawn.misses()
+    print(f"predicted to miss: {misses}")
+    assert [miss.split(" (")[0] for miss in misses] == ["ripple at slow", "cutoff at slow_cold", "ripple at slow_cold"]
+    tighter = design.Rows(ripple_max_db=0.25, cutoff_min_hz=3.6e9, current_max_a=4e-3)
+    names = [miss.split(" (")[0] for miss in replace(drawn, rows=tighter).misses()]
+    print(f"against tighter rows: {names}")
+    assert "cutoff at tt" in names and "ripple at tt" in names and "supply_current at tt" in names
+    assert "cutoff at fast" not in names and "ripple at fast_hot" not in names and "supply_current at slow" not in names
 
 
 def test_widest_integrators_within_the_current_row(drawn: design.Design, corners: tuple[gmid.Corner, ...], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> None:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import numpy.typing as npt
-from scipy.optimize import brentq, minimize_scalar
+from scipy.optimize import brentq
 
 from diequad import kit as kitmod
 from diequad import ngspice, spice
@@ -60,7 +60,7 @@ TOP_HZ = 40e9
 
 @dataclass(frozen=True)
 class Drawing:
-    """Fixed parts of the drawing: the unit inverter, the supply drawing, the input coupling and their bias current."""
+    """Fixed parts of the drawing: the unit inverter, the supply loop, the input coupling and their bias current."""
 
     unit: Shape = UNIT
     replica_units: float = 4.0
@@ -540,6 +540,7 @@ class Design:
     reference_l_um: float
     drawing: Drawing
     corners: tuple[CornerFigures, ...]
+    rows: Rows
 
     def typical(self) -> CornerFigures:
         return next(figures for figures in self.corners if figures.corner == DESIGN_CORNER)
@@ -555,10 +556,28 @@ class Design:
             f" {filter_units(sizes, self.drawing.unit) + self.drawing.fixed_units:.1f} unit inverters on the tuned supply",
             "predicted at each corner:",
         ]
-        return lines + [f"  {figures.line()}" for figures in self.corners]
+        lines += [f"  {figures.line()}" for figures in self.corners]
+        misses = self.misses()
+        lines.append(f"predicted to miss: {', '.join(misses)}" if misses else "predicted to meet every row at every corner")
+        return lines
+
+    def misses(self) -> list[str]:
+        """The rows that the prediction misses, with the corner and the figure."""
+        found = []
+        for figures in self.corners:
+            measured = figures.measured
+            if measured.f3db_hz < self.rows.cutoff_min_hz:
+                found.append(f"cutoff at {figures.corner} ({measured.f3db_hz / 1e9:.2f} GHz)")
+            if measured.ripple_db > self.rows.ripple_max_db:
+                found.append(f"ripple at {figures.corner} ({measured.ripple_db:.2f} dB)")
+            if figures.current_a > self.rows.current_max_a:
+                found.append(f"supply_current at {figures.corner} ({figures.current_a * 1e3:.2f} mA)")
+        return found
 
 
-def size_at(scale: float, corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]], target: Target, drawing: Drawing) -> Design:
+def size_at(
+    scale: float, corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]], target: Target, drawing: Drawing, rows: Rows
+) -> Design:
     """The filter with integrators of scale units, locked for the target at the design corner."""
     typical = next((corner for corner in corners if corner.name == DESIGN_CORNER), None)
     if typical is None:
@@ -567,7 +586,7 @@ def size_at(scale: float, corners: Sequence[Corner], tables: dict[str, tuple[Tab
     length = reference_length(drawing, typical, tables[typical.name], supply)
     figures = tuple(at_corner(drawing, corner, tables[corner.name], sizes, length) for corner in corners)
     port = next(found.port for found in figures if found.corner == DESIGN_CORNER)
-    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, drawing, figures)
+    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, drawing, figures, rows)
 
 
 def check_tables(corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]]) -> None:
@@ -603,13 +622,15 @@ def design(
         raise GmidError(f"the typical f0 must be a positive frequency, got {f0_hz!r}")
     target = Target(f0_hz, q)
     if scale is not None:
-        return size_at(scale, corners, tables, target, drawing)
+        if not (math.isfinite(scale) and scale > 0):
+            raise GmidError(f"the integrators must be a positive number of unit inverters, got {scale!r}")
+        return size_at(scale, corners, tables, target, drawing, rows)
 
     # Widest integrators within the current row's share
     budget = rows.current_max_a * CURRENT_SHARE
 
     def excess(units: float) -> float:
-        return max(figures.current_a for figures in size_at(units, corners, tables, target, drawing).corners) - budget
+        return max(figures.current_a for figures in size_at(units, corners, tables, target, drawing, rows).corners) - budget
 
     # Narrow integrators cannot reach the target past the load, so start from the narrowest that can
     low, high = SCALE_RANGE
@@ -626,7 +647,7 @@ def design(
     if excess(high) < 0:
         raise GmidError(f"integrators of {high:g} units still draw less than {budget * 1e3:.2f} mA at every corner")
     widest = float(brentq(excess, low, high, xtol=0.01))
-    return size_at(math.floor(widest * 2) / 2, corners, tables, target, drawing)
+    return size_at(math.floor(widest * 2) / 2, corners, tables, target, drawing, rows)
 
 
 # Schematic
