@@ -33,7 +33,7 @@ Ports
      - differential output, at the trip point of the tuned supply, for 100 fF each
    * - ``VDD``
      - supply
-     - 1.2 V; the pass device, the bias current and the error amplifier
+     - 1.2 V, which feeds the pass device, the bias current and the error amplifier
    * - ``VSS``
      - supply
      - ground and substrate
@@ -60,8 +60,9 @@ supply at tt has 0.85 fF of Cgd and 1.10 fF of Cdg against 2.48 fF of Cgg and 1.
 of Cdd, and between the integrators they damp the loop. In a probe run on a draft,
 outside the project's commands, a model without them put the -3 dB point within 1%
 of ngspice but its peak 0.2 dB too high. The tables hold Cdg for that reason
-(``cdg_f_per_um`` and its folded column). The source, the coupling capacitors, the bias resistors and the
-100 fF loads are part of the nodal model, so the predicted figures are the bench's.
+(``cdg_f_per_um`` and its folded column). The source, the coupling capacitors, the
+bias resistors and the 100 fF loads are part of the nodal model, so the predicted
+figures are the bench's.
 
 The unit inverter is the inverter study's: an NMOS of 1 um and a PMOS of 1.1 um at
 L 0.13 um, folded into fingers near 2 um. Its sizes are set as follows.
@@ -110,16 +111,16 @@ to VSS. Copies of it drive the lock. One pushes the bias current through the ref
 common-mode node ``LOCK_CM``, and an NMOS copy takes the same current back out of that
 node, so it sits at the trip point of ``VDDF``. The replica inverter of 4 units thus
 sees its input 27 mV above the trip point at tt, and 21 mV to 34 mV at the other
-corners. A second copy feeds the replica's
-output ``LOCK_OUT``. The replica sinks exactly the bias current when its gm meets the
-reference's conductance, and the error amplifier holds ``LOCK_OUT`` at ``LOCK_CM`` by
-driving the pass device's gate. The design solves this lock from the tables, the
+corners. A second copy feeds the replica's output ``LOCK_OUT``. The replica sinks the
+whole bias current when its gm meets the reference's conductance, and the error
+amplifier holds ``LOCK_OUT`` at ``LOCK_CM`` by driving the pass device's gate. The design solves this lock from the tables, the
 replica's curvature included.
 
 The error amplifier has a PMOS pair (4 um at L 0.5 um) with an NMOS mirror, and an
 NMOS common-source stage with a PMOS load, compensated by a 40 um MIM capacitor
-(2.4 pF) and an ``rppd`` of 6 um in series. Its PMOS pair works down to an input at
-VSS, and its second stage can pull the pass gate to within a few tens of mV of VSS.
+(2.4 pF) and an ``rppd`` of 6 um in series. In the start-up runs of
+``signoff run signoff/gmc_lpf.toml`` on d761276 the pass gate settles at 33 mV at
+``slow`` and 12 mV at ``slow_cold``, and from 0.68 V to 0.95 V at the locked corners.
 The pass device is a PMOS of 1200 um at L 0.13 um, 600 fingers, and ``VDDF`` is
 decoupled by an NMOS of 200 um by 2 um.
 
@@ -141,13 +142,13 @@ decoupled by an NMOS of 200 um by 2 um.
    * - ``slow``
      - saturated
      - 1.0709 / 1.0715 V
-     - below 1
+     - not measured
      -
      -
    * - ``slow_cold``
      - saturated
      - 1.0782 / 1.0785 V
-     - below 1
+     - not measured
      -
      -
    * - ``fast``
@@ -163,7 +164,9 @@ decoupled by an NMOS of 200 um by 2 um.
      - 20.7 MHz
      - 85.0 deg
 
-The loop gain is a test figure. The test breaks the loop at the supply of the replica
+The loop gain is a test figure, taken at the locked corners only, because at the slow
+corners the pass device is fully on and the loop does not regulate. The test breaks
+the loop at the supply of the replica
 and of the lock's common-mode inverter, closes it at DC through 1 kH, and injects
 through 1 F. The same deck on a two-pole loop of known gain gives 62.484 MHz and
 39.59 deg where the hand calculation gives 62.476 MHz and 39.59 deg. A first version
@@ -228,8 +231,8 @@ stand-in of known f0 and Q checks the bench's measures by hand in
      - 0.21 / 0.23 dB
      - 5.69 / 5.40 mA
 
-The predicted -3 dB point at tt lies 0.6% from ngspice's, where the request allows
-15%, and within 2.3% at every corner. The filter's f0, where the phase passes -90 deg,
+The predicted -3 dB point at tt lies 0.6% from ngspice's, where 15% is allowed, and
+within 2.3% at every corner. The filter's f0, where the phase passes -90 deg,
 is 31% to 32% of the unit inverter's speed bound gm / 2 pi (Cin + Cout) at every
 corner in both the prediction and ngspice, and never above it (test figures).
 
@@ -243,8 +246,8 @@ At ``slow_cold`` the unit inverter's bound on its saturated supply is 3.37 GHz, 
 the biquad's ceiling, with the load and the common-mode sets, is about 0.36 of that.
 No width reaches an f0 of 2.2 GHz or more, which the cut-off row needs, and the
 ripple row needs 2.8 GHz. At ``slow`` the ceiling is near 2.5 GHz (2.54 GHz in the
-inverter study), so the cut-off row holds but the ripple row cannot. Three attempts were
-made, each an ngspice run of ``diequad gmc-lpf --simulate`` on d761276.
+inverter study), so the cut-off row holds but the ripple row cannot. Three attempts
+were made, each an ngspice run of ``diequad gmc-lpf --simulate`` on d761276.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +272,7 @@ made, each an ngspice run of ``diequad gmc-lpf --simulate`` on d761276.
 
 Attempt 3 comes close to the ceiling, and even at 2.4 times the current row the
 ripple at ``slow`` stays 0.11 dB over and ``slow_cold`` stays below 1.5 GHz. Attempt 2
-gains 9% at ``slow_cold`` and loses the cut-off at ``slow``. The drawn filter keeps
+gains about 10% at ``slow_cold`` and loses the cut-off at ``slow``. The drawn filter keeps
 attempt 1, whose best figures are 0.78 dB at ``slow``, and 1.36 GHz and 10.54 dB at
 ``slow_cold``. With a pass device of 600 um (``--pass-width 600u`` on d761276) the drop
 across it is 16 mV at ``slow`` and the ripple there 0.92 dB, so the drawn one is
@@ -279,10 +282,9 @@ Crossed corners
 ---------------
 
 ``make gmc-crossings`` runs both benches on the schematic at six crossings of
-``benches/gmc_lpf_crossings.toml``. The request names slow and cold, which this
-project reads as the slow-cold devices at the high supply, fast and hot at the low
-supply, and the passives against the transistors. The figures below come from that
-target on d761276.
+``benches/gmc_lpf_crossings.toml``: the slow-cold devices at the high supply, the
+fast-hot devices at the low supply, and passives set against the transistors. The
+figures below come from that target on d761276.
 
 .. list-table::
    :header-rows: 1
@@ -327,13 +329,14 @@ The block starts and settles at every crossing (below 0.001 mV after 20 us). Two
 locked crossings miss the ripple row, and they are listed rather than mended. At
 ss, 1.32 V, -40 C the ripple is 0.50028 dB. At ff, 1.32 V, 120 C with ``wcs``
 passives it is 0.72 dB. Both come from Q, which follows the unit inverter's gm/gds
-because the output conductance is cancelled by fixed widths. gm/gds is 19.3 at the
-first and 13.1 at the second against 16.3 at tt, so the peak rises at the first, and
-at the second a low Q meets the low f0 of a ``wcs`` reference. A Q loop, as in Nauta's
-filter, would hold this, and it is not built. In a probe of the model on a draft,
-outside the project's commands, a peak margin of 0.25 dB instead of 0.2 dB left the
-second at 0.68 dB and raised the ripple at ``slow`` to 1.14 dB. The ``slow`` crossings with ``bcs`` passives equal ``slow``,
-because the loop is saturated there.
+because the output conductance is cancelled by fixed widths. In the design's model of
+d761276, read at those corners in a probe run outside the project's commands, gm/gds
+is 19.3 at the first and 13.2 at the second against 16.3 at tt. The peak therefore
+rises at the first, and at the second a low Q meets the low f0 of a ``wcs``
+reference. A Q loop, as in Nauta's filter, would hold this, and it is not built. In a
+probe of the model on a draft, a peak margin of 0.25 dB instead of 0.2 dB left the
+second at 0.68 dB and raised the ripple at ``slow`` to 1.14 dB. The ``slow`` crossings
+with ``bcs`` passives equal ``slow``, because the loop is saturated there.
 
 Sign-off
 --------
@@ -346,10 +349,10 @@ locked corners. Its own stretch row ``startup_settle`` holds the start-up at 1 m
 Every locked row of ``gmc_lpf`` is a stretch row, and ``signoff`` stops its spec check
 with "no binding row is measured by a bench" when no row binds. A binding row of the
 project's own would fail for want of a layout, and the locked pending list has no
-``gmc_lpf`` row to hold it. ``signoff/pending`` therefore holds
-``gmc_lpf:spec:run`` as a ``tool:`` row, the last line of the run is
-``SIGNOFF OPEN``, and ``tests/test_gmc_lpf.py`` runs both benches in ngspice at all five
-corners in its place. The stretch rows are measured and printed by every run.
+``gmc_lpf`` row to hold it. ``signoff/pending`` therefore holds ``gmc_lpf:spec:run``
+as a ``tool:`` row, the last line of the run is ``SIGNOFF OPEN``, and
+``tests/test_gmc_lpf.py`` runs both benches in ngspice at all five corners in its
+place. The stretch rows are measured and printed by every run.
 
 Running it
 ----------
@@ -359,8 +362,8 @@ You size the filter and write its schematic with::
     make gmc_lpf
 
 which prints the target, the widths, the predicted figures at every corner and the
-rows that the prediction misses.
-``diequad gmc-lpf --simulate`` also runs the ac bench in ngspice at every corner.
+rows that the prediction misses. ``diequad gmc-lpf --simulate`` also runs the ac bench
+in ngspice at every corner.
 ``--scale``, ``--f0``, ``--length`` and ``--pass-width`` give other choices, as in the
 attempts above. A missing table, a table of the wrong device, a ripple row tighter
 than the peak margin or a target that the tables cannot reach each end in one line

@@ -298,9 +298,9 @@ def main(argv: list[str] | None = None) -> int:
 
     lowpass = commands.add_parser("gmc-lpf", help="size the gm-C low-pass and its supply loop from the tables, and write its schematic")
     lowpass.add_argument("--scale", metavar="UNITS", help="integrators of this many unit inverters (default: the widest that the current row allows)")
-    lowpass.add_argument("--f0", metavar="HZ", help="f0 of the typical response (default: 1.1 times the least that holds the ripple row)")
+    lowpass.add_argument("--f0", metavar="HZ", help="f0 of the typical response (default: the least that holds the ripple row at the design's Q, times the reference's largest rise)")
     lowpass.add_argument("--length", metavar="METRE", help="gate length of the unit inverter (default 0.13u)")
-    lowpass.add_argument("--pass-width", metavar="METRE", help="width of the pass device (default 600u)")
+    lowpass.add_argument("--pass-width", metavar="METRE", help="width of the pass device (default 1200u)")
     lowpass.add_argument("--simulate", action="store_true", help="also run the ac bench in ngspice at every corner")
     lowpass.add_argument("--bench", type=Path, default=Path("benches/gmc_lpf_ac.sp"), help="ac bench for --simulate")
     lowpass.add_argument("--work", type=Path, default=Path("build/gmc_lpf_runs"), help="run folders for --simulate")
