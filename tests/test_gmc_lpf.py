@@ -384,3 +384,14 @@ def test_supply_loop_phase_margin(tmp_path: Path, drawn: design.Design, netlist:
     for name, figures in found.items():
         assert figures["margin_deg"] > 45, name
         assert figures["dc_gain_db"] > 40, name
+
+
+def test_coupling_corner_by_hand(drawn: design.Design) -> None:
+    # rppd 0.5 um x 1100 um: 260 ohm/sq over w + 12 nm, and 35 ohm um / w at each end;
+    # cap_cmim 18 um square: 1.5 fF/um2 and 40 aF/um of perimeter
+    resistance = 260 * 1100 / 0.512 + 2 * 35 / 0.5
+    capacitance = 1.5e-15 * 18 * 18 + 40e-18 * 4 * 18
+    hand = 1 / (2 * math.pi * resistance * capacitance)
+    typical = drawn.typical()
+    print(f"coupling corner at tt {typical.highpass_hz / 1e3:.2f} kHz, by hand {hand / 1e3:.2f} kHz")
+    assert typical.highpass_hz == pytest.approx(hand, rel=1e-6)

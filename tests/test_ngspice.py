@@ -115,6 +115,10 @@ def test_standalone_deck(tmp_path: Path, kit: Kit) -> None:
     assert lines[4] == f'.include "{netlist}"'
     assert lines[5:] == ["x1 a b cell", ".end"]
 
+    # Extra lines go after the corner and before the cell
+    lines = ngspice.standalone_deck(bench, netlist, kit, extra=[".param vdd=1.2"]).splitlines()
+    assert lines[4:6] == [".param vdd=1.2", f'.include "{netlist}"']
+
 
 TABLE_COLUMNS = ("out_re", "out_im")
 GOOD_TABLE = " frequency  out_re  out_im\n 1.0e+03  9.9e-01 -6.2e-03\n 1.0e+04  9.6e-01 -6.2e-02\n"

@@ -8,8 +8,8 @@ import math
 import os
 import re
 import sys
-from pathlib import Path
 from dataclasses import replace
+from pathlib import Path
 from typing import Any, NoReturn
 
 from diequad import irr
@@ -170,11 +170,12 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
     if args.pass_width is not None:
         drawing = replace(drawing, pass_w_um=si_number(args.pass_width) * 1e6)
     drawn = design.design(corners, tables, rows, drawing, scale=scale, f0_hz=f0)
+    text = design.netlist(drawn)
     print("\n".join(drawn.lines()))
     if args.simulate:
         kit = kitmod.load_kit(args.kit)
         netlist = args.work / f"{design.CELL}.spice"
-        spice.write_text(netlist, design.netlist(drawn))
+        spice.write_text(netlist, text)
         print(f"ngspice, {args.bench}:")
         for corner in corners:
             found = design.simulate(args.bench, netlist, corner, args.work / corner.name, kit)
@@ -184,7 +185,7 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
             )
     if args.out is not None:
         path = args.out / f"{design.CELL}.spice"
-        spice.write_text(path, design.netlist(drawn))
+        spice.write_text(path, text)
         print(f"wrote {path}")
     return 0
 

@@ -48,9 +48,11 @@ def standalone_deck(
     res: str = "typ",
     cap: str = "typ",
     temp_c: float = TNOM_C,
+    extra: Sequence[str] = (),
 ) -> str:
+    """A bench with the passive corner's libraries and temperature, any extra lines, then the cell's netlist."""
     title, _, body = bench_text.partition("\n")
-    return "\n".join([title, *corner_lines(kit, res, cap, temp_c), f'.include "{netlist_path}"', body])
+    return "\n".join([title, *corner_lines(kit, res, cap, temp_c), *extra, f'.include "{netlist_path}"', body])
 
 
 def execute(deck: str, folder: Path, kit: Kit, timeout_s: int = 120, modules: Sequence[str] = RESISTOR_MODULES) -> str:

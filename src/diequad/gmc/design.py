@@ -557,6 +557,7 @@ class Design:
             "predicted at each corner:",
         ]
         lines += [f"  {figures.line()}" for figures in self.corners]
+        lines.append("input coupling corner: " + ", ".join(f"{figures.corner} {figures.highpass_hz / 1e6:.2f} MHz" for figures in self.corners))
         misses = self.misses()
         lines.append(f"predicted to miss: {', '.join(misses)}" if misses else "predicted to meet every row at every corner")
         return lines
@@ -801,18 +802,11 @@ def netlist(drawn: Design, cell: str = CELL) -> str:
 def bench_deck(bench: Path, netlist: Path, corner: Corner, kit: kitmod.Kit) -> str:
     """A bench as signoff runs it on the schematic: the corner's models, temperature and supply, then the cell."""
     try:
-        title, _, body = bench.read_text().partition("\n")
+        text = bench.read_text()
     except OSError as error:
         raise GmidError(f"cannot read the bench {bench}: {error}") from error
-    lines = [
-        title,
-        f'.lib "{mos_library(kit)}" mos_{corner.process}',
-        *ngspice.corner_lines(kit, corner.res, corner.cap, corner.temp_c),
-        f".param vdd={corner.vdd_v:g}",
-        f'.include "{netlist.resolve()}"',
-        body,
-    ]
-    return "\n".join(lines)
+    extra = [f'.lib "{mos_library(kit)}" mos_{corner.process}', f".param vdd={corner.vdd_v:g}"]
+    return ngspice.standalone_deck(text, netlist.resolve(), kit, corner.res, corner.cap, corner.temp_c, extra)
 
 
 def simulate(bench: Path, netlist: Path, corner: Corner, folder: Path, kit: kitmod.Kit) -> dict[str, float]:
