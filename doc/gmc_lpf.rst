@@ -189,8 +189,9 @@ through an 18 um ``cap_cmim`` (489 fF) into the input transconductor's gates, an
 ``rppd`` of 0.5 um by 1100 um (559 kohm) biases the gates from a diode-connected
 inverter on ``VDDF``. The gates then sit at the same trip point as every other node.
 The coupling corner is 0.58 MHz at tt and from 0.47 MHz to 0.73 MHz at the other
-corners, so it takes at most 0.02 dB at 10 MHz. The capacitive divider with the input
-transconductor's gates costs some gain, which no row counts.
+corners, as ``make gmc_lpf`` prints from commit 2899158 on, so it takes at most
+0.02 dB at 10 MHz. The capacitive divider with the input transconductor's gates costs
+some gain, which no row counts.
 
 Figures at the corners
 ----------------------
