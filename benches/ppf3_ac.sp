@@ -49,6 +49,11 @@ print amp_imbalance_db
 print phase_error_deg
 print irr_min_dbc
 print loss_db
+
+* Curves for the datasheet, one file per run folder
+set wr_singlescale
+set wr_vecnames
+wrdata ppf3_ac_curves.txt amp_db phase_deg
 .endc
 
 .end

@@ -85,11 +85,15 @@ names a test or run that exists.
      - xschem printed "Symbol not found", wrote "IS MISSING" into the netlist and
        exited 0, so a check on the exit code passes a broken symbol.
      - major
-     - The symbol test uses the project's own rcfile with PDK=ihp-sg13g2, fails on
-       "not found", "IS MISSING" or an init error, and checks the seven pins of the
+     - The symbol test uses the project's own rcfile (``views/xschemrc``) with
+       PDK=ihp-sg13g2 and an empty HOME, fails on "not found", "IS MISSING" or an
+       init error whatever xschem's exit status, and checks the seven pins of the
        netlisted instance in order.
-     - Not built yet. The views issue covers it (row
-       ``diequad:views:xschem_symbol``).
+     - ``tests/test_symbol.py`` (run by ``make test``) netlists
+       ``tests/cases/ppf3_symbol_tb.sch`` with xschem in batch mode and reproduces
+       the failing case: with the symbol off the library path xschem exits 0 and
+       writes "IS MISSING", and the check fails. ``make check-symbol`` runs the same
+       check (``doc/ppf3_views.rst``).
    * - R6
      - With the quads nested on one centre, IN_P and IN_N crossed the later stages.
        1 fF from IN_P to the stage-3 I_P node alone gives 0.158 dB.
@@ -97,7 +101,9 @@ names a test or run that exists.
      - The three quads stand side by side in signal order. IN_P enters stage 1 from
        the bottom edge and IN_N from the top edge, and no wire passes over or under
        a capacitor plate of another node. IN_N crosses one TopMetal2 link between
-       stage 1 and stage 2 at right angles.
+       stage 1 and stage 2 at right angles. The TopMetal2 outputs I_P and Q_P cross
+       one TopMetal1 link between stage 2 and stage 3 each, at right angles, on
+       their way to the block edge (``doc/ppf3_views.rst``).
      - ``diequad check-layout``, run by ``make test``, fails any metal of another
        net over or under a capacitor plate, and ``tests/test_check.py`` runs IN_P
        under a stage-3 capacitor on Metal4 to show it. The coupling that remains is

@@ -64,8 +64,9 @@ two links of each pair of stages run round the top and bottom of the quads. IN_P
 from the bottom edge and IN_N from the top edge onto the bottom plates of stage 1's C3
 and C1. The centre node of stage 1 (the bottom plates of C0 and C2) is joined through
 the middle of the quad and strapped to the VSS ring on the left. A Metal1 ring with
-``ptap1`` ties surrounds the block. The outputs are labelled on the top plates of
-stage 3.
+``ptap1`` ties surrounds the block. In this first cut the outputs were labelled on the
+top plates of stage 3. They now reach the block edge on TopMetal2
+(``doc/ppf3_views.rst``).
 
 The block measures 162.36 um x 85.89 um, 13,945 um2.
 

@@ -170,7 +170,9 @@ Sign-off run
 The figures below come from ``.ci/run`` on a clean clone of commit d06b8a4 with an
 empty HOME, on 2026-12-22, with signoff 1.6c. DRC, LVS and rc extraction passed, every
 row of the specification was met, and the last line was ``SIGNOFF PASS``. The first
-cut's figures are those of ``doc/ppf3_first_run.rst`` (commit 8543a78).
+cut's figures are those of ``doc/ppf3_first_run.rst`` (commit 8543a78). The outputs
+were still labelled on the stage-3 plates then. Since they reach the block edge, the
+current figures are in ``doc/ppf3_views.rst`` and ``doc/ppf3_datasheet.md``.
 
 .. list-table::
    :header-rows: 1

@@ -295,7 +295,7 @@ def two_tops(path: Path, sized_gds: Path) -> Path:
 def unlabelled(path: Path, sized_gds: Path) -> Path:
     drawn = db.Layout()
     drawn.read(str(sized_gds))
-    drawn.top_cell().shapes(drawn.layer(gds.LAYERS["TopMetal1"][0], gds.LABEL_DATATYPE)).clear()
+    drawn.top_cell().shapes(drawn.layer(gds.LAYERS["TopMetal2"][0], gds.LABEL_DATATYPE)).clear()
     drawn.write(str(path))
     return path
 

@@ -89,7 +89,7 @@ def test_normal_run(tmp_path: Path, sized: sizing.Sizing) -> None:
     # Check the views: the sizer's answer for the default request
     written = sorted(path.name for path in out.iterdir())
     print(f"written: {written}")
-    assert written == ["ppf3.gds", "ppf3.spice"]
+    assert written == ["ppf3.gds", "ppf3.lef", "ppf3.spice", "ppf3.sym"]
     assert (out / "ppf3.spice").read_text() == spice.ppf_netlist(sized.design)
     layout = db.Layout()
     layout.read(str(out / "ppf3.gds"))

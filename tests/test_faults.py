@@ -322,7 +322,8 @@ def reach_x(views: Views) -> float:
     """Leftmost x of the Metal5 that the stage-1 crossbar joins, cap bottom plates included."""
     boxes = views.layer("Metal5") + [box for stage in views.caps for box in stage]
     x_centre = (views.caps[0][2].x0 + views.caps[0][0].x1) / 2
-    found = [next(box for box in boxes if box.x0 < x_centre < box.x1 and box.y0 < 0.0 < box.y1)]
+    y_centre = (views.caps[0][0].y1 + views.caps[0][2].y0) / 2
+    found = [next(box for box in boxes if box.x0 < x_centre < box.x1 and box.y0 < y_centre < box.y1)]
     waiting = list(found)
     while waiting:
         box = waiting.pop()

@@ -66,6 +66,34 @@ def test_folder_holds_deck_and_spiceinit(tmp_path: Path, kit: Kit) -> None:
     assert (tmp_path / "deck.sp").read_text() == divider_deck("")
 
 
+def test_osdi_from_outside_the_kit(tmp_path: Path, kit: Kit) -> None:
+    # Load a copy of a kit module from the run's own folder, after the kit's
+    outside = tmp_path / "lib" / "psp103_copy.osdi"
+    outside.parent.mkdir()
+    outside.write_bytes((kit.osdi / "psp103.osdi").read_bytes())
+    printed = ngspice.execute(divider_deck(""), tmp_path / "run", kit, osdi=[outside])
+    spiceinit = (tmp_path / "run" / ".spiceinit").read_text()
+    vout = [line for line in printed.splitlines() if line.startswith("vout")]
+    print(f"divider with {outside.name} loaded: {vout}; .spiceinit:\n{spiceinit.strip()}")
+    assert spiceinit == f"osdi {kit.osdi / 'r3_cmc.osdi'}\nosdi {outside}\n"
+    assert vout == ["vout = 7.500000e-01"]
+
+
+def test_osdi_missing(tmp_path: Path, kit: Kit) -> None:
+    with pytest.raises(ngspice.NgspiceError, match="no OSDI file") as caught:
+        ngspice.execute(divider_deck(""), tmp_path / "run", kit, osdi=[tmp_path / "nosuch.osdi"])
+    print(f"missing OSDI file: {caught.value}")
+    assert not (tmp_path / "run").exists()
+
+
+def test_osdi_not_loadable(tmp_path: Path, kit: Kit) -> None:
+    garbage = tmp_path / "garbage.osdi"
+    garbage.write_text("not a shared object\n")
+    with pytest.raises(ngspice.NgspiceError) as caught:
+        ngspice.execute(divider_deck(""), tmp_path / "run", kit, osdi=[garbage])
+    print(f"OSDI file that is no library: {caught.value}")
+
+
 @pytest.mark.parametrize(
     ("case", "deck"),
     [
@@ -79,6 +107,7 @@ def test_folder_holds_deck_and_spiceinit(tmp_path: Path, kit: Kit) -> None:
         ("garbled value", divider_deck('echo "x = notanumber"')),
         ("complex value", divider_deck("let z = j(vout)\nprint z")),
         ("no results", divider_deck("").replace("print vout", "")),
+        ("floating node", divider_deck("").replace("r2 out 0 3k", "r2 out 0 3k\nc9 lone 0 1p\nx9 lone empty\n.subckt empty a\n.ends empty")),
     ],
 )
 def test_failure_raises(tmp_path: Path, kit: Kit, case: str, deck: str) -> None:

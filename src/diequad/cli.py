@@ -18,6 +18,7 @@ from diequad import ngspice, spice
 from diequad.gmc import design, gmid, inverter, lookup, report
 from diequad.ppf import bandwidth, check, gds, layout
 from diequad.ppf import sizing as sizing_mod
+from diequad.views import datasheet, lef, symbol, veriloga
 
 LIMITS = Path("signoff/ppf3.limits.toml")
 GMC_LIMITS = Path("signoff/gmc_lpf.limits.toml")
@@ -29,7 +30,7 @@ SI_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k
 
 
 def build_views(sizing: sizing_mod.Sizing, out: Path, kit: kitmod.Kit) -> list[Path]:
-    """Write the netlist, and the GDS of a 3-stage filter, each through a partial file."""
+    """Write the netlist, and the GDS, LEF and xschem symbol of a 3-stage filter, each through a partial file."""
     drawn = sizing.design
     count = len(drawn.stages)
     cell = f"ppf{count}"
@@ -39,16 +40,22 @@ def build_views(sizing: sizing_mod.Sizing, out: Path, kit: kitmod.Kit) -> list[P
         print(f"diequad: layouts of {count}-stage filters are not built yet; wrote the netlist only", file=sys.stderr)
         return [out / f"{cell}.spice"]
 
-    # Build the layout in memory first, so a failure leaves no partial view behind
+    # Layout and abstract in memory before any file
     drawing = layout.build(drawn)
+    abstract = lef.lef_text(cell, drawing.outline, drawing.pins)
+    placed = symbol.symbol_text(cell)
     gds_path = out / f"{cell}.gds"
     gds.write_gds(drawing.drawing, cell, gds_path, kit)
+    written = [gds_path, out / f"{cell}.spice", out / f"{cell}.lef", out / f"{cell}.sym"]
     try:
-        spice.write_text(out / f"{cell}.spice", netlist)
+        spice.write_text(written[1], netlist)
+        spice.write_text(written[2], abstract)
+        spice.write_text(written[3], placed)
     except BaseException:
-        gds_path.unlink()
+        for path in written:
+            path.unlink(missing_ok=True)
         raise
-    return [gds_path, out / f"{cell}.spice"]
+    return written
 
 
 def run_sizer(request: sizing_mod.Request, kit_name: str, limits: Path, out: Path | None, as_json: bool) -> int:
@@ -314,6 +321,20 @@ def main(argv: list[str] | None = None) -> int:
     layout_check.add_argument("gds", type=Path, metavar="GDS")
     layout_check.add_argument("--cell", help="the filter's cell (default: the only top cell)")
 
+    va_model = commands.add_parser("ppf3-model", help="fit the ppf3 Verilog-A model to an extracted netlist, or check a model against one")
+    va_model.add_argument("--extracted", type=Path, default=Path("build/extracted/ppf3.spice"), help="extracted netlist of ppf3")
+    va_model.add_argument("--out", type=Path, default=Path("views/ppf3.va"), help="the model to write, or with --check to compare")
+    va_model.add_argument("--check", action="store_true", help="compile the model and compare it with the extracted netlist in ngspice; exit 1 on a miss")
+    va_model.add_argument("--work", type=Path, default=Path("build/ppf3_model"), help="run folders")
+    va_model.add_argument("--kit", default=kitmod.KIT_NAME)
+
+    sheet = commands.add_parser("datasheet", help="write the ppf3 datasheet and its plots from a signoff run and the LEF")
+    sheet.add_argument("--run", type=Path, default=Path("build/signoff/ppf3"), help="signoff run folder with spec/table.md, spec/values.csv and the curve files")
+    sheet.add_argument("--lef", type=Path, default=Path("views/ppf3.lef"), help="LEF abstract with the pins and the outline")
+    sheet.add_argument("--named", required=True, metavar="TEXT", help="how the datasheet names the run, such as 'signoff run signoff/ppf3.toml at commit 1234abc'")
+    sheet.add_argument("--out", type=Path, default=Path("doc/ppf3_datasheet.md"), help="the datasheet; its plots go to the folder of the same name")
+    sheet.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners and rows")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "ppf3":
@@ -334,6 +355,10 @@ def main(argv: list[str] | None = None) -> int:
             return build_gmc_lpf(args)
         if args.command == "inverter-study":
             return run_study(args)
+        if args.command == "datasheet":
+            return datasheet.main(args.run, args.lef, args.limits, args.named, args.out)
+        if args.command == "ppf3-model":
+            return veriloga.main(args.extracted, args.out, args.work, kitmod.load_kit(args.kit), args.check)
     except (kitmod.KitError, irr.IrrError, ngspice.NgspiceError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors
         print(f"diequad: {error}", file=sys.stderr)
         return 2

@@ -25,7 +25,8 @@ MOS_MODULES = ("psp103.osdi", "psp103_nqs.osdi")
 
 # ngspice goes on after control-section errors and skips malformed element
 # lines with a warning, still exiting 0; treat those messages as failures.
-FAILURE = re.compile(r"^\s*error\b|no such command|is not available|\bignored\b", re.IGNORECASE)
+# A node that ngspice calls singular is left floating, and its voltages come out as zeros
+FAILURE = re.compile(r"^\s*error\b|no such command|is not available|\bignored\b|singular matrix", re.IGNORECASE)
 
 
 class NgspiceError(RuntimeError):
@@ -55,19 +56,33 @@ def standalone_deck(
     return "\n".join([title, *corner_lines(kit, res, cap, temp_c), *extra, f'.include "{netlist_path}"', body])
 
 
-def execute(deck: str, folder: Path, kit: Kit, timeout_s: int = 120, modules: Sequence[str] = RESISTOR_MODULES) -> str:
-    """Run a deck in batch mode in its own folder and return what ngspice printed."""
+def execute(
+    deck: str,
+    folder: Path,
+    kit: Kit,
+    timeout_s: int = 120,
+    modules: Sequence[str] = RESISTOR_MODULES,
+    osdi: Sequence[Path] = (),
+) -> str:
+    """Run a deck in batch mode in its own folder and return what ngspice printed.
+
+    osdi names compiled modules from outside the kit, loaded after the kit's own.
+    """
     program = shutil.which("ngspice")
     if program is None:
         raise NgspiceError("ngspice is not on PATH")
     for module in modules:
         if not (kit.osdi / module).is_file():
             raise NgspiceError(f"the kit has no OSDI module {kit.osdi / module}")
+    for path in osdi:
+        if not path.is_file():
+            raise NgspiceError(f"no OSDI file at {path}")
 
     # Write the deck and a local .spiceinit, so no home .spiceinit takes part
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("".join(f"osdi {kit.osdi / module}\n" for module in modules))
+    loads = [kit.osdi / module for module in modules] + [path.resolve() for path in osdi]
+    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in loads))
 
     # Run in batch mode
     try:

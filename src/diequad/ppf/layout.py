@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from collections.abc import Sequence
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from diequad import kit
 from diequad.ppf.design import DrawnStage, PpfDesign
@@ -39,6 +39,9 @@ RING_CLEAR_UM = 2.5
 STRAP_UM = 3.0
 CROSSBAR_UM = 2.0
 INPUT_OFFSET_UM = 5.0
+OUTPUT_UM = 2.0
+OUTPUT_STACK_UM = 4.0
+PIN_DEPTH_UM = 2.0
 
 # TopVia2 rules
 TOPVIA2_UM = 0.9
@@ -166,6 +169,7 @@ class Quad:
     mirrored: bool
     x: float
     drawing: Drawing
+    y: float = 0.0
 
     def position(self, index: int) -> str:
         local = POSITIONS[(index + self.offset) % 4]
@@ -174,12 +178,12 @@ class Quad:
         return {"BL": "BR", "BR": "BL", "TR": "TL", "TL": "TR"}[local]
 
     def cap_box(self, index: int) -> Box:
-        return self.frame.cap_box(self.position(index)).moved(self.x, 0.0)
+        return self.frame.cap_box(self.position(index)).moved(self.x, self.y)
 
     @property
     def box(self) -> Box:
         r = self.frame.reach
-        return Box(self.x - r, -r, self.x + r, r)
+        return Box(self.x - r, self.y - r, self.x + r, self.y + r)
 
 
 def build_quad(stage: DrawnStage, offset: int, mirrored: bool, x: float) -> Quad:
@@ -270,10 +274,25 @@ def footprint_um(stages: Sequence[DrawnStage]) -> tuple[float, float]:
 
 
 @dataclass(frozen=True)
+class Pin:
+    """A port's shape at the outline, where the level above connects."""
+
+    name: str
+    layer: str
+    box: Box
+    direction: str
+    use: str = "SIGNAL"
+
+    def moved(self, dx: float, dy: float) -> "Pin":
+        return replace(self, box=self.box.moved(dx, dy))
+
+
+@dataclass(frozen=True)
 class Ppf3Layout:
     drawing: Drawing
     quads: tuple[Quad, ...]
     outline: Box
+    pins: tuple[Pin, ...] = ()
 
     @property
     def area_um2(self) -> float:
@@ -333,9 +352,11 @@ def build(design: PpfDesign) -> Ppf3Layout:
                   last.box.x1 + RING_CLEAR_UM, outer_track + TRACK_UM / 2 + RING_CLEAR_UM)
     ring_out = ring_in.grown(RING_UM)
     ring_in, ring_out = ring_in.snapped(), ring_out.snapped()
+    pins: list[Pin] = []
     for box in (Box(ring_out.x0, ring_out.y0, ring_out.x1, ring_in.y0), Box(ring_out.x0, ring_in.y1, ring_out.x1, ring_out.y1),
                 Box(ring_out.x0, ring_in.y0, ring_in.x0, ring_in.y1), Box(ring_in.x1, ring_in.y0, ring_out.x1, ring_in.y1)):
         drawing.add("Metal1", box)
+        pins.append(Pin("VSS", "Metal1", box, "INOUT", "GROUND"))
     tap_w = 1.0
     inset = (RING_UM - tap_w) / 2
     horizontal = ring_out.width - 2 * inset
@@ -360,11 +381,29 @@ def build(design: PpfDesign) -> Ppf3Layout:
     drawing.add("Metal5", Box(x_n - half, c1.y1 - 0.5, x_n + half, ring_out.y1))
     labels.append(Label("Metal5", "IN_P", x_p, ring_out.y0 + half))
     labels.append(Label("Metal5", "IN_N", x_n, ring_out.y1 - half))
+    pins.append(Pin("IN_P", "Metal5", Box(x_p - half, ring_out.y0, x_p + half, ring_out.y0 + PIN_DEPTH_UM), "INPUT"))
+    pins.append(Pin("IN_N", "Metal5", Box(x_n - half, ring_out.y1 - PIN_DEPTH_UM, x_n + half, ring_out.y1), "INPUT"))
 
-    # Outputs on the top plates of stage 3
+    # Outputs from the stage-3 top plates to the nearer edge on TopMetal2
     for index, name in enumerate(("I_P", "Q_P", "I_N", "Q_N")):
         plate = top_plate(last.cap_box(index))
-        labels.append(Label("TopMetal1", name, plate.cx, plate.cy))
+        up = plate.cy > 0
+        x0 = plate.x1 - OUTPUT_UM
+        if up:
+            stack = Box(x0, plate.y1 - OUTPUT_STACK_UM, plate.x1, plate.y1)
+            strip = Box(x0, stack.y0, plate.x1, ring_out.y1)
+            pin = Box(x0, ring_out.y1 - PIN_DEPTH_UM, plate.x1, ring_out.y1)
+        else:
+            stack = Box(x0, plate.y0, plate.x1, plate.y0 + OUTPUT_STACK_UM)
+            strip = Box(x0, ring_out.y0, plate.x1, stack.y1)
+            pin = Box(x0, ring_out.y0, plate.x1, ring_out.y0 + PIN_DEPTH_UM)
+        topvia2_stack(drawing, stack)
+        drawing.add("TopMetal2", strip)
+        labels.append(Label("TopMetal2", name, pin.cx, pin.cy))
+        pins.append(Pin(name, "TopMetal2", pin, "OUTPUT"))
 
+    # Lower-left corner of the outline at the origin, as the LEF has it
     drawing.labels += labels
-    return Ppf3Layout(drawing, tuple(quads), ring_out)
+    dx, dy = -ring_out.x0, -ring_out.y0
+    placed = tuple(replace(quad, x=quad.x + dx, y=quad.y + dy, drawing=quad.drawing.moved(dx, dy)) for quad in quads)
+    return Ppf3Layout(drawing.moved(dx, dy), placed, ring_out.moved(dx, dy), tuple(pin.moved(dx, dy) for pin in pins))
