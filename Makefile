@@ -55,7 +55,7 @@ inverter-study: $(STAMP)
 	@cat build/inverter_study.txt
 
 # R-C path lengths, via counts and the ground strap, read from the GDS
-check-layout: views
+check-layout: ppf3
 	$(BIN)/diequad check-layout build/ppf3/ppf3.gds
 
 # Netlist the ppf3 symbol testbench in xschem batch mode and print the nets of x1
