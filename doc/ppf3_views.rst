@@ -99,23 +99,23 @@ capacitor. The extra wiring and coupling cost little against the limits:
 
    * - row
      - outputs on the plates (e68b19e)
-     - outputs at the edge (RUN_COMMIT)
+     - outputs at the edge (6f165fd)
      - limit
    * - amplitude imbalance
      - 0.1323 dB (high_rc_cold)
-     - AMP_AFTER
+     - 0.1359 dB (high_rc_cold)
      - 0.2 dB
    * - phase error
      - 0.0860 deg (high_rc_hot)
-     - PHASE_AFTER
+     - 0.1830 deg (high_rc_hot)
      - 1 deg
    * - least IRR, 40 mismatch samples
      - 38.94 dBc (sample 19)
-     - IRR_AFTER
+     - 39.21 dBc (sample 10)
      - 30 dBc
    * - loss at 1.5 GHz
      - 9.583 dB (high_rc_hot)
-     - LOSS_AFTER
+     - 9.638 dB (high_rc_hot)
      - 12 dB
 
 Both columns come from ``signoff run signoff/ppf3.toml`` (SIGNOFF PASS), the first on
@@ -247,7 +247,7 @@ with 0.39 dB.
 ``diequad ppf3-model --check`` compiles the model with OpenVAF, runs it and the
 extracted netlist in ngspice over the same 51 points from 0.1 GHz to 10 GHz, and
 exits 1 when any output misses 0.1 dB or 0.5 deg. ``make ppf3-model`` at commit
-RUN_COMMIT printed, as the model minus the extraction:
+6f165fd printed, as the model minus the extraction:
 
 .. list-table::
    :header-rows: 1
