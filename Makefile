@@ -60,7 +60,7 @@ check-layout: ppf3
 
 # Netlist the ppf3 symbol testbench in xschem batch mode and print the nets of x1
 check-symbol: $(STAMP)
-	$(BIN)/python -m diequad.views.xschem tests/cases/ppf3_symbol_tb.sch views/xschemrc --work build/check_symbol --symbol views/ppf3.sym
+	$(BIN)/diequad check-symbol tests/cases/ppf3_symbol_tb.sch --symbol views/ppf3.sym
 
 pytest: $(STAMP)
 	$(BIN)/pytest -q -s

@@ -154,7 +154,7 @@ and the kit's libraries on ``XSCHEM_LIBRARY_PATH``:
 
 .. code-block:: sh
 
-   export PDK_ROOT=/opt/pdk
+   export PDK_ROOT=/path/to/pdks    # the folder that holds ihp-sg13g2
    xschem --rcfile views/xschemrc mixer_tb.sch
 
 The rcfile sets the kit (ihp-sg13g2) itself and takes only ``PDK_ROOT`` from the
@@ -175,8 +175,8 @@ alert window. That was read in the source and not tried, since this machine has 
 display.
 
 xschem exits 0 when a symbol is missing, after printing ``Symbol not found`` and
-writing ``x1 - ppf3 IS MISSING !!!!`` into the netlist (design review R5). The check
-in ``diequad.views.xschem`` therefore runs xschem in batch mode (``-q -x -r -n -s``)
+writing ``x1 - ppf3 IS MISSING !!!!`` into the netlist (design review R5). The check,
+``diequad check-symbol SCHEMATIC``, therefore runs xschem in batch mode (``-q -x -r -n -s``)
 with ``views/xschemrc``, an empty ``HOME`` and a 60 s limit, and fails with a one-line
 reason when:
 
@@ -190,7 +190,8 @@ reason when:
 * the pins of the ``ppf3.sym`` that xschem resolved are not the ports in port order
   by ``sim_pinnumber``, or that file is not the one given with ``--symbol``.
 
-``make check-symbol`` runs it on ``tests/cases/ppf3_symbol_tb.sch``, which places the
+It exits 0 and prints the nets of ``x1``, or 1 with the reason. ``make check-symbol``
+runs it on ``tests/cases/ppf3_symbol_tb.sch``, which places the
 symbol with nets ``in_p_net`` to ``vss_net`` and loads the outputs with kit ``rppd`` and
 ``cap_cmim`` devices. ``tests/test_symbol.py`` reproduces the exit status of 0 with the
 symbol off the path, and fails the check on the made-up kit nokit, on swapped and
@@ -238,8 +239,12 @@ of the extracted netlist at res_typ, cap_typ and 27 C with the bench's 50 ohm so
 and 100 fF loads, from 0.1 GHz to 10 GHz at 25 points a decade, and fits all
 parameters by least squares (``scipy.optimize.least_squares``) to the complex voltages
 of all 14 signal nodes. Each residual is scaled so that 0.1 dB and 0.5 deg weigh the
-same. Values are written to six significant digits, so one netlist always gives the
-same file, and the header names the extraction by its sha256.
+same. Values are written to six significant digits, and the header names the
+extraction by its sha256. One netlist gives the same file as long as the arithmetic
+does not change. The series resistors and some shunts are weakly determined, so when
+the nodal solver was shared with the sizing model (summing the same admittances in
+another order), the sixth digit of eight of them moved and the fit figures did not.
+The ``rebuilt`` check of sign-off then fails until you run ``make ppf3-model`` again.
 ``tests/test_veriloga.py`` refits without the series resistors, without the shunts
 and without both, and the worst output then misses by 0.92 deg, 1.57 deg, and 4.04 deg
 with 0.39 dB.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from diequad import ngspice
+from diequad import cli, ngspice
 from diequad.kit import Kit
 from diequad.ppf.model import Bench
 from diequad.spice import PORTS
@@ -241,13 +241,13 @@ def test_symbol_passed(tmp_path: Path) -> None:
         print(f"with --symbol {passed}: {error.value}")
 
 
-NETLIST = """** sch_path: /work/tb.sch
+NETLIST = """** sch_path: /project/tb.sch
 **.subckt tb
 x1 in_p_net in_n_net i_p_net i_n_net q_p_net q_n_net vss_net ppf3
 **.ends
 
 * expanding   symbol:  ppf3.sym # of pins=7
-** sym_path: /work/views/ppf3.sym
+** sym_path: /project/views/ppf3.sym
 * The top level must include the ppf3 netlist (build/ppf3/ppf3.spice), or the views/ppf3.va wrapper and its osdi line.
 
 .end
@@ -260,7 +260,7 @@ def test_netlist_reader(tmp_path: Path) -> None:
     lines = xschem.read_netlist(path)
     print(f"good netlist: x1 {xschem.instance_nets(lines)}, symbol {xschem.symbol_path(lines)}")
     assert xschem.instance_nets(lines) == list(xschem.TESTBENCH_NETS)
-    assert xschem.symbol_path(lines) == Path("/work/views/ppf3.sym")
+    assert xschem.symbol_path(lines) == Path("/project/views/ppf3.sym")
     assert xschem.subcircuit_count(lines) == 0
 
     # Join continuation lines
@@ -311,9 +311,9 @@ def test_instance_line(tmp_path: Path, text: str, reason: str) -> None:
 @pytest.mark.parametrize(
     "text, count",
     [
-        (NETLIST.replace("** sym_path: /work/views/ppf3.sym", "** sym_path: /work/views/rppd.sym"), 0),
-        (NETLIST.replace("** sym_path: /work/views/ppf3.sym", "* sym_path: /work/views/ppf3.sym"), 0),
-        (NETLIST.replace("** sym_path: /work/views/ppf3.sym", "** sym_path: /work/views/ppf3.sym\n** sym_path: /old/ppf3.sym"), 2),
+        (NETLIST.replace("** sym_path: /project/views/ppf3.sym", "** sym_path: /project/views/rppd.sym"), 0),
+        (NETLIST.replace("** sym_path: /project/views/ppf3.sym", "* sym_path: /project/views/ppf3.sym"), 0),
+        (NETLIST.replace("** sym_path: /project/views/ppf3.sym", "** sym_path: /project/views/ppf3.sym\n** sym_path: /old/ppf3.sym"), 2),
     ],
     ids=["other_symbol", "no_sym_path", "two_sym_paths"],
 )
@@ -480,3 +480,20 @@ def test_no_pdk_root(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
     with pytest.raises(xschem.XschemError, match="PDK_ROOT is not set") as error:
         xschem.check_placement(TESTBENCH, RCFILE, tmp_path / "check")
     print(f"PDK_ROOT unset: {error.value}")
+
+
+def test_command(tmp_path: Path, capsys: pytest.CaptureFixture[str]) -> None:
+    # Run diequad check-symbol as make check-symbol does, then with another symbol named
+    status = cli.main(["check-symbol", str(TESTBENCH), "--rcfile", str(RCFILE), "--work", str(tmp_path / "good"), "--symbol", str(VIEWS / "ppf3.sym")])
+    printed = capsys.readouterr()
+    print(printed.out)
+    assert status == 0
+    assert [line.split() for line in printed.out.splitlines()[1:]] == [[port, net] for port, net in zip(PORTS, xschem.TESTBENCH_NETS)]
+
+    other = tmp_path / "ppf3.sym"
+    other.write_text((VIEWS / "ppf3.sym").read_text())
+    capsys.readouterr()
+    status = cli.main(["check-symbol", str(TESTBENCH), "--rcfile", str(RCFILE), "--work", str(tmp_path / "other"), "--symbol", str(other)])
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert status == 1 and "resolved ppf3 to" in printed.err and printed.out == ""

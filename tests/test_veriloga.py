@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diequad import cli, ngspice
+from diequad import cli, ngspice, spice
 from diequad.kit import Kit
+from diequad.ppf import sweep
 from diequad.ppf.model import OUTPUTS, Response
 from diequad.views import veriloga
 from diequad.views.veriloga import BRANCHES, SHUNT_NODES, SIGNAL_NODES, ModelError, Values
@@ -76,7 +77,7 @@ def committed(extracted: Path, kit: Kit, tmp_path_factory: pytest.TempPathFactor
 def reference(extracted: Path, kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> Response:
     folder = tmp_path_factory.mktemp("reference")
     print("sweeping every signal node of the extraction")
-    return veriloga.simulate(veriloga.netlist_lines(extracted), SIGNAL_NODES, folder, kit)
+    return veriloga.simulate(extracted, SIGNAL_NODES, folder, kit)
 
 
 # The committed model
@@ -127,7 +128,7 @@ def test_command_check(extracted: Path, tmp_path: Path, capsys: pytest.CaptureFi
 
 
 def test_fit_recovers_known_values(kit: Kit, tmp_path: Path) -> None:
-    known = veriloga.simulate(veriloga.netlist_lines(KNOWN), SIGNAL_NODES, tmp_path, kit)
+    known = veriloga.simulate(KNOWN, SIGNAL_NODES, tmp_path, kit)
 
     # Start away from the answer: resistors 30% high, capacitors 25% low, the rest at the defaults
     start = Values(
@@ -146,7 +147,7 @@ def test_fit_recovers_known_values(kit: Kit, tmp_path: Path) -> None:
 
 
 def test_solver_against_ngspice_on_known_values(kit: Kit, tmp_path: Path) -> None:
-    simulated = veriloga.simulate(veriloga.netlist_lines(KNOWN), SIGNAL_NODES, tmp_path, kit)
+    simulated = veriloga.simulate(KNOWN, SIGNAL_NODES, tmp_path, kit)
     found = veriloga.differences(simulated, veriloga.solve(KNOWN_VALUES, simulated.freqs), SIGNAL_NODES)
     print("nodal solution of the known values against ngspice, every signal node:")
     print("\n".join(worst.line() for worst in found))
@@ -282,7 +283,8 @@ def test_bench_source_and_loads() -> None:
         return found
 
     bench = elements(BENCH.read_text().split(".control")[0])
-    deck = elements(veriloga.sweep_deck(veriloga.model_lines(), OUTPUTS, Kit("nokit", Path("/nokit"))).split(".control")[0])
+    plan = veriloga.Sweep()
+    deck = elements(spice.sweep_deck(Path("ppf3.spice"), "ppf3", plan.start_hz, plan.stop_hz, plan.points_per_decade).split(".control")[0])
     print(f"bench elements: {sorted(bench)}")
     assert bench == deck and len(bench) == 8
 
@@ -310,7 +312,7 @@ def test_missing_extracted(kit: Kit, tmp_path: Path) -> None:
 
 def test_missing_osdi(kit: Kit, tmp_path: Path) -> None:
     with pytest.raises(ngspice.NgspiceError, match="no OSDI file") as caught:
-        veriloga.simulate(veriloga.model_lines(), OUTPUTS, tmp_path, kit, osdi=[tmp_path / "ppf3.osdi"])
+        veriloga.simulate(veriloga.wrapper(tmp_path), OUTPUTS, tmp_path, kit, osdi=[tmp_path / "ppf3.osdi"])
     print(f"missing OSDI file: {caught.value}")
 
 
@@ -322,14 +324,14 @@ def test_module_not_loaded(kit: Kit, tmp_path: Path, case: str) -> None:
     else:
         osdi.write_bytes((kit.osdi / "psp103.osdi").read_bytes())
     with pytest.raises(ngspice.NgspiceError) as caught:
-        veriloga.simulate(veriloga.model_lines(), OUTPUTS, tmp_path / "run", kit, osdi=[osdi])
+        veriloga.simulate(veriloga.wrapper(tmp_path), OUTPUTS, tmp_path / "run", kit, osdi=[osdi])
     print(f"{case}: {caught.value}")
 
 
 @pytest.mark.parametrize("case", ["word for a value", "column missing", "rows cut", "empty"])
 def test_garbled_table(committed: veriloga.Comparison, tmp_path: Path, case: str) -> None:
     response = committed.reference
-    header = "frequency " + " ".join(veriloga.columns(OUTPUTS))
+    header = "frequency " + " ".join(sweep.columns(OUTPUTS))
     rows = [
         " ".join([f"{hz:.12e}", *(f"{part:.12e}" for node in OUTPUTS for part in (response.outputs[node][at].real, response.outputs[node][at].imag))])
         for at, hz in enumerate(response.freqs)

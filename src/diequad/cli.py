@@ -18,7 +18,7 @@ from diequad import ngspice, spice
 from diequad.gmc import design, gmid, inverter, lookup, report
 from diequad.ppf import bandwidth, check, gds, layout
 from diequad.ppf import sizing as sizing_mod
-from diequad.views import datasheet, lef, symbol, veriloga
+from diequad.views import datasheet, lef, symbol, veriloga, xschem
 
 LIMITS = Path("signoff/ppf3.limits.toml")
 GMC_LIMITS = Path("signoff/gmc_lpf.limits.toml")
@@ -105,6 +105,18 @@ def check_layout(gds_path: Path, cell: str | None) -> int:
     print(f"layout check of {gds_path}")
     print("\n".join(report.lines()))
     return 0 if report.passed else 1
+
+
+def check_symbol(testbench: Path, rcfile: Path, work: Path, placed: Path | None) -> int:
+    try:
+        nets = xschem.check_placement(testbench, rcfile, work, symbol=placed)
+    except xschem.XschemError as error:
+        print(f"diequad: check-symbol: {error}", file=sys.stderr)
+        return 1
+    print(f"xschem netlisted {testbench} with {rcfile}; x1 connects:")
+    for port, net in zip(spice.PORTS, nets):
+        print(f"  {port:<4} {net}")
+    return 0
 
 
 def print_bandwidths() -> int:
@@ -321,6 +333,12 @@ def main(argv: list[str] | None = None) -> int:
     layout_check.add_argument("gds", type=Path, metavar="GDS")
     layout_check.add_argument("--cell", help="the filter's cell (default: the only top cell)")
 
+    symbol_check = commands.add_parser("check-symbol", help="netlist a testbench that places the ppf3 symbol in xschem batch mode and check the instance's pins")
+    symbol_check.add_argument("testbench", type=Path, metavar="SCHEMATIC")
+    symbol_check.add_argument("--rcfile", type=Path, default=Path("views/xschemrc"), help="xschem rcfile (default views/xschemrc)")
+    symbol_check.add_argument("--work", type=Path, default=Path("build/check_symbol"), help="run folder")
+    symbol_check.add_argument("--symbol", type=Path, help="the ppf3.sym that xschem must resolve")
+
     va_model = commands.add_parser("ppf3-model", help="fit the ppf3 Verilog-A model to an extracted netlist, or check a model against one")
     va_model.add_argument("--extracted", type=Path, default=Path("build/extracted/ppf3.spice"), help="extracted netlist of ppf3")
     va_model.add_argument("--out", type=Path, default=Path("views/ppf3.va"), help="the model to write, or with --check to compare")
@@ -355,6 +373,8 @@ def main(argv: list[str] | None = None) -> int:
             return build_gmc_lpf(args)
         if args.command == "inverter-study":
             return run_study(args)
+        if args.command == "check-symbol":
+            return check_symbol(args.testbench, args.rcfile, args.work, args.symbol)
         if args.command == "datasheet":
             return datasheet.main(args.run, args.lef, args.limits, args.named, args.out)
         if args.command == "ppf3-model":

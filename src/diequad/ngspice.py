@@ -152,8 +152,16 @@ def read_table(path: Path, columns: tuple[str, ...]) -> dict[str, Real]:
     return {name: data[:, index] for index, name in enumerate(header)}
 
 
-def run_table(deck: str, folder: Path, kit: Kit, columns: tuple[str, ...], table: str = "table.txt", timeout_s: int = 120) -> dict[str, Real]:
+def run_table(
+    deck: str,
+    folder: Path,
+    kit: Kit,
+    columns: tuple[str, ...],
+    table: str = "table.txt",
+    timeout_s: int = 120,
+    osdi: Sequence[Path] = (),
+) -> dict[str, Real]:
     """Run a deck that writes a wrdata table, and read the table."""
     (folder / table).unlink(missing_ok=True)
-    execute(deck, folder, kit, timeout_s)
+    execute(deck, folder, kit, timeout_s, osdi=osdi)
     return read_table(folder / table, columns)

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,10 @@ from diequad.ppf.design import PpfDesign
 from diequad.ppf.model import OUTPUTS, Bench, Stage
 
 PORTS = ("IN_P", "IN_N", "I_P", "I_N", "Q_P", "Q_N", "VSS")
+
+# SPICE scale factors; letters after the factor (ohm, F) are ignored, as ngspice does
+SPICE_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+SPICE_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 @dataclass(frozen=True)
@@ -112,8 +117,13 @@ def sweep_deck(
     bench: Bench = Bench(),
     libraries: Sequence[str] = (),
     table: str = "table.txt",
+    nodes: Sequence[str] = OUTPUTS,
 ) -> str:
-    """An ngspice deck that writes the four outputs of a filter, real and imaginary, to a table."""
+    """An ngspice deck that writes nodes of a filter, real and imaginary, to a table.
+
+    Ports are probed as they are, other nodes inside the instance (xdut.s1_b0).
+    """
+    probes = [(node, f"v({node})" if node in PORTS else f"v(xdut.{node})") for node in nodes]
     return _environment().get_template("ppf_sweep.sp.j2").render(
         cell=cell,
         netlist=netlist,
@@ -125,9 +135,18 @@ def sweep_deck(
         source_volt=bench.source_volt,
         load_farad=bench.load_farad,
         outputs=OUTPUTS,
+        probes=probes,
         table=table,
         generator="diequad.spice.sweep_deck",
     )
+
+
+def spice_value(text: str) -> float:
+    """A number as a SPICE netlist writes it: 2.5u, 100f, 1meg, 50ohm."""
+    match = SPICE_VALUE.fullmatch(text.strip())
+    if match is None:
+        raise ValueError(f"cannot read {text!r} as a SPICE value")
+    return float(match.group(1)) * SPICE_SCALE[(match.group(2) or "").lower()]
 
 
 def write_text(path: Path, text: str) -> None:

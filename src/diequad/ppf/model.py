@@ -193,38 +193,11 @@ def solve_branches(
                 elements.append((nodes[i], -1, shunt(stage.output_shunt_farad)))
         outputs = nodes
 
-    # Source resistors and loads
-    if bench.source_ohm > 0:
-        for node in source_nodes:
-            elements.append((node, -1, conductance(bench.source_ohm)))
+    # Loads
     if bench.load_farad > 0:
         for node in outputs:
             elements.append((node, -1, shunt(bench.load_farad)))
-
-    # Stamp and solve
-    matrix = np.zeros((copies, hz.size, count, count), dtype=np.complex128)
-    for a, b, y in elements:
-        if a >= 0:
-            matrix[:, :, a, a] += y
-        if b >= 0:
-            matrix[:, :, b, b] += y
-        if a >= 0 and b >= 0:
-            matrix[:, :, a, b] -= y
-            matrix[:, :, b, a] -= y
-    drive = np.array([bench.source_volt / 2, -bench.source_volt / 2])
-    volts = np.zeros((copies, hz.size, count), dtype=np.complex128)
-    if bench.source_ohm > 0:
-        # Norton equivalent of each half of the source
-        current = np.zeros((copies, hz.size, count, 1), dtype=np.complex128)
-        current[:, :, source_nodes, 0] = drive / bench.source_ohm
-        volts[:] = np.linalg.solve(matrix, current)[..., 0]
-    else:
-        # Ideal drive: the inputs are known, so solve for the other nodes alone
-        volts[:, :, source_nodes] = drive
-        inner = list(range(2, count))
-        current = -matrix[:, :, inner][:, :, :, source_nodes] @ drive
-        volts[:, :, inner] = np.linalg.solve(matrix[:, :, inner][:, :, :, inner], current[..., None])[..., 0]
-    volts /= bench.source_volt
+    volts = solve_network(elements, count, source_nodes, (copies, hz.size), bench)
     return hz, {name: volts[:, :, outputs[i]] for i, name in enumerate(OUTPUTS)}
 
 
@@ -245,6 +218,47 @@ def loss_db(response: Response, hz: float) -> float:
     """Loss of the weaker of V_I and V_Q at one point of the sweep."""
     at = response.at(hz)
     return float(-20 * np.log10(min(abs(response.vi[at]), abs(response.vq[at]))))
+
+
+def solve_network(
+    elements: Sequence[tuple[int, int, Complex]], count: int, source_nodes: Sequence[int], shape: tuple[int, int], bench: Bench = Bench()
+) -> Complex:
+    """Node voltages of a network driven by the bench's source, against the source voltage.
+
+    Each element joins two of count nodes (-1 is VSS) with an admittance shaped like
+    shape, (copies, frequencies). The source's two halves drive source_nodes through
+    the bench's source resistors, or directly when it has none.
+    """
+    elements = list(elements)
+    if bench.source_ohm > 0:
+        for node in source_nodes:
+            elements.append((node, -1, np.full(shape, 1 / bench.source_ohm, dtype=np.complex128)))
+
+    # Stamp and solve
+    matrix = np.zeros((*shape, count, count), dtype=np.complex128)
+    for a, b, y in elements:
+        if a >= 0:
+            matrix[:, :, a, a] += y
+        if b >= 0:
+            matrix[:, :, b, b] += y
+        if a >= 0 and b >= 0:
+            matrix[:, :, a, b] -= y
+            matrix[:, :, b, a] -= y
+    drive = np.array([bench.source_volt / 2, -bench.source_volt / 2])
+    volts = np.zeros((*shape, count), dtype=np.complex128)
+    if bench.source_ohm > 0:
+        # Norton equivalent of each half of the source
+        current = np.zeros((*shape, count, 1), dtype=np.complex128)
+        current[:, :, list(source_nodes), 0] = drive / bench.source_ohm
+        volts[:] = np.linalg.solve(matrix, current)[..., 0]
+    else:
+        # Ideal drive: the inputs are known, so solve for the other nodes alone
+        sources = list(source_nodes)
+        volts[:, :, sources] = drive
+        inner = [node for node in range(count) if node not in sources]
+        current = -matrix[:, :, inner][:, :, :, sources] @ drive
+        volts[:, :, inner] = np.linalg.solve(matrix[:, :, inner][:, :, :, inner], current[..., None])[..., 0]
+    return volts / bench.source_volt
 
 
 def difference(reference: Response, other: Response) -> tuple[float, float]:

@@ -42,8 +42,6 @@ TABLE_RELATIVE = 1e-4
 # wrdata prints nine significant digits, values.csv eleven
 CURVE_RELATIVE = 1e-6
 
-SPICE_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
-SPICE_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 SAMPLE = re.compile(r"(?P<corner>\S+) sample (?P<number>\d+)")
 LIMIT = re.compile(r"at (?P<sense>most|least) (?P<value>\S+)")
 
@@ -141,10 +139,10 @@ class Sheet:
 
 
 def spice_number(text: str) -> float:
-    match = SPICE_NUMBER.fullmatch(text)
-    if match is None:
-        raise DatasheetError(f"cannot read {text!r} as a SPICE value")
-    return float(match.group(1)) * SPICE_SCALE[(match.group(2) or "").lower()]
+    try:
+        return spice.spice_value(text)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def number(text: str, where: str) -> float:

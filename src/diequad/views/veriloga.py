@@ -18,7 +18,8 @@ from scipy.optimize import least_squares
 from diequad import kit as kitmod
 from diequad import ngspice, spice
 from diequad.kit import Kit
-from diequad.ppf.model import OUTPUTS, PHASES, Bench, Response
+from diequad.ppf import sweep as sweep_mod
+from diequad.ppf.model import OUTPUTS, PHASES, Bench, Response, solve_network
 
 Complex = npt.NDArray[np.complex128]
 Real = npt.NDArray[np.float64]
@@ -43,8 +44,6 @@ MAX_EVALUATIONS = 2000
 STAGE_NODES = spice.node_names(STAGES)
 SIGNAL_NODES = tuple(node for nodes in STAGE_NODES for node in nodes if node != "VSS")
 ANSI = re.compile(r"\x1b\[[0-9;]*m")
-SI_VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkg]?)", re.IGNORECASE)
-SI_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class ModelError(ValueError):
@@ -167,10 +166,10 @@ class Fit:
 
 
 def si_value(text: str) -> float:
-    match = SI_VALUE.fullmatch(text.strip())
-    if match is None:
-        raise ModelError(f"cannot read {text!r} as a number")
-    return float(match.group(1)) * SI_SCALE[match.group(2).lower()]
+    try:
+        return spice.spice_value(text)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
 
 
 def logical_lines(text: str) -> list[str]:
@@ -237,38 +236,21 @@ def start_values(netlist: str) -> Values:
 def solve(values: Values, freqs: npt.ArrayLike, bench: Bench = Bench()) -> Response:
     """Voltages of every signal node against the open-circuit source voltage, in the bench."""
     hz = np.atleast_1d(np.asarray(freqs, dtype=np.float64))
-    s = np.asarray(2j * np.pi * hz, dtype=np.complex128)
+    s = np.asarray(2j * np.pi * hz, dtype=np.complex128)[None, :]
     index = {node: number for number, node in enumerate(SIGNAL_NODES)}
     index["VSS"] = -1
-    size = len(SIGNAL_NODES)
-    matrix = np.zeros((hz.size, size, size), dtype=np.complex128)
+    elements: list[tuple[int, int, Complex]] = []
 
-    def stamp(a: str, b: str, admittance: Complex) -> None:
-        i, j = index[a], index[b]
-        if i >= 0:
-            matrix[:, i, i] += admittance
-        if j >= 0:
-            matrix[:, j, j] += admittance
-        if i >= 0 and j >= 0:
-            matrix[:, i, j] -= admittance
-            matrix[:, j, i] -= admittance
-
-    # Stamp the branches, each capacitor with its series resistor as one admittance
+    # Branches, each capacitor with its series resistor as one admittance, shunts and loads
     for number, branch in enumerate(BRANCHES):
-        stamp(branch.a, branch.b, np.full(hz.size, 1 / values.r_ohm[number], dtype=np.complex128))
-        stamp(branch.b, branch.c, 1 / (values.series_ohm[number] + 1 / (s * values.c_farad[number])))
+        elements.append((index[branch.a], index[branch.b], np.full((1, hz.size), 1 / values.r_ohm[number], dtype=np.complex128)))
+        elements.append((index[branch.b], index[branch.c], 1 / (values.series_ohm[number] + 1 / (s * values.c_farad[number]))))
     for node, farad in zip(SHUNT_NODES, values.shunt_farad):
-        stamp(node, "VSS", s * farad)
-
-    # Add the source resistors, loads and the Norton drive
-    drive = np.zeros((hz.size, size, 1), dtype=np.complex128)
-    for node, volt in (("IN_P", bench.source_volt / 2), ("IN_N", -bench.source_volt / 2)):
-        stamp(node, "VSS", np.full(hz.size, 1 / bench.source_ohm, dtype=np.complex128))
-        drive[:, index[node], 0] = volt / bench.source_ohm
+        elements.append((index[node], -1, s * farad))
     for node in OUTPUTS:
-        stamp(node, "VSS", s * bench.load_farad)
-    volts = np.linalg.solve(matrix, drive)[..., 0] / bench.source_volt
-    return Response(hz, {node: np.asarray(volts[:, index[node]], dtype=np.complex128) for node in SIGNAL_NODES})
+        elements.append((index[node], -1, s * bench.load_farad))
+    volts = solve_network(elements, len(SIGNAL_NODES), (index["IN_P"], index["IN_N"]), (1, hz.size), bench)
+    return Response(hz, {node: np.asarray(volts[0, :, index[node]], dtype=np.complex128) for node in SIGNAL_NODES})
 
 
 # Comparison
@@ -477,70 +459,39 @@ def compile_model(source: Path, folder: Path) -> Path:
     return target
 
 
-def probe(node: str) -> str:
-    return f"v({node})" if node in spice.PORTS else f"v(xdut.{node})"
-
-
-def netlist_lines(netlist: Path) -> list[str]:
-    return [f'.include "{netlist.resolve()}"', f"xdut IN_P IN_N I_P I_N Q_P Q_N 0 {CELL}"]
-
-
-def model_lines() -> list[str]:
-    return [f"n{CELL} IN_P IN_N I_P I_N Q_P Q_N 0 {MODEL}", f".model {MODEL} {CELL}"]
-
-
-def columns(nodes: Sequence[str]) -> tuple[str, ...]:
-    return tuple(f"{node.lower()}_{part}" for node in nodes for part in ("re", "im"))
-
-
-def sweep_deck(dut: Sequence[str], nodes: Sequence[str], kit: Kit, sweep: Sweep = Sweep(), bench: Bench = Bench()) -> str:
-    """An ngspice deck of the bench at typical that writes the nodes' real and imaginary parts to table.txt."""
-    lets = [f"let {node.lower()}_{part} = {part_of}({probe(node)})" for node in nodes for part, part_of in (("re", "real"), ("im", "imag"))]
-    half = bench.source_volt / 2
-    return "\n".join([
-        f"{CELL} Verilog-A model sweep, {sweep.points_per_decade} points a decade",
-        *ngspice.corner_lines(kit),
-        *dut,
+def wrapper(folder: Path) -> Path:
+    """The compiled module as a ppf3 subcircuit, so the sweep calls the model as it calls a netlist."""
+    path = folder / f"{CELL}_model.spice"
+    ports = " ".join(spice.PORTS)
+    spice.write_text(path, "\n".join([
+        f"* {CELL} Verilog-A model as a subcircuit",
+        f".subckt {CELL} {ports}",
+        f"n{CELL} {ports} {MODEL}",
+        f".model {MODEL} {CELL}",
+        f".ends {CELL}",
         "",
-        "* Source and loads of the ppf3 ac bench",
-        f"vsp sp 0 dc 0 ac {half:g}",
-        f"vsn sn 0 dc 0 ac {half:g} 180",
-        f"rsp sp IN_P {bench.source_ohm:g}",
-        f"rsn sn IN_N {bench.source_ohm:g}",
-        *(f"cl_{node.lower()} {node} 0 {bench.load_farad:g}" for node in OUTPUTS),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"ac dec {sweep.points_per_decade} {sweep.start_hz:.12g} {sweep.stop_hz:.12g}",
-        *lets,
-        f"wrdata table.txt {' '.join(columns(nodes))}",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]))
+    return path
+
+
+def spanned(response: Response, where: Path, sweep: Sweep) -> Response:
+    """The response, once its frequencies are found to span the sweep."""
+    hz = response.freqs
+    if hz.size != sweep.points or not np.isclose(hz[0], sweep.start_hz, rtol=1e-9) or not np.isclose(hz[-1], sweep.stop_hz, rtol=1e-9):
+        raise ModelError(
+            f"the table {where} holds {hz.size} points from {hz[0]:g} Hz to {hz[-1]:g} Hz,"
+            f" expected {sweep.points} from {sweep.start_hz:g} Hz to {sweep.stop_hz:g} Hz"
+        )
+    return response
 
 
 def read_response(path: Path, nodes: Sequence[str], sweep: Sweep = Sweep(), bench: Bench = Bench()) -> Response:
     """Read a sweep table and check that it spans the sweep."""
-    table = ngspice.read_table(path, columns(nodes))
-    hz = table["frequency"]
-    if hz.size != sweep.points or not np.isclose(hz[0], sweep.start_hz, rtol=1e-9) or not np.isclose(hz[-1], sweep.stop_hz, rtol=1e-9):
-        raise ModelError(
-            f"the table {path} holds {hz.size} points from {hz[0]:g} Hz to {hz[-1]:g} Hz,"
-            f" expected {sweep.points} from {sweep.start_hz:g} Hz to {sweep.stop_hz:g} Hz"
-        )
-    outputs = {
-        node: np.asarray(table[f"{node.lower()}_re"] + 1j * table[f"{node.lower()}_im"], dtype=np.complex128) / bench.source_volt
-        for node in nodes
-    }
-    return Response(np.asarray(hz, dtype=np.float64), outputs)
+    return spanned(sweep_mod.read_response(path, nodes, bench), path, sweep)
 
 
 def simulate(
-    dut: Sequence[str],
+    netlist: Path,
     nodes: Sequence[str],
     folder: Path,
     kit: Kit,
@@ -548,11 +499,12 @@ def simulate(
     bench: Bench = Bench(),
     osdi: Sequence[Path] = (),
 ) -> Response:
-    """One ngspice run of the bench around the device lines."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "table.txt").unlink(missing_ok=True)
-    ngspice.execute(sweep_deck(dut, nodes, kit, sweep, bench), folder, kit, osdi=osdi)
-    return read_response(folder / "table.txt", nodes, sweep, bench)
+    """One ngspice run of the bench around a ppf3 netlist, at typical."""
+    found = sweep_mod.simulate(
+        netlist, CELL, folder, kit, sweep.start_hz, sweep.stop_hz, sweep.points_per_decade, bench,
+        ngspice.corner_lines(kit), nodes, osdi,
+    )
+    return spanned(found, folder / "table.txt", sweep)
 
 
 def check(model: Path, extracted: Path, folder: Path, kit: Kit, sweep: Sweep = Sweep(), bench: Bench = Bench()) -> Comparison:
@@ -560,8 +512,8 @@ def check(model: Path, extracted: Path, folder: Path, kit: Kit, sweep: Sweep = S
     if not extracted.is_file():
         raise ModelError(f"no extracted netlist at {extracted}")
     osdi = compile_model(model, folder / "model")
-    model_response = simulate(model_lines(), OUTPUTS, folder / "model", kit, sweep, bench, osdi=[osdi])
-    reference = simulate(netlist_lines(extracted), OUTPUTS, folder / "extracted", kit, sweep, bench)
+    model_response = simulate(wrapper(folder / "model"), OUTPUTS, folder / "model", kit, sweep, bench, osdi=[osdi])
+    reference = simulate(extracted, OUTPUTS, folder / "extracted", kit, sweep, bench)
     return Comparison(reference, model_response, differences(reference, model_response))
 
 
@@ -572,7 +524,7 @@ def make_model(extracted: Path, out: Path, folder: Path, kit: Kit, sweep: Sweep 
     except OSError as error:
         raise ModelError(f"no extracted netlist at {extracted}: {error.strerror}") from error
     start = start_values(data.decode())
-    reference = simulate(netlist_lines(extracted), SIGNAL_NODES, folder / "fit", kit, sweep, bench)
+    reference = simulate(extracted, SIGNAL_NODES, folder / "fit", kit, sweep, bench)
     found = fit(reference, start, bench)
     spice.write_text(out, model_text(found.values, str(extracted), hashlib.sha256(data).hexdigest(), sweep, bench))
     return found

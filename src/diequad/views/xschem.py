@@ -2,12 +2,10 @@
 
 from __future__ import annotations
 
-import argparse
 import os
 import re
 import shutil
 import subprocess
-import sys
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
@@ -220,27 +218,3 @@ def check_placement(
     if symbol_ports != list(ports):
         raise XschemError(f"the symbol {resolved} lists its pins as {' '.join(symbol_ports)}, expected {' '.join(ports)}")
     return found
-
-
-def main(argv: Sequence[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(
-        prog="python -m diequad.views.xschem",
-        description="Netlist the ppf3 symbol testbench in xschem batch mode and print the nets of x1.",
-    )
-    parser.add_argument("testbench", type=Path)
-    parser.add_argument("rcfile", type=Path)
-    parser.add_argument("--work", type=Path, default=Path("build/check_symbol"), help="run folder (default build/check_symbol)")
-    parser.add_argument("--symbol", type=Path, help="the ppf3.sym that xschem must resolve")
-    args = parser.parse_args(argv)
-    try:
-        nets = check_placement(args.testbench, args.rcfile, args.work, symbol=args.symbol)
-    except XschemError as error:
-        print(f"check-symbol: {error}", file=sys.stderr)
-        return 1
-    for port, net in zip(PORTS, nets):
-        print(f"x1 {port:<4} {net}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

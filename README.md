@@ -46,6 +46,7 @@ The package also installs the `diequad` command in `.venv/bin`.
 | `diequad inverter-study` | the whole inverter study with its ngspice runs (`--no-simulate` for the table figures alone) |
 | `diequad gmc-lpf` | what `make gmc_lpf` runs (`--simulate` to run the ac bench in ngspice at every corner beside the prediction, `--scale`, `--f0`, `--length` and `--pass-width` for other choices) |
 | `diequad ppf3-model` | fits the Verilog-A model to an extracted netlist (`--check` compares a model with it in ngspice) |
+| `diequad check-symbol SCHEMATIC` | netlists a testbench that places `views/ppf3.sym` in xschem batch mode with `views/xschemrc`: exit 0 with the nets of `x1`, 1 with the reason (a missing symbol, an init error, pins out of order) |
 | `diequad datasheet` | writes the datasheet from a signoff run folder and the LEF (`--named` names the run) |
 | `diequad check-layout GDS` | the layout check of a drawn filter: exit 0 when every stage's four R-C paths agree within 0.1 um and in via count and the centre node is strapped to VSS, 1 with the failing path named, 2 on a GDS that is missing, unreadable or not a filter |
 
