@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 # project would otherwise import the original's sources, unpatched.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all ppf3 gmc_inv gmc_lpf views ppf3-va ppf3-model gmid inverter-study check-layout check-symbol test pytest mypy signoff figures datasheet datasheet-check crossings gmc-crossings pending lock clean
+.PHONY: all ppf3 gmc_inv gmc_lpf views ppf3-va ppf3-model gmid inverter-study check-layout check-symbol test pytest mypy signoff figures datasheet datasheet-check crossings gmc-crossings model-band2 model-table pending lock clean
 
 all: ppf3
 
@@ -62,8 +62,10 @@ check-layout: ppf3
 check-symbol: $(STAMP)
 	$(BIN)/diequad check-symbol tests/cases/ppf3_symbol_tb.sch --symbol views/ppf3.sym
 
+# Run one pytest worker a core. Leave -s out, since with -s pytest-xdist drops
+# the printed output of a failing test from the report.
 pytest: $(STAMP)
-	$(BIN)/pytest -q -s
+	$(BIN)/pytest -q -n auto --dist worksteal
 
 mypy: $(STAMP)
 	$(BIN)/mypy
@@ -115,6 +117,30 @@ GMC_CROSSINGS := slow_cold_high_vdd,fast_hot_low_vdd,slow_fast_passives,slow_col
 gmc-crossings: gmc_lpf
 	signoff sim benches/gmc_lpf_crossings.toml ac --corner $(GMC_CROSSINGS) --samples 0 -j 3 --out build/gmc_crossings
 	signoff sim benches/gmc_lpf_crossings.toml startup --corner $(GMC_CROSSINGS) --samples 0 -j 3 --out build/gmc_crossings_startup
+
+# Sizer's predicted figures beside the extracted layout's at the locked corners, never run by CI
+LOCKED_CORNERS := tt,typ_cold,typ_hot,low_rc_cold,low_rc_hot,high_rc_cold,high_rc_hot
+BAND2 := build/ppf3_band2
+
+# The old folder goes first, because a sizing of another stage count would leave an
+# earlier ppf3 layout there for the bench to run. A band-2 row may miss its locked
+# limit, so the table is printed after a failing sim too. A voided run leaves no
+# value, which the table refuses.
+model-band2: $(STAMP)
+	rm -rf $(BAND2)
+	mkdir -p $(BAND2)
+	$(BIN)/diequad size --band 1.1G 2.5G --json --out $(BAND2) > $(BAND2)/size.json
+	signoff extract benches/ppf3_band2.toml ppf3 --to $(BAND2)/extracted --out $(BAND2)/extract -j 3
+	-signoff sim benches/ppf3_band2.toml ac --corner $(LOCKED_CORNERS) --samples 0 -j 3 --out $(BAND2)/sim
+	$(BIN)/diequad model-table --sized $(BAND2)/size.json --run $(BAND2)/sim
+
+# The default sizing must still draw build/ppf3, or its figures are not those of the signed-off layout
+model-table: $(STAMP)
+	rm -rf build/model_table
+	mkdir -p build/model_table
+	$(BIN)/diequad size --json --out build/model_table > build/model_table/size.json
+	@cmp -s build/model_table/ppf3.spice build/ppf3/ppf3.spice || { echo "model-table: the default sizing no longer draws build/ppf3; run make ppf3 and signoff run signoff/ppf3.toml first" >&2; exit 1; }
+	$(BIN)/diequad model-table --sized build/model_table/size.json --run build/signoff/ppf3
 
 pending:
 	@echo "signoff/pending:"

@@ -29,11 +29,11 @@ names a test or run that exists.
        layout only and expects ``lvs``, and a miss stays listed with its figures. The
        filter is not reshaped to expose the fault.
      - ``tests/test_faults.py`` computes the fault at the seven corners with the
-       kit-aware model (1.070 deg and 1.095 deg at the high-RC corners, 0.146 dB
-       at worst). The faults check of ``signoff run`` catches
-       ``halved_i_capacitor`` on the phase row (1.144 deg and 1.170 deg after
-       extraction) and ``halved_i_capacitor_layout`` on ``lvs``, in the run of
-       ``doc/ppf3_layout_check.rst``.
+       kit-aware model and its drawn links (1.050 deg and 1.075 deg at the high-RC
+       corners, 0.145 dB at worst, for the sized block of ``doc/ppf3_sizing.rst``).
+       The faults check of ``signoff run`` catches ``halved_i_capacitor`` on the
+       phase row (1.219 deg and 1.245 deg after extraction, in the run that
+       ``doc/ppf3_sizing.rst`` names) and ``halved_i_capacitor_layout`` on ``lvs``.
    * - R2
      - About 9 ohm per Via1 to Via4 cut was missing from the sizing model. Two
        six-cut stacks left out put the imbalance at 0.196 dB at high_rc_cold, and
@@ -47,8 +47,10 @@ names a test or run that exists.
        stacks included. The signoff run in ``doc/ppf3_first_run.rst`` gives 0.141 dB
        and 0.066 deg worst over the seven corners after rc extraction. The
        kit-aware model (``diequad.ppf.model.kit_stages``) carries the stacks, wires
-       and contact cuts in the resistor branch, and ``doc/ppf3_model.rst`` compares
-       it with that extraction at the seven corners.
+       and contact cuts in the resistor branch and each link between stages phase
+       by phase (``tests/test_wiring.py`` holds one link to a hand calculation).
+       ``doc/ppf3_model.rst`` compares it with the extraction of the sized block and
+       of a second band at the seven corners.
    * - R3
      - A self-biased ``sg13_lv`` inverter keeps 0.21 of its typical gm at ss, 1.08 V,
        -40 C and draws 3.4 times its typical current at ff, 1.32 V, 120 C, so an
@@ -114,10 +116,14 @@ names a test or run that exists.
      - minor
      - The budget holds 18,000 um2 against the 25,000 um2 limit.
      - The signoff run measures 13,945 um2 for the first cut
-       (``doc/ppf3_first_run.rst``) and 13,014 um2 for the sized block
-       (``doc/ppf3_sizing.rst``). The sizer counts the drawn footprint
-       (``layout.footprint_um``), which ``tests/test_sizing.py`` holds equal to the
-       drawn outline.
+       (``doc/ppf3_first_run.rst``) and 13,429 um2 for the sized block
+       (``doc/ppf3_sizing.rst``). The sizer counts the drawn footprint on the grid
+       (``layout.footprint_um``) and backs its capacitors off until the snapped
+       outline fits. ``tests/test_sizing.py`` holds the footprint equal to the
+       drawn outline, reads back the GDS of a 3-stage answer pressed against the
+       limit (24,999 um2, within 1 um2 of the prediction), sizes a 0.3 GHz to 1 GHz
+       band that was refused at 25,001 um2, and keeps a load that no design fits
+       refused with the area it reached.
    * - R8
      - The plan expected ``cap_cmim`` to vary only with mm_ok=1, but the mismatch
        library sets mm_ok=1 by default, and the resistor's sigma count is drawn from

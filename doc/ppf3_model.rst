@@ -67,8 +67,19 @@ analysis at every frequency, with the bench's 50 ohm from each input to a source
 +Vs/2 and -Vs/2 and 100 fF on each output. ``figures`` reports the four figures of the
 locked limits file over the bench's 121 points from 0.95 GHz to 2.15 GHz, and the loss
 at 1.5 GHz. A ``Stage`` holds one resistor, one capacitor with its series resistance,
-a shunt capacitance to VSS on each input and each output node, and the resistance of
-the link from the stage before.
+a shunt capacitance to VSS on each input and each output node, and a ``Link`` for each
+of its four phases from the stage before, with the link's series resistance and its
+capacitance to VSS.
+
+Where every stage has the same links on all four phases, the filter is circulant.
+The differential drive at a(0) and a(2), with a(1) and a(3) on VSS, is then the sum of
+the +j and -j sequences, in which node i carries j^i or (-j)^i times node 0. Each
+sequence is a scalar ladder, solved from the loads back to the source, and the
+outputs are the two sequences added again. ``transfer`` takes this path by itself,
+and the full nodal solve only where the phases differ, as with links drawn phase by
+phase or in mismatch samples. The two agree within 1e-9 of each output
+(``test_sequences_equal_nodes``), and the sequence solve of a 3-stage filter over 121
+points takes about 0.2 ms where the nodal solve takes 2.5 ms.
 
 ``kit_stages`` turns a drawn filter into stages at one locked corner. Without layout
 parasitics it holds the kit devices exactly as the schematic does. With them it holds
@@ -131,13 +142,67 @@ model's contact share and most of its body capacitance, because Magic extracts t
 parts itself. Without layout parasitics the body capacitance is the kit card's own,
 0.30 fF, 0.24 fF and 0.24 fF per end.
 
-The model leaves out the link wiring between stages, the wiring capacitance of the
-R-C nodes and every coupling capacitance. In the extraction of the first cut the outer
-links put about 7 fF more on ``s1_b2`` and ``s1_b3`` (TopMetal2) and about 9.5 fF more
-on ``s2_b0`` and ``s2_b3`` (TopMetal1) than on the other two phases of their stage, and
-the largest coupling between two signal nodes is 2.45 fF. These numbers were read from
-the extracted netlist of the signoff run of commit 7b43c67, not from the run named
-above.
+The drawn wiring comes from ``layout.wiring``, which runs the layout generator's own
+placement and routing on the drawn devices and reads the shapes back. Each metal's
+capacitance to the substrate takes Magic's area and perimeter terms from the kit's
+extraction rules (nominal style), with the area over a lower metal of the same net
+left out. Each link's resistance adds the sheet resistance of every wire along its
+current path and the cut resistance of every via array it passes. The parts are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - where it sits
+     - stage 1
+     - stage 2
+     - stage 3
+   * - input side of each resistor: its Metal1 to Metal5 stack and the Metal5 wire
+       from the cap before
+     - input node
+     - 2.52 fF
+     - 2.73 fF
+     - 3.18 fF
+   * - R-C node side: its stack, TopVia1 and the TopMetal1 wire onto the cap after
+     - output node
+     - 3.13 fF
+     - 3.38 fF
+     - 3.93 fF
+   * - straight link (TopMetal1 across the 8 um gap, TopVia1 landing, Metal5 tab)
+     - phases 0 and 1 of stage 2, 1 and 2 of stage 3
+     -
+     - 0.37 ohm, 1.63 fF
+     - 0.37 ohm, 1.63 fF
+   * - outer link (riser, track, drop and landing)
+     - phases 2 and 3 of stage 2 (TopMetal2 track), 0 and 3 of stage 3 (TopMetal1)
+     -
+     - 2.92 ohm, 9.27 fF
+     - 0.97 ohm, 10.75 fF
+   * - input feed, each (Metal5 from the block edge)
+     - IN_P and IN_N
+     - 1.54 fF
+     -
+     -
+   * - output strip, each (TopVia2 stack and TopMetal2 to the edge)
+     - outputs
+     -
+     -
+     - 2.65 fF
+
+These values are those of the signed-off ``ppf3`` of ``doc/ppf3_sizing.rst``, printed
+by ``layout.wiring``. ``tests/test_wiring.py`` holds the straight link of stage 2,
+phase 0, of the first cut to a hand calculation from its drawn lengths, widths and
+layers (0.371 ohm and 1.630 fF), and bounds an outer link by its TopMetal2 track
+alone. The four output strips and the two feeds are drawn alike, so the model spreads
+them over their phases. With the rppd ends and the Metal5 bottom plates, the model puts
+10.9 fF to 20.0 fF on each inner net, 6.60 fF on each output and 9.62 fF on each input.
+The extraction of the same layout (``diequad extracted-parts`` prints the outputs' and
+the netlist holds the rest) has 9.7 fF to 20.6 fF, 5.96 fF to 6.32 fF and 8.8 fF, so
+every net is within 2.3 fF.
+
+The model still leaves out every coupling capacitance between two signal nets, and it
+places each net's capacitance on one node. Both are looked at in "Model against the
+extracted layout" below.
 
 Model against ngspice
 ---------------------
@@ -201,10 +266,17 @@ layout parasitics differ as follows at typical.
 Model against the extracted layout
 ----------------------------------
 
-The same run printed the kit-aware model at the seven locked corners (``make ppf3``)
-and the figures that ``signoff`` measured on the extracted netlist.
+The tables below set the sizer's prediction beside the figures that ``signoff``
+measured on the rc extraction of the same layout, at the seven locked corners. The
+default band comes from ``make model-table`` after ``signoff run signoff/ppf3.toml`` on
+the working tree of commit RUN_COMMIT, and the second band from ``make model-band2``
+(a 1.1 GHz to 2.5 GHz filter drawn by ``diequad size --out``, extracted with
+``signoff extract`` and run with ``benches/ppf3_band2_ac.sp``, whose loss point is the
+band's geometric centre, 1.658 GHz) on the same tree. The difference is the extracted
+figure less the model's. ``signoff run`` judges the least IRR at tt alone, so the
+default band's IRR column has one corner.
 
-.. list-table::
+.. list-table:: 0.95 GHz to 2.15 GHz, the signed-off ppf3
    :header-rows: 1
 
    * - corner
@@ -212,42 +284,117 @@ and the figures that ``signoff`` measured on the extracted netlist.
      - phase error, model / extracted (deg)
      - loss, model / extracted (dB)
    * - tt
-     - 0.1306 / 0.1368
-     - 0.0018 / 0.0364
-     - 9.327 / 9.643
+     - 0.1055 / 0.1163 (+0.0108)
+     - 0.0031 / 0.1324 (+0.129)
+     - 9.479 / 9.532 (+0.054)
    * - typ_cold
-     - 0.1276 / 0.1340
-     - 0.0018 / 0.0369
-     - 9.331 / 9.648
+     - 0.1030 / 0.1138 (+0.0108)
+     - 0.0031 / 0.1326 (+0.130)
+     - 9.481 / 9.534 (+0.054)
    * - typ_hot
-     - 0.1360 / 0.1411
-     - 0.0018 / 0.0366
-     - 9.321 / 9.638
+     - 0.1093 / 0.1202 (+0.0108)
+     - 0.0031 / 0.1334 (+0.130)
+     - 9.479 / 9.533 (+0.054)
    * - low_rc_cold
-     - 0.1220 / 0.1291
-     - 0.0008 / 0.0150
-     - 9.267 / 9.586
+     - 0.1091 / 0.1103 (+0.0012)
+     - 0.0012 / 0.1065 (+0.105)
+     - 9.403 / 9.466 (+0.063)
    * - low_rc_hot
-     - 0.1294 / 0.1365
-     - 0.0009 / 0.0146
-     - 9.254 / 9.574
+     - 0.1050 / 0.1170 (+0.0119)
+     - 0.0012 / 0.1070 (+0.106)
+     - 9.398 / 9.461 (+0.063)
    * - high_rc_cold
-     - 0.1333 / 0.1240
-     - 0.0045 / 0.0662
-     - 9.418 / 9.735
+     - 0.1064 / 0.1355 (+0.0291)
+     - 0.0057 / 0.1670 (+0.161)
+     - 9.580 / 9.632 (+0.053)
    * - high_rc_hot
-     - 0.1420 / 0.1326
-     - 0.0045 / 0.0663
-     - 9.410 / 9.729
+     - 0.1103 / 0.1285 (+0.0182)
+     - 0.0058 / 0.1684 (+0.163)
+     - 9.581 / 9.634 (+0.053)
 
-The worst imbalance over the corners agrees within 0.001 dB (0.1420 dB against
-0.1411 dB), but only because two errors of opposite sense meet there. The model reads
-0.005 dB to 0.007 dB low at the typical and low-RC corners and 0.009 dB high at the
-high-RC corners. The loss is 0.32 dB low at every corner, which is about what the
-200.6 fF of extracted wiring capacitance costs. The extracted phase error comes from the
-unequal link parasitics of the four phases, which the model does not hold. Note that
-these gaps are of the size of the 0.04 dB margin on the amplitude row, so a sizer that
-works on this model alone must keep a margin for them.
+.. list-table:: 1.1 GHz to 2.5 GHz, drawn by diequad size --out
+   :header-rows: 1
+
+   * - corner
+     - imbalance, model / extracted (dB)
+     - phase error, model / extracted (deg)
+     - loss, model / extracted (dB)
+   * - tt
+     - 0.1058 / 0.1170 (+0.0112)
+     - 0.0033 / 0.1457 (+0.142)
+     - 9.712 / 9.774 (+0.063)
+   * - typ_cold
+     - 0.1032 / 0.1144 (+0.0112)
+     - 0.0034 / 0.1461 (+0.143)
+     - 9.715 / 9.777 (+0.062)
+   * - typ_hot
+     - 0.1097 / 0.1210 (+0.0113)
+     - 0.0034 / 0.1465 (+0.143)
+     - 9.711 / 9.772 (+0.060)
+   * - low_rc_cold
+     - 0.1104 / 0.1107 (+0.0003)
+     - 0.0014 / 0.1170 (+0.116)
+     - 9.652 / 9.717 (+0.065)
+   * - low_rc_hot
+     - 0.1052 / 0.1176 (+0.0124)
+     - 0.0013 / 0.1173 (+0.116)
+     - 9.647 / 9.712 (+0.065)
+   * - high_rc_cold
+     - 0.1089 / 0.1395 (+0.0306)
+     - 0.0061 / 0.1843 (+0.178)
+     - 9.824 / 9.878 (+0.055)
+   * - high_rc_hot
+     - 0.1098 / 0.1300 (+0.0202)
+     - 0.0061 / 0.1852 (+0.179)
+     - 9.824 / 9.879 (+0.055)
+
+With the drawn wiring the loss gap fell from 0.37 dB (the model without wiring against
+the signoff run of commit d06b8a4) to 0.05 dB to 0.07 dB in both bands. The
+imbalance and the phase error did not come closer. The model misses up to 0.031 dB of
+imbalance, at high_rc_cold, against an aim of 0.01 dB, and 0.11 deg to 0.18 deg of
+phase error against an aim of 0.03 deg. Both gaps were taken apart with
+``diequad extracted-parts``, which solves the extracted netlist by nodes in the same
+bench (it gives signoff's figures within 0.0002 dB and 0.0002 deg at every corner,
+and ``tests/test_extracted.py`` holds it to ngspice at tt and high_rc_cold):
+
+.. list-table:: the extracted ppf3 of the default band, parts left out
+   :header-rows: 1
+
+   * - netlist
+     - tt, imbalance / phase error
+     - high_rc_cold, imbalance / phase error
+   * - whole
+     - 0.1163 dB / 0.1324 deg
+     - 0.1355 dB / 0.1670 deg
+   * - without the 34.1 fF of capacitors between two signal nets
+     - 0.1120 dB / 0.0339 deg
+     - 0.1190 dB / 0.0332 deg
+   * - the same with the four outputs' capacitance to VSS made alike
+     - 0.1056 dB / 0.0092 deg
+     - 0.1107 dB / 0.0100 deg
+   * - without any wiring capacitance
+     - 0.1055 dB / 0.0027 deg
+     - 0.1089 dB / 0.0025 deg
+   * - the kit-aware model
+     - 0.1055 dB / 0.0031 deg
+     - 0.1064 dB / 0.0057 deg
+
+The coupling between signal nets gives three quarters of the phase error and about
+half of the imbalance gap. Most of it sits between the two plates of each MIM, from
+1.4 fF to 2.6 fF a capacitor and unequal from phase to phase (stage 3 holds 1.44 fF on
+C30 and 2.13 fF on C33), and the rest across the resistors and between the links of
+neighbouring phases. The model carries no coupling at all. The other half of the
+imbalance gap comes from capacitance to VSS that differs between I and Q. The four
+outputs hold 6.24 fF, 5.96 fF, 6.32 fF and 5.98 fF of wiring (I_P, Q_P, I_N, Q_N), so
+the I outputs carry 0.3 fF more than the Q outputs. With the coupling left out, making
+the four outputs alike brings the extraction's imbalance from 0.1120 dB to 0.1056 dB
+at tt, and its phase error from 0.034 deg to 0.009 deg. The model's own wiring holds
+the four outputs alike, because the generator's strips are alike. Where the 0.3 fF
+comes from was not found.
+
+The extracted imbalance still sits inside the sizer's budget of 0.1504 dB, with
+0.015 dB to spare in the default band and 0.011 dB in the second, and inside the
+amplitude row's 0.2 dB.
 
 Ideal stage bandwidths
 ----------------------

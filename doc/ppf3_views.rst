@@ -40,7 +40,7 @@ Pins
 ----
 
 Every signal pin reaches the edge of the outline, so the top level routes to it from
-outside. The outline starts at the origin and measures 152.78 um x 85.18 um. The
+outside. The outline starts at the origin and measures 155.97 um x 86.10 um. The
 table gives the pin shapes of the LEF, which are the last 2 um of each feed.
 
 .. list-table::
@@ -55,32 +55,32 @@ table gives the pin shapes of the LEF, which are the last 2 um of each feed.
      - input
      - Metal5
      - bottom
-     - 10.920 to 13.920
+     - 11.125 to 14.125
    * - IN_N
      - input
      - Metal5
      - top
-     - 50.260 to 53.260
+     - 50.975 to 53.975
    * - I_P
      - output
      - TopMetal2
      - top
-     - 122.655 to 124.655
+     - 125.255 to 127.255
    * - Q_N
      - output
      - TopMetal2
      - top
-     - 145.630 to 147.630
+     - 148.820 to 150.820
    * - Q_P
      - output
      - TopMetal2
      - bottom
-     - 122.655 to 124.655
+     - 125.255 to 127.255
    * - I_N
      - output
      - TopMetal2
      - bottom
-     - 145.630 to 147.630
+     - 148.820 to 150.820
    * - VSS
      - ground
      - Metal1
@@ -100,27 +100,33 @@ capacitor. The extra wiring and coupling cost little against the limits:
    * - row
      - outputs on the plates (e68b19e)
      - outputs at the edge (6f165fd)
+     - resized with the links in the model (RUN_COMMIT)
      - limit
    * - amplitude imbalance
      - 0.1323 dB (high_rc_cold)
      - 0.1359 dB (high_rc_cold)
+     - 0.1355 dB (high_rc_cold)
      - 0.2 dB
    * - phase error
      - 0.0860 deg (high_rc_hot)
      - 0.1830 deg (high_rc_hot)
+     - 0.1684 deg (high_rc_hot)
      - 1 deg
    * - least IRR, 40 mismatch samples
      - 38.94 dBc (sample 19)
      - 39.21 dBc (sample 10)
+     - 39.65 dBc (sample 39)
      - 30 dBc
    * - loss at 1.5 GHz
      - 9.583 dB (high_rc_hot)
      - 9.638 dB (high_rc_hot)
+     - 9.634 dB (high_rc_hot)
      - 12 dB
 
-Both columns come from ``signoff run signoff/ppf3.toml`` (SIGNOFF PASS), the first on
-commit e68b19e before the change. The phase error doubles because only I_P and Q_P
-cross a link, but it stays far inside its row.
+Every column comes from ``signoff run signoff/ppf3.toml`` (SIGNOFF PASS), the first on
+commit e68b19e before the outputs reached the edge, the last on the working tree of
+commit RUN_COMMIT with the filter of ``doc/ppf3_sizing.rst``. The phase error doubled
+when the outputs reached the edge, but it stays far inside its row.
 
 LEF abstract
 ------------
@@ -246,13 +252,13 @@ the nodal solver was shared with the sizing model (summing the same admittances 
 another order), the sixth digit of eight of them moved and the fit figures did not.
 The ``rebuilt`` check of sign-off then fails until you run ``make ppf3-model`` again.
 ``tests/test_veriloga.py`` refits without the series resistors, without the shunts
-and without both, and the worst output then misses by 0.92 deg, 1.57 deg, and 4.04 deg
-with 0.39 dB.
+and without both, and the worst output then misses by 0.91 deg, 1.53 deg, and 4.05 deg
+with 0.37 dB.
 
 ``diequad ppf3-model --check`` compiles the model with OpenVAF, runs it and the
 extracted netlist in ngspice over the same 51 points from 0.1 GHz to 10 GHz, and
-exits 1 when any output misses 0.1 dB or 0.5 deg. ``make ppf3-model`` at commit
-6f165fd printed, as the model minus the extraction:
+exits 1 when any output misses 0.1 dB or 0.5 deg. ``make ppf3-model`` on the working
+tree of commit RUN_COMMIT printed, as the model minus the extraction:
 
 .. list-table::
    :header-rows: 1
@@ -261,17 +267,17 @@ exits 1 when any output misses 0.1 dB or 0.5 deg. ``make ppf3-model`` at commit
      - worst magnitude
      - worst phase
    * - I_P
-     - +0.0044 dB at 0.363 GHz
-     - -0.1388 deg at 10 GHz
-   * - Q_P
-     - -0.0013 dB at 3.981 GHz
-     - -0.0115 deg at 10 GHz
-   * - I_N
-     - +0.0049 dB at 10 GHz
-     - -0.0110 deg at 10 GHz
-   * - Q_N
      - +0.0037 dB at 10 GHz
-     - -0.0170 deg at 0.631 GHz
+     - -0.0961 deg at 10 GHz
+   * - Q_P
+     - -0.0019 dB at 4.786 GHz
+     - +0.0146 deg at 0.832 GHz
+   * - I_N
+     - +0.0051 dB at 10 GHz
+     - +0.0095 deg at 0.398 GHz
+   * - Q_N
+     - +0.0027 dB at 10 GHz
+     - -0.0138 deg at 0.575 GHz
 
 ``tests/test_veriloga.py`` makes the same comparison in CI and prints these figures.
 

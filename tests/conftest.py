@@ -2,9 +2,19 @@
 
 from __future__ import annotations
 
+import fcntl
+import os
+import pickle
+from collections.abc import Callable
 from pathlib import Path
+from typing import TypeVar, cast
 
 import pytest
+
+# Hold OpenBLAS to one thread in a pytest-xdist worker, because the workers
+# already take every core. This must come before numpy is first imported.
+if "PYTEST_XDIST_WORKER" in os.environ:
+    os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from diequad import kit as kitmod
 from diequad import spice
@@ -12,6 +22,31 @@ from diequad.ppf import bandwidth, design, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ppf3_ac.sp"
+
+Value = TypeVar("Value")
+
+
+def computed_once(name: str, tmp_path_factory: pytest.TempPathFactory, compute: Callable[[], Value]) -> Value:
+    """compute() run by the first pytest-xdist worker that asks, and read back by the others.
+
+    The pickle lives in the run's own base folder, so no run reuses another's.
+    """
+    if "PYTEST_XDIST_WORKER" not in os.environ:
+        return compute()
+    shared = tmp_path_factory.getbasetemp().parent
+    path = shared / f"{name}.pickle"
+
+    # Hold the lock while computing, so the other workers wait rather than compute it again
+    with open(shared / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.is_file():
+            print(f"{name}: read {path}, computed by another worker")
+            return cast(Value, pickle.loads(path.read_bytes()))
+        value = compute()
+        partial = path.with_suffix(".partial")
+        partial.write_bytes(pickle.dumps(value))
+        partial.rename(path)
+        return value
 
 
 @pytest.fixture(scope="session")
@@ -35,8 +70,8 @@ def first_cut_netlist(tmp_path_factory: pytest.TempPathFactory) -> Path:
 
 
 @pytest.fixture(scope="session")
-def bandwidths() -> dict[int, bandwidth.StageBandwidth]:
-    found = {count: bandwidth.stage_bandwidth(count) for count in range(1, 5)}
+def bandwidths(tmp_path_factory: pytest.TempPathFactory) -> dict[int, bandwidth.StageBandwidth]:
+    found = computed_once("bandwidths", tmp_path_factory, lambda: {count: bandwidth.stage_bandwidth(count) for count in range(1, 5)})
     for count, band in found.items():
         print(f"ideal {count}-stage bandwidth ratio {band.ratio:.4f}, poles / centre {band.poles}")
     return found
@@ -48,9 +83,9 @@ def spec() -> sizing.Spec:
 
 
 @pytest.fixture(scope="session")
-def sized(spec: sizing.Spec) -> sizing.Sizing:
+def sized(spec: sizing.Spec, tmp_path_factory: pytest.TempPathFactory) -> sizing.Sizing:
     """The sizer's answer for the default request: what make ppf3 draws (about 20 s)."""
-    answer = sizing.size(sizing.Request(), spec)
+    answer = computed_once("sized", tmp_path_factory, lambda: sizing.size(sizing.Request(), spec))
     print("\n".join(answer.lines()))
     return answer
 

@@ -16,6 +16,7 @@ from diequad.ppf import bandwidth, sizing
 
 DIEQUAD = Path(sys.executable).with_name("diequad")
 GMC_LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "gmc_lpf.limits.toml"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ppf3.limits.toml"
 
 
 def diequad(args: list[str], environ: dict[str, str]) -> subprocess.CompletedProcess[str]:
@@ -67,11 +68,97 @@ def test_kit_problem(tmp_path: Path, case: str) -> None:
     assert left == []
 
 
+# Output folders that cannot be used: arguments ({run} is the run folder) and the whole of stderr
+OUTPUT_PROBLEMS = {
+    "ppf3 into /dev/null/x": (["ppf3", "--out", "/dev/null/x"], "cannot make the output folder /dev/null/x: Not a directory"),
+    "size into /dev/null/x": (
+        ["size", "--band", "1.1G", "2.5G", "--out", "/dev/null/x"],
+        "cannot make the output folder /dev/null/x: Not a directory",
+    ),
+    "ppf3 into a plain file": (["ppf3", "--out", "{run}/plain"], "cannot make the output folder {run}/plain: a file of that name exists"),
+    "size under a plain file": (["size", "--stages", "3", "--out", "{run}/plain/x"], "cannot make the output folder {run}/plain/x: Not a directory"),
+    "ppf3 into a name of 256 bytes": (["ppf3", "--out", "{run}/" + "a" * 256], "cannot make the output folder {run}/" + "a" * 256 + ": File name too long"),
+    # sysfs refuses new files even to root, so this case also holds when the tests run as root
+    "size into sysfs": (["size", "--stages", "3", "--out", "/sys"], "cannot write to the output folder /sys: Permission denied"),
+}
+
+
+@pytest.mark.parametrize("case", OUTPUT_PROBLEMS)
+def test_output_problem(tmp_path: Path, case: str) -> None:
+    args, message = OUTPUT_PROBLEMS[case]
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    (run_folder / "plain").write_text("kept\n")
+    args = [arg.replace("{run}", str(run_folder)) for arg in args]
+    done = subprocess.run(
+        [str(DIEQUAD), *args, "--limits", str(LIMITS)], cwd=run_folder, env=dict(os.environ), capture_output=True, text=True, timeout=300
+    )
+    left = sorted(str(path.relative_to(run_folder)) for path in run_folder.rglob("*"))
+    print(f"{case}: exit {done.returncode}, stdout {done.stdout!r}, stderr {done.stderr!r}, left {left}")
+    assert done.returncode == 2
+    assert done.stderr == f"diequad: {message.replace('{run}', str(run_folder))}\n"
+    assert done.stdout == ""
+    assert left == ["plain"] and (run_folder / "plain").read_text() == "kept\n"
+
+
+@pytest.mark.parametrize("command", [["ppf3"], ["size", "--band", "1.1G", "2.5G"]], ids=["ppf3", "size"])
+def test_output_folder_refused_before_sizing(command: list[str], monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]) -> None:
+    calls: list[sizing.Request] = []
+    monkeypatch.setattr(sizing, "size", lambda request, spec: calls.append(request))
+    code = cli.main([*command, "--out", "/dev/null/x", "--limits", str(LIMITS)])
+    printed = capsys.readouterr()
+    print(f"exit {code}, {len(calls)} sizing runs, stderr {printed.err!r}")
+    assert code == 2 and calls == []
+    assert printed.out == "" and printed.err == "diequad: cannot make the output folder /dev/null/x: Not a directory\n"
+
+
+def test_sizing_error_leaves_no_folder(tmp_path: Path, monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]) -> None:
+    def refuse(request: sizing.Request, spec: sizing.Spec) -> sizing.Sizing:
+        raise sizing.SizingError("no filter reaches the IRR target: planted")
+
+    monkeypatch.setattr(sizing, "size", refuse)
+    out = tmp_path / "new" / "views"
+    code = cli.main(["size", "--out", str(out), "--limits", str(LIMITS)])
+    printed = capsys.readouterr()
+    left = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
+    print(f"exit {code}, stderr {printed.err!r}, left {left}")
+    assert code == 2 and printed.err == "diequad: no filter reaches the IRR target: planted\n"
+    assert left == []
+
+
+# Views that cannot be written after the sizing: the folder in the way, and the whole of stderr
+VIEW_PROBLEMS = {
+    "partial GDS is a folder": ("partial-ppf3.gds", "cannot write {out}/ppf3.gds: Path exists and is a directory: '{out}/partial-ppf3.gds'"),
+    "LEF is a folder": ("ppf3.lef", "cannot write {out}/ppf3.lef: Is a directory"),
+}
+
+
+@pytest.mark.parametrize("case", VIEW_PROBLEMS)
+def test_view_problem(
+    tmp_path: Path, case: str, sized: sizing.Sizing, monkeypatch: pytest.MonkeyPatch, capsys: pytest.CaptureFixture[str]
+) -> None:
+    # Reuse the session's sizing rather than size again
+    monkeypatch.setattr(sizing, "size", lambda request, spec: sized)
+    blocker, message = VIEW_PROBLEMS[case]
+    out = tmp_path / "out"
+    (out / blocker).mkdir(parents=True)
+    (out / "keep.txt").write_text("kept\n")
+    code = cli.main(["ppf3", "--out", str(out), "--limits", str(LIMITS)])
+    printed = capsys.readouterr()
+    left = sorted(path.name for path in out.iterdir())
+    print(f"{case}: exit {code}, stdout {printed.out!r}, stderr {printed.err!r}, left {left}")
+    assert code == 2
+    assert printed.err == f"diequad: {message.replace('{out}', str(out))}\n"
+    assert printed.out == ""
+    assert left == sorted([blocker, "keep.txt"])
+
+
 def test_normal_run(tmp_path: Path, sized: sizing.Sizing) -> None:
     out = tmp_path / "build" / "ppf3"
     done = diequad(["ppf3", "--out", str(out)], dict(os.environ))
     print(done.stdout)
     assert done.returncode == 0, done.stderr
+    assert "Warning" not in done.stdout and "psutil" not in done.stdout + done.stderr
 
     # Check the stage table
     lines = done.stdout.splitlines()

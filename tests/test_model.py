@@ -13,7 +13,7 @@ import pytest
 from diequad import spice
 from diequad.kit import Kit
 from diequad.ppf import bandwidth, design, model, sweep
-from diequad.ppf.model import Bench, Response, Stage
+from diequad.ppf.model import Bench, Link, Response, Stage, equal_links
 
 AMP_TOLERANCE_DB = 0.01
 PHASE_TOLERANCE_DEG = 0.05
@@ -55,12 +55,64 @@ def test_ideal_transfer(tmp_path: Path, kit: Kit, filters: dict[str, list[Stage]
 
 
 def test_ideal_transfer_with_parasitic_elements(tmp_path: Path, kit: Kit) -> None:
-    stages = [replace(stage, c_series_ohm=0.5, input_shunt_farad=5e-15, output_shunt_farad=1e-15, link_ohm=2.0 * (k > 0))
+    stages = [replace(stage, c_series_ohm=0.5, input_shunt_farad=5e-15, output_shunt_farad=1e-15, links=equal_links(2.0, 3e-15) if k else ())
               for k, stage in enumerate(first_cut_ideal())]
     simulated = simulate_ideal(stages, tmp_path, kit)
     worst_db, worst_deg = model.difference(simulated, model.transfer(stages, simulated.freqs))
     print(f"first cut with series, shunt and link elements: worst {worst_db:.2e} dB, {worst_deg:.2e} deg")
     assert worst_db <= AMP_TOLERANCE_DB and worst_deg <= PHASE_TOLERANCE_DEG
+
+
+def unequal_links() -> list[Stage]:
+    """The first cut with links that differ by phase, as the castle wall draws them."""
+    straight, outer = Link(0.2, 1e-15), Link(0.9, 9e-15)
+    stages = first_cut_ideal()
+    return [stages[0]] + [replace(stage, links=(straight, straight, outer, outer)) for stage in stages[1:]]
+
+
+def test_ideal_transfer_with_unequal_links(tmp_path: Path, kit: Kit) -> None:
+    stages = unequal_links()
+    simulated = simulate_ideal(stages, tmp_path, kit)
+    analytic = model.transfer(stages, simulated.freqs)
+    worst_db, worst_deg = model.difference(simulated, analytic)
+    _, phase_deg = model.errors(analytic)
+    print(
+        f"first cut with straight links of 0.2 ohm and 1 fF and outer ones of 0.9 ohm and 9 fF:"
+        f" worst {worst_db:.2e} dB, {worst_deg:.2e} deg; phase error up to {np.max(np.abs(phase_deg)):.4f} deg"
+    )
+    assert worst_db <= AMP_TOLERANCE_DB and worst_deg <= PHASE_TOLERANCE_DEG
+
+
+def test_unequal_links_are_not_averaged(tmp_path: Path, kit: Kit) -> None:
+    # The same links spread equally over the phases miss ngspice on the unequal netlist
+    stages = unequal_links()
+    simulated = simulate_ideal(stages, tmp_path, kit)
+    averaged = [replace(stage, links=equal_links(0.55, 5e-15)) if stage.links else stage for stage in stages]
+    worst_db, worst_deg = model.difference(simulated, model.transfer(averaged, simulated.freqs))
+    print(f"links averaged over the phases: worst {worst_db:.4f} dB, {worst_deg:.4f} deg")
+    assert worst_db > AMP_TOLERANCE_DB or worst_deg > PHASE_TOLERANCE_DEG
+
+
+@pytest.mark.parametrize("source_ohm", [50.0, 0.0])
+def test_sequences_equal_nodes(source_ohm: float) -> None:
+    # Circulant stages solved by sequences and by nodes, with and without source resistance
+    stages = [replace(stage, c_series_ohm=0.4, input_shunt_farad=4e-15, output_shunt_farad=2e-15, links=equal_links(0.7, 6e-15) if k else ())
+              for k, stage in enumerate(first_cut_ideal())]
+    bench = Bench(source_ohm=source_ohm)
+    freqs = bench.band()
+    sequences = model.sequence_outputs(stages, freqs, bench)
+    r_ohm = np.array([[[stage.r_ohm] * 4 for stage in stages]])
+    c_farad = np.array([[[stage.c_farad] * 4 for stage in stages]])
+    _, nodes = model.solve_branches(stages, r_ohm, c_farad, freqs, bench)
+    worst = max(float(np.max(np.abs(sequences[name] / nodes[name] - 1))) for name in model.OUTPUTS)
+    print(f"source {source_ohm:g} ohm: sequences against nodes, worst relative difference {worst:.2e}")
+    assert worst < 1e-9
+
+
+def test_sequences_refuse_unequal_phases() -> None:
+    with pytest.raises(ValueError, match="every phase") as caught:
+        model.sequence_outputs(unequal_links(), [1e9])
+    print(f"unequal links: {caught.value}")
 
 
 @pytest.mark.parametrize("fault", ["every resistor doubled", "source resistance doubled", "I and Q swapped"])
@@ -180,13 +232,20 @@ def test_loss_needs_its_point() -> None:
         ("negative resistor", {"r_ohm": -1.0}),
         ("zero capacitor", {"c_farad": 0.0}),
         ("NaN shunt", {"input_shunt_farad": math.nan}),
-        ("infinite link", {"link_ohm": math.inf}),
+        ("three links", {"links": equal_links()[:3]}),
     ],
 )
 def test_stage_refuses(case: str, values: dict[str, float]) -> None:
     with pytest.raises(ValueError) as caught:
         replace(Stage(100.0, 1e-12), **values)
     print(f"{case}: {caught.value}")
+
+
+@pytest.mark.parametrize(("case", "ohm", "farad"), [("infinite resistance", math.inf, 0.0), ("negative capacitance", 0.0, -1e-15)])
+def test_link_refuses(case: str, ohm: float, farad: float) -> None:
+    with pytest.raises(ValueError) as caught:
+        Link(ohm, farad)
+    print(f"link with {case}: {caught.value}")
 
 
 @pytest.mark.parametrize(("case", "freqs"), [("no frequency", []), ("zero", [0.0, 1e9]), ("NaN", [math.nan])])
@@ -197,7 +256,7 @@ def test_transfer_refuses(case: str, freqs: list[float]) -> None:
 
 
 def test_first_stage_has_no_link(tmp_path: Path) -> None:
-    stages = [Stage(100.0, 1e-12, link_ohm=1.0)]
+    stages = [Stage(100.0, 1e-12, links=equal_links(1.0))]
     with pytest.raises(ValueError, match="no stage before") as caught:
         model.transfer(stages, [1e9])
     with pytest.raises(ValueError, match="no stage before"):

@@ -50,18 +50,22 @@ def scaled(response: Response, node: str, factor: complex | np.ndarray) -> Respo
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
-    """The current extraction, copied so that later extractions leave it alone."""
+    """The current extraction of build/ppf3, in a folder of this test run."""
     for need in (ROOT / "build" / "ppf3" / "ppf3.gds", ROOT / "build" / "ppf3" / "ppf3.spice"):
         assert need.is_file(), f"{need} is missing: run make views first"
     program = shutil.which("signoff")
     assert program is not None, "signoff is not on PATH"
-    print("running signoff extract signoff/ppf3.toml ppf3")
-    done = subprocess.run([program, "extract", "signoff/ppf3.toml", "ppf3"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+    # Extract into own folders, since the default ones under build/ are emptied and
+    # rewritten by every extraction, including those of other pytest workers
+    folder = tmp_path_factory.mktemp("extracted")
+    print(f"running signoff extract signoff/ppf3.toml ppf3 into {folder}")
+    command = [program, "extract", "signoff/ppf3.toml", "ppf3", "--to", str(folder), "--out", str(folder / "logs")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, f"signoff extract failed (exit {done.returncode}): {done.stdout}{done.stderr}"
-    copy = tmp_path_factory.mktemp("extracted") / "ppf3.spice"
-    shutil.copyfile(ROOT / "build" / "extracted" / "ppf3.spice", copy)
-    print(f"copied the extraction to {copy}")
-    return copy
+    path = folder / "ppf3.spice"
+    assert path.is_file(), f"signoff extract wrote no {path}: {done.stdout}{done.stderr}"
+    return path
 
 
 @pytest.fixture(scope="module")
@@ -180,12 +184,12 @@ def test_start_values_of_the_extraction(extracted: Path) -> None:
     print("start values from the extraction's devices:")
     print("\n".join(start.lines()))
 
-    # Branch 10, rppd 2.5 x 0.82 um with postsim=1: body 260 * 0.82 / 2.512 = 84.873 ohm,
-    # ends 2 * (35 - 4.5) / 2.5 = 24.4 ohm, 7 contact cuts a side 2 * 15 / 7 = 4.286 ohm
-    assert start.r_ohm[0] == pytest.approx(113.558, rel=1e-5)
+    # Branch 10, rppd 2.6 x 0.815 um with postsim=1: body 260 * 0.815 / 2.612 = 81.126 ohm,
+    # ends 2 * (35 - 4.5) / 2.6 = 23.462 ohm, 7 contact cuts a side 2 * 15 / 7 = 4.286 ohm
+    assert start.r_ohm[0] == pytest.approx(108.873, rel=1e-5)
 
-    # Branch 10, cap_cmim 19.64 um square: 1.5 fF * 385.73 + 0.04 fF * 78.56 = 581.74 fF
-    assert start.c_farad[0] == pytest.approx(581.737e-15, rel=1e-5)
+    # Branch 10, cap_cmim 20.05 um square: 1.5 fF * 402.0025 + 0.04 fF * 80.2 = 606.21 fF
+    assert start.c_farad[0] == pytest.approx(606.212e-15, rel=1e-5)
 
 
 @pytest.mark.parametrize(

@@ -7,14 +7,14 @@ MACRO ppf3
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN ppf3 0 0 ;
-  SIZE 152.780 BY 85.180 ;
+  SIZE 155.970 BY 86.100 ;
   SYMMETRY X Y ;
   PIN IN_P
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 10.920 0.000 13.920 2.000 ;
+        RECT 11.125 0.000 14.125 2.000 ;
     END
   END IN_P
   PIN IN_N
@@ -22,7 +22,7 @@ MACRO ppf3
     USE SIGNAL ;
     PORT
       LAYER Metal5 ;
-        RECT 50.260 83.180 53.260 85.180 ;
+        RECT 50.975 84.100 53.975 86.100 ;
     END
   END IN_N
   PIN I_P
@@ -30,7 +30,7 @@ MACRO ppf3
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 122.655 83.180 124.655 85.180 ;
+        RECT 125.255 84.100 127.255 86.100 ;
     END
   END I_P
   PIN I_N
@@ -38,7 +38,7 @@ MACRO ppf3
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 145.630 0.000 147.630 2.000 ;
+        RECT 148.820 0.000 150.820 2.000 ;
     END
   END I_N
   PIN Q_P
@@ -46,7 +46,7 @@ MACRO ppf3
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 122.655 0.000 124.655 2.000 ;
+        RECT 125.255 0.000 127.255 2.000 ;
     END
   END Q_P
   PIN Q_N
@@ -54,7 +54,7 @@ MACRO ppf3
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 145.630 83.180 147.630 85.180 ;
+        RECT 148.820 84.100 150.820 86.100 ;
     END
   END Q_N
   PIN VSS
@@ -62,36 +62,36 @@ MACRO ppf3
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 152.780 1.500 ;
-        RECT 0.000 1.500 1.500 83.680 ;
-        RECT 151.280 1.500 152.780 83.680 ;
-        RECT 0.000 83.680 152.780 85.180 ;
+        RECT 0.000 0.000 155.970 1.500 ;
+        RECT 0.000 1.500 1.500 84.600 ;
+        RECT 154.470 1.500 155.970 84.600 ;
+        RECT 0.000 84.600 155.970 86.100 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.500 1.500 151.280 83.680 ;
+      RECT 1.500 1.500 154.470 84.600 ;
     LAYER Metal2 ;
-      RECT 0.000 0.000 152.780 85.180 ;
+      RECT 0.000 0.000 155.970 86.100 ;
     LAYER Metal3 ;
-      RECT 0.000 0.000 152.780 85.180 ;
+      RECT 0.000 0.000 155.970 86.100 ;
     LAYER Metal4 ;
-      RECT 0.000 0.000 152.780 85.180 ;
+      RECT 0.000 0.000 155.970 86.100 ;
     LAYER Metal5 ;
-      RECT 0.000 0.000 10.920 2.000 ;
-      RECT 13.920 0.000 53.260 83.180 ;
-      RECT 53.260 0.000 152.780 85.180 ;
-      RECT 0.000 2.000 13.920 83.180 ;
-      RECT 0.000 83.180 50.260 85.180 ;
+      RECT 0.000 0.000 11.125 2.000 ;
+      RECT 14.125 0.000 53.975 84.100 ;
+      RECT 53.975 0.000 155.970 86.100 ;
+      RECT 0.000 2.000 14.125 84.100 ;
+      RECT 0.000 84.100 50.975 86.100 ;
     LAYER TopMetal1 ;
-      RECT 0.000 0.000 152.780 85.180 ;
+      RECT 0.000 0.000 155.970 86.100 ;
     LAYER TopMetal2 ;
-      RECT 0.000 0.000 122.655 2.000 ;
-      RECT 124.655 0.000 145.630 2.000 ;
-      RECT 147.630 0.000 152.780 85.180 ;
-      RECT 0.000 2.000 147.630 83.180 ;
-      RECT 0.000 83.180 122.655 85.180 ;
-      RECT 124.655 83.180 145.630 85.180 ;
+      RECT 0.000 0.000 125.255 2.000 ;
+      RECT 127.255 0.000 148.820 2.000 ;
+      RECT 150.820 0.000 155.970 86.100 ;
+      RECT 0.000 2.000 150.820 84.100 ;
+      RECT 0.000 84.100 125.255 86.100 ;
+      RECT 127.255 84.100 148.820 86.100 ;
   END
 END ppf3
 

@@ -8,6 +8,7 @@ import math
 import os
 import re
 import sys
+import tempfile
 from dataclasses import replace
 from pathlib import Path
 from typing import Any, NoReturn
@@ -16,7 +17,7 @@ from diequad import irr
 from diequad import kit as kitmod
 from diequad import ngspice, spice
 from diequad.gmc import design, gmid, inverter, lookup, report
-from diequad.ppf import bandwidth, check, gds, layout
+from diequad.ppf import bandwidth, check, compare, extracted, gds, layout, model
 from diequad.ppf import sizing as sizing_mod
 from diequad.views import datasheet, lef, symbol, veriloga, xschem
 
@@ -29,6 +30,60 @@ SI_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([fpnumkMGT]
 SI_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9, "T": 1e12}
 
 
+class OutputError(Exception):
+    """An output folder that cannot be made or written."""
+
+
+def prepare_output(out: Path) -> list[Path]:
+    """Make the output folder and write a probe file there; return the folders made, deepest first."""
+    missing: list[Path] = []
+    try:
+        missing = [folder for folder in (out, *out.parents) if not folder.exists()]
+        out.mkdir(parents=True, exist_ok=True)
+    except FileExistsError as error:
+        raise OutputError(f"cannot make the output folder {out}: a file of that name exists") from error
+    except OSError as error:
+        remove_folders(missing)
+        raise OutputError(f"cannot make the output folder {out}: {error.strerror or error}") from error
+
+    # Check for write access now rather than after the sizing
+    try:
+        with tempfile.NamedTemporaryFile(dir=out, prefix="partial-"):
+            pass
+    except OSError as error:
+        remove_folders(missing)
+        raise OutputError(f"cannot write to the output folder {out}: {error.strerror or error}") from error
+    return missing
+
+
+def remove_folders(folders: list[Path]) -> None:
+    """Remove the given folders, deepest first, where they exist and are empty."""
+    for folder in folders:
+        try:
+            folder.rmdir()
+        except OSError:
+            pass
+
+
+def remove_files(paths: list[Path]) -> None:
+    """Remove each path and its partial file, where they are plain files."""
+    for path in paths:
+        for candidate in (path, path.with_name("partial-" + path.name)):
+            try:
+                if candidate.is_file() or candidate.is_symlink():
+                    candidate.unlink()
+            except OSError:
+                pass
+
+
+def write_view(path: Path, text: str) -> None:
+    """Write one view through its partial file, naming the view in any error."""
+    try:
+        spice.write_text(path, text)
+    except OSError as error:
+        raise OSError(f"cannot write {path}: {error.strerror or error}") from error
+
+
 def build_views(sizing: sizing_mod.Sizing, out: Path, kit: kitmod.Kit) -> list[Path]:
     """Write the netlist, and the GDS, LEF and xschem symbol of a 3-stage filter, each through a partial file."""
     drawn = sizing.design
@@ -36,7 +91,11 @@ def build_views(sizing: sizing_mod.Sizing, out: Path, kit: kitmod.Kit) -> list[P
     cell = f"ppf{count}"
     netlist = spice.ppf_netlist(drawn, cell)
     if count != 3:
-        spice.write_text(out / f"{cell}.spice", netlist)
+        try:
+            write_view(out / f"{cell}.spice", netlist)
+        except BaseException:
+            remove_files([out / f"{cell}.spice"])
+            raise
         print(f"diequad: layouts of {count}-stage filters are not built yet; wrote the netlist only", file=sys.stderr)
         return [out / f"{cell}.spice"]
 
@@ -45,15 +104,14 @@ def build_views(sizing: sizing_mod.Sizing, out: Path, kit: kitmod.Kit) -> list[P
     abstract = lef.lef_text(cell, drawing.outline, drawing.pins)
     placed = symbol.symbol_text(cell)
     gds_path = out / f"{cell}.gds"
-    gds.write_gds(drawing.drawing, cell, gds_path, kit)
-    written = [gds_path, out / f"{cell}.spice", out / f"{cell}.lef", out / f"{cell}.sym"]
+    views = [(out / f"{cell}.spice", netlist), (out / f"{cell}.lef", abstract), (out / f"{cell}.sym", placed)]
+    written = [gds_path, *(path for path, _ in views)]
     try:
-        spice.write_text(written[1], netlist)
-        spice.write_text(written[2], abstract)
-        spice.write_text(written[3], placed)
+        gds.write_gds(drawing.drawing, cell, gds_path, kit)
+        for path, text in views:
+            write_view(path, text)
     except BaseException:
-        for path in written:
-            path.unlink(missing_ok=True)
+        remove_files(written)
         raise
     return written
 
@@ -63,15 +121,21 @@ def run_sizer(request: sizing_mod.Request, kit_name: str, limits: Path, out: Pat
     if out is not None:
         gds.load_pcells(kit)
     spec = sizing_mod.load_spec(limits)
-    sized = sizing_mod.size(request, spec)
-    report = sys.stderr if as_json else sys.stdout
+    made = [] if out is None else prepare_output(out)
+
+    # Write the views before the tables, so a failed write prints its error alone
+    try:
+        sized = sizing_mod.size(request, spec)
+        written = [] if out is None else build_views(sized, out, kit)
+    except BaseException:
+        remove_folders(made)
+        raise
     if as_json:
         print(json.dumps(sized.as_json(), indent=2))
     else:
         print("\n".join(sized.lines()))
-    if out is not None:
-        written = build_views(sized, out, kit)
-        print(f"wrote {' and '.join(str(path) for path in written)}", file=report)
+    if written:
+        print(f"wrote {' and '.join(str(path) for path in written)}", file=sys.stderr if as_json else sys.stdout)
     return 0
 
 
@@ -116,6 +180,24 @@ def check_symbol(testbench: Path, rcfile: Path, work: Path, placed: Path | None)
     print(f"xschem netlisted {testbench} with {rcfile}; x1 connects:")
     for port, net in zip(spice.PORTS, nets):
         print(f"  {port:<4} {net}")
+    return 0
+
+
+def print_extracted_parts(path: Path, bench: model.Bench, limits: Path) -> int:
+    network = extracted.read(path)
+    coupled = sum(element.value for element in network.coupling())
+    low, high = bench.band_hz
+    print(
+        f"{path}: {len(network.elements)} elements, {coupled * 1e15:.2f} fF between signal nets;"
+        f" nodal solve from {low / 1e9:g} GHz to {high / 1e9:g} GHz, loss at {bench.loss_hz / 1e9:.4f} GHz"
+    )
+    grounded = ", ".join(f"{name} {network.to_ground(name) * 1e15:.2f} fF" for name in model.OUTPUTS)
+    print(f"outputs to VSS: {grounded}")
+    cases = (("whole", True, True, False), ("no coupling", False, True, False), ("outputs alike", False, True, True), ("no wiring C", False, False, False))
+    for corner in model.load_corners(limits):
+        for label, coupling, wiring_c, alike in cases:
+            found = extracted.figures(network, corner, bench, coupling=coupling, wiring_c=wiring_c, outputs_alike=alike)
+            print(f"  {corner.name:13} {label:13} {found.line()}")
     return 0
 
 
@@ -353,6 +435,17 @@ def main(argv: list[str] | None = None) -> int:
     sheet.add_argument("--out", type=Path, default=Path("doc/ppf3_datasheet.md"), help="the datasheet; its plots go to the folder of the same name")
     sheet.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners and rows")
 
+    model_table = commands.add_parser("model-table", help="the sizer's predicted figures beside the extracted layout's at every corner")
+    model_table.add_argument("--sized", type=Path, required=True, metavar="JSON", help="output of diequad size --json")
+    model_table.add_argument("--run", type=Path, default=Path("build/signoff/ppf3"), help="signoff run or sim folder with spec/values.csv")
+    model_table.add_argument("--rst", action="store_true", help="print an rst list-table, and the notes on standard error")
+    model_table.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners")
+
+    parts = commands.add_parser("extracted-parts", help="the figures of an extracted ppf3 solved whole, without its coupling capacitors and without any wiring capacitance")
+    parts.add_argument("--extracted", type=Path, default=Path("build/extracted/ppf3.spice"), help="extracted netlist of ppf3")
+    parts.add_argument("--band", nargs=2, metavar=("F_LOW", "F_HIGH"), default=["950M", "2.15G"], help="band that the filter was sized for, with its loss point as diequad size takes it")
+    parts.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "ppf3":
@@ -379,7 +472,12 @@ def main(argv: list[str] | None = None) -> int:
             return datasheet.main(args.run, args.lef, args.limits, args.named, args.out)
         if args.command == "ppf3-model":
             return veriloga.main(args.extracted, args.out, args.work, kitmod.load_kit(args.kit), args.check)
-    except (kitmod.KitError, irr.IrrError, ngspice.NgspiceError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors
+        if args.command == "model-table":
+            return compare.main(args.sized, args.run, args.limits, args.rst)
+        if args.command == "extracted-parts":
+            band = sizing_mod.Request(band_hz=(si_number(args.band[0]), si_number(args.band[1])))
+            return print_extracted_parts(args.extracted, band.bench(), args.limits)
+    except (kitmod.KitError, irr.IrrError, ngspice.NgspiceError, OutputError, ValueError) as error:  # SizingError, LayoutError, GmidError and TableError are ValueErrors
         print(f"diequad: {error}", file=sys.stderr)
         return 2
     except OSError as error:

@@ -96,13 +96,34 @@ CMIM_TC1 = 3.6e-6
 CMIM_TC2 = 2e-9
 CMIM_SERIES_OHM = 0.055
 
-# Magic extraction values (typical style of the kit's extract tech)
-METAL5_AREA_F_UM2 = 7.136e-18
-METAL5_FRINGE_F_UM = 27.527e-18
+# Magic extraction values, nominal style of the kit's ihp-sg13g2-extract.tech:
+# sheet resistance, cut resistance, and area and perimeter capacitance to the substrate
+SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+CUT_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+AREA_F_UM2 = {
+    "Metal1": 35.015e-18,
+    "Metal2": 18.180e-18,
+    "Metal3": 11.994e-18,
+    "Metal4": 8.948e-18,
+    "Metal5": 7.136e-18,
+    "TopMetal1": 5.649e-18,
+    "TopMetal2": 3.233e-18,
+}
+FRINGE_F_UM = {
+    "Metal1": 39.585e-18,
+    "Metal2": 34.798e-18,
+    "Metal3": 31.352e-18,
+    "Metal4": 29.083e-18,
+    "Metal5": 27.527e-18,
+    "TopMetal1": 37.383e-18,
+    "TopMetal2": 31.175e-18,
+}
+METALS = tuple(AREA_F_UM2)
+METAL5_AREA_F_UM2 = AREA_F_UM2["Metal5"]
+METAL5_FRINGE_F_UM = FRINGE_F_UM["Metal5"]
 MIM_METAL5_MARGIN_UM = 0.6
-VIA_CUT_OHM = 9.0
-TOPVIA1_CUT_OHM = 2.2
-SHEET_OHM = {"Metal1": 0.110, "Metal5": 0.088, "TopMetal1": 0.018, "TopMetal2": 0.011}
+VIA_CUT_OHM = CUT_OHM["Via1"]
+TOPVIA1_CUT_OHM = CUT_OHM["TopVia1"]
 
 
 def _corner(table: Mapping[str, float], corner: str) -> float:

@@ -77,20 +77,23 @@ def _value(number: float) -> str:
 
 def ideal_netlist(stages: Sequence[Stage], cell: str = "ppf_ideal") -> str:
     """The model's own stages as ideal R and C elements, node for node."""
-    if stages and stages[0].link_ohm > 0:
+    if stages and stages[0].linked:
         raise ValueError("the first stage has no stage before it to link to")
     nodes = node_names(len(stages))
     rendered = []
     for k, stage in enumerate(stages):
         number = k + 1
-        a, b = nodes[k], nodes[k + 1]
+        a, b = list(nodes[k]), nodes[k + 1]
         elements = []
 
-        # Link from the stage before, when it has resistance
-        if stage.link_ohm > 0:
-            linked = [f"s{number}_a{i}" for i in range(4)]
-            elements += [f"RL{number}{i} {a[i]} {linked[i]} {_value(stage.link_ohm)}" for i in range(4)]
-            a = linked
+        # Links from the stage before, each with its own resistance and capacitance
+        for i, link in enumerate(stage.links):
+            if link.ohm > 0:
+                linked = f"s{number}_a{i}"
+                elements.append(f"RL{number}{i} {a[i]} {linked} {_value(link.ohm)}")
+                a[i] = linked
+            if link.farad > 0:
+                elements.append(f"CL{number}{i} {a[i]} VSS {_value(link.farad)}")
 
         for i in range(4):
             elements.append(f"R{number}{i} {a[i]} {b[i]} {_value(stage.r_ohm)}")

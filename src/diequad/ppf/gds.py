@@ -2,8 +2,12 @@
 
 from __future__ import annotations
 
+import contextlib
+import ctypes
+import os
 import sys
 import tempfile
+from collections.abc import Iterator
 from pathlib import Path
 
 from diequad import kit as kitmod
@@ -27,6 +31,30 @@ LAYERS = {
 LABEL_DATATYPE = 25
 
 
+@contextlib.contextmanager
+def kit_output_to_stderr() -> Iterator[None]:
+    """Send what the kit's PCell code prints to stderr, so that stdout keeps the tables or the JSON alone."""
+    # Flush both buffers first, so what was printed before stays on stdout
+    sys.stdout.flush()
+    libc = ctypes.CDLL(None)
+    libc.fflush(None)
+
+    # Move fd 1 as well as sys.stdout, because klayout's Logger writes from C++
+    saved = os.dup(1)
+    os.dup2(2, 1)
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            yield
+    finally:
+        # Flush the C buffer before fd 1 is put back. A pipe's buffer is emptied
+        # only at exit, when fd 1 is stdout again, so an unflushed warning would
+        # land after the JSON.
+        sys.stderr.flush()
+        libc.fflush(None)
+        os.dup2(saved, 1)
+        os.close(saved)
+
+
 def load_pcells(kit: kitmod.Kit) -> None:
     for path in kit.klayout_python:
         if str(path) not in sys.path:
@@ -37,7 +65,7 @@ def load_pcells(kit: kitmod.Kit) -> None:
     # import, so builds that run at once in one temporary folder break each other.
     shared = tempfile.tempdir
     try:
-        with tempfile.TemporaryDirectory(prefix="diequad-pcells-") as private:
+        with kit_output_to_stderr(), tempfile.TemporaryDirectory(prefix="diequad-pcells-") as private:
             tempfile.tempdir = private
             import sg13g2_pycell_lib  # noqa: F401
     except ImportError as error:
@@ -69,7 +97,8 @@ def write_gds(drawing: Drawing, cell_name: str, path: Path, kit: kitmod.Kit) -> 
     for device in drawing.devices:
         key = (device.kind, device.params)
         if key not in cells:
-            cell = layout.create_cell(device.kind, "SG13_dev", dict(device.params))
+            with kit_output_to_stderr():
+                cell = layout.create_cell(device.kind, "SG13_dev", dict(device.params))
             if cell is None:
                 raise kitmod.KitError(f"PCell {device.kind} is missing from SG13_dev")
             cells[key] = cell.cell_index()
@@ -82,7 +111,15 @@ def write_gds(drawing: Drawing, cell_name: str, path: Path, kit: kitmod.Kit) -> 
         text = db.Text(label.text, db.Trans(round(kitmod.snap(label.x) * 1000), round(kitmod.snap(label.y) * 1000)))
         top.shapes(layout.layer(number, LABEL_DATATYPE)).insert(text)
 
+    # Write through a partial file
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name("partial-" + path.name)
-    layout.write(str(partial))
-    partial.replace(path)
+    try:
+        with kit_output_to_stderr():
+            layout.write(str(partial))
+        partial.replace(path)
+    except (RuntimeError, OSError) as error:
+        if partial.is_file():
+            partial.unlink()
+        reason = error.strerror if isinstance(error, OSError) and error.strerror else str(error).removesuffix(" in Layout.write")
+        raise OSError(f"cannot write {path}: {reason}") from error

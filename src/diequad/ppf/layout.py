@@ -75,17 +75,71 @@ def lower_stack(drawing: Drawing, area: Box) -> None:
         via_array(drawing, via, area, VIA_UM, VIA_PITCH_UM, VIA_ENCLOSURE_UM)
 
 
-def topvia1_stack(drawing: Drawing, area: Box) -> None:
+def topvia1_stack(drawing: Drawing, area: Box) -> int:
     drawing.add("Metal5", area)
     drawing.add("TopMetal1", area)
     enclosure = max(TOPVIA1_M5_ENCLOSURE_UM, TOPVIA1_TM1_ENCLOSURE_UM)
-    via_array(drawing, "TopVia1", area, TOPVIA1_UM, TOPVIA1_PITCH_UM, enclosure)
+    return via_array(drawing, "TopVia1", area, TOPVIA1_UM, TOPVIA1_PITCH_UM, enclosure)
 
 
-def topvia2_stack(drawing: Drawing, area: Box) -> None:
+def topvia2_stack(drawing: Drawing, area: Box) -> int:
     drawing.add("TopMetal1", area)
     drawing.add("TopMetal2", area)
-    via_array(drawing, "TopVia2", area, TOPVIA2_UM, TOPVIA2_PITCH_UM, TOPVIA2_ENCLOSURE_UM)
+    return via_array(drawing, "TopVia2", area, TOPVIA2_UM, TOPVIA2_PITCH_UM, TOPVIA2_ENCLOSURE_UM)
+
+
+@dataclass(frozen=True)
+class Wire:
+    layer: str
+    length_um: float
+    width_um: float
+
+
+@dataclass(frozen=True)
+class Route:
+    """A link as drawn, with the wires and cut arrays that its current passes in turn."""
+
+    drawing: Drawing
+    wires: tuple[Wire, ...]
+    cuts: tuple[tuple[str, int], ...]
+
+    @property
+    def ohm(self) -> float:
+        wires = sum(kit.SHEET_OHM[wire.layer] * wire.length_um / wire.width_um for wire in self.wires)
+        return wires + sum(kit.CUT_OHM[layer] / count for layer, count in self.cuts)
+
+    @property
+    def farad(self) -> float:
+        return wiring_farad(self.drawing)
+
+
+def wiring_farad(drawing: Drawing) -> float:
+    """Capacitance to the substrate of one net's own metal, with Magic's area and
+    perimeter terms. Area over a lower metal of the same net is shielded; every
+    layer's perimeter counts."""
+    import klayout.db as db
+
+    unknown = {layer for layer, _ in drawing.shapes} - set(kit.METALS) - set(kit.CUT_OHM)
+    if unknown:
+        raise ValueError(f"no capacitance terms for {', '.join(sorted(unknown))}")
+
+    def region(layer: str) -> db.Region:
+        found = db.Region()
+        for name, box in drawing.shapes:
+            if name == layer:
+                found.insert(db.DBox(box.x0, box.y0, box.x1, box.y1).to_itype(0.001))
+        return found.merged()
+
+    farad = 0.0
+    below = db.Region()
+    for layer in kit.METALS:
+        shapes = region(layer)
+        if shapes.is_empty():
+            continue
+        exposed = shapes - below
+        farad += kit.AREA_F_UM2[layer] * exposed.area() * 1e-6 + kit.FRINGE_F_UM[layer] * shapes.perimeter() * 1e-3
+        below = (below + shapes).merged()
+    return farad
 
 
 @dataclass(frozen=True)
@@ -122,9 +176,10 @@ def arm_centre(frame: QuadFrame, flow: str) -> tuple[float, float]:
     return {"+x": (0.0, -mid), "+y": (mid, 0.0), "-x": (0.0, mid), "-y": (-mid, 0.0)}[flow]
 
 
-def draw_unit(drawing: Drawing, frame: QuadFrame, flow: str) -> None:
+def draw_unit(drawing: Drawing, frame: QuadFrame, flow: str) -> tuple[Drawing, Drawing]:
     """One resistor in its arm: stacks, the input wire from the cap before it, and the
-    R-C node wire onto the top plate of the cap after it."""
+    R-C node wire onto the top plate of the cap after it. Returns the metal of its
+    input side and of its R-C node side."""
     unit: ResistorUnit = frame.stage.unit
     xc, yc = arm_centre(frame, flow)
     t, y0, g = unit.half, unit.strip_inner, frame.half_gap
@@ -133,9 +188,10 @@ def draw_unit(drawing: Drawing, frame: QuadFrame, flow: str) -> None:
     bottom_pad = Box(xc - t, yc - t, xc + t, yc - y0)
     input_on_top = flow in ("+x", "-y")
     a_pad, b_pad = (top_pad, bottom_pad) if input_on_top else (bottom_pad, top_pad)
-    lower_stack(drawing, a_pad)
-    lower_stack(drawing, b_pad)
-    topvia1_stack(drawing, b_pad)
+    input_side, node_side = Drawing(), Drawing()
+    lower_stack(input_side, a_pad)
+    lower_stack(node_side, b_pad)
+    topvia1_stack(node_side, b_pad)
 
     # Wires reach 0.5 um into the Metal5 box of the cap before, and past the
     # Metal5 margin onto the top plate of the cap after.
@@ -154,12 +210,15 @@ def draw_unit(drawing: Drawing, frame: QuadFrame, flow: str) -> None:
     else:
         a_wire = Box(xc + mid - half_w, yc - g - into_m5, xc + mid + half_w, yc - t)
         b_wire = Box(xc - mid - half_w, yc + t, xc - mid + half_w, yc + g + onto_tm1)
-    drawing.add("Metal5", a_wire)
-    drawing.add("TopMetal1", b_wire)
+    input_side.add("Metal5", a_wire)
+    node_side.add("TopMetal1", b_wire)
+    drawing.extend(input_side)
+    drawing.extend(node_side)
 
     w, length = unit.w, unit.l
     params = (("w", f"{w:.3f}u"), ("l", f"{length:.3f}u"), ("b", "0"))
     drawing.devices.append(Device("rppd", params, xc - w / 2, yc - length / 2, w / 2))
+    return input_side, node_side
 
 
 @dataclass
@@ -207,10 +266,10 @@ def top_plate(box: Box) -> Box:
     return box.grown(-(MIM_M5_MARGIN_UM + 0.55))
 
 
-def landing(drawing: Drawing, cap: Box, side: str, at: float, width: float) -> Box:
+def landing(drawing: Drawing, cap: Box, side: str, at: float, width: float) -> tuple[Box, int]:
     """Metal5 tab on a cap's bottom plate with TopVia1 up to a TopMetal1 pad.
     Returns the pad, which keeps TopMetal1 spacing from the cap's own top plate
-    wherever the PCell puts that plate's edge inside the MIM."""
+    wherever the PCell puts that plate's edge inside the MIM, and its cut count."""
     clear = -LANDING_CLEAR_UM
     if side == "left":
         tab = Box(cap.x0 - TAB_UM, at - width / 2, cap.x0 + 0.5, at + width / 2)
@@ -225,52 +284,64 @@ def landing(drawing: Drawing, cap: Box, side: str, at: float, width: float) -> B
         tab = Box(at - width / 2, cap.y0 - TAB_UM, at + width / 2, cap.y0 + 0.5)
         pad = Box(tab.x0, cap.y0 - TAB_UM, tab.x1, cap.y0 + clear)
     drawing.add("Metal5", tab)
-    topvia1_stack(drawing, pad)
-    return pad
+    return pad, topvia1_stack(drawing, pad)
 
 
-def straight_link(drawing: Drawing, source: Box, target: Box) -> None:
+def straight_link(drawing: Drawing, source: Box, target: Box) -> Route:
     """Top plate of a right-column cap across the gap to the left side of the next quad's cap."""
+    route = Drawing()
     y = target.cy
-    pad = landing(drawing, target, "left", y, FEED_UM + 1.0)
-    drawing.add("TopMetal1", Box(top_plate(source).x1 - 0.5, y - FEED_UM / 2, pad.x1, y + FEED_UM / 2))
+    plate = top_plate(source)
+    pad, cuts = landing(route, target, "left", y, FEED_UM + 1.0)
+    route.add("TopMetal1", Box(plate.x1 - 0.5, y - FEED_UM / 2, pad.x1, y + FEED_UM / 2))
+    drawing.extend(route)
+    wires = (Wire("TopMetal1", pad.cx - plate.x1, FEED_UM), Wire("Metal5", target.x0 - pad.cx, FEED_UM + 1.0))
+    return Route(route, wires, (("TopVia1", cuts),))
 
 
-def outer_link(drawing: Drawing, source: Box, target: Box, track_y: float, upper: bool) -> None:
+def outer_link(drawing: Drawing, source: Box, target: Box, track_y: float, upper: bool) -> Route:
     """Top plate of a left-column cap round the outside to the next quad's far cap.
     upper=True runs on TopMetal1 at the outer track; otherwise on TopMetal2."""
+    route = Drawing()
     up = track_y > 0
     sign = 1.0 if up else -1.0
     half = TRACK_UM / 2
     plate = top_plate(source)
     edge = plate.y1 - 0.5 if up else plate.y0 + 0.5
     x_source, x_target = source.cx, target.cx
-    pad = landing(drawing, target, "top" if up else "bottom", x_target, TRACK_UM + 1.0)
+    pad, landing_cuts = landing(route, target, "top" if up else "bottom", x_target, TRACK_UM + 1.0)
     pad_edge = pad.y1 if up else pad.y0
-    drawing.add("TopMetal1", Box.span(x_source - half, edge, x_source + half, track_y + sign * half))
+    route.add("TopMetal1", Box.span(x_source - half, edge, x_source + half, track_y + sign * half))
+
+    # Current path: up the riser, along the track, down onto the landing, into the plate
+    rise = Wire("TopMetal1", abs(track_y - (plate.y1 if up else plate.y0)), TRACK_UM)
+    along = abs(x_target - x_source)
+    drop = Wire("TopMetal1", abs(track_y - pad.cy), TRACK_UM)
+    into = Wire("Metal5", abs(pad.cy - (target.y1 if up else target.y0)), TRACK_UM + 1.0)
     if upper:
-        drawing.add("TopMetal1", Box.span(x_source - half, track_y - half, x_target + half, track_y + half))
-        drawing.add("TopMetal1", Box.span(x_target - half, track_y + sign * half, x_target + half, pad_edge - sign * 0.5))
-        return
+        route.add("TopMetal1", Box.span(x_source - half, track_y - half, x_target + half, track_y + half))
+        route.add("TopMetal1", Box.span(x_target - half, track_y + sign * half, x_target + half, pad_edge - sign * 0.5))
+        drawing.extend(route)
+        return Route(route, (rise, Wire("TopMetal1", along, TRACK_UM), drop, into), (("TopVia1", landing_cuts),))
     size = TRACK_UM + 0.2
+    stacks = []
     for x in (x_source, x_target):
-        topvia2_stack(drawing, Box(x - size / 2, track_y - size / 2, x + size / 2, track_y + size / 2))
-    drawing.add("TopMetal2", Box.span(x_source - half, track_y - half, x_target + half, track_y + half))
-    drawing.add("TopMetal1", Box.span(x_target - half, track_y, x_target + half, pad_edge - sign * 0.5))
+        stacks.append(topvia2_stack(route, Box(x - size / 2, track_y - size / 2, x + size / 2, track_y + size / 2)))
+    route.add("TopMetal2", Box.span(x_source - half, track_y - half, x_target + half, track_y + half))
+    route.add("TopMetal1", Box.span(x_target - half, track_y, x_target + half, pad_edge - sign * 0.5))
+    drawing.extend(route)
+    cuts = (("TopVia2", stacks[0]), ("TopVia2", stacks[1]), ("TopVia1", landing_cuts))
+    return Route(route, (rise, Wire("TopMetal2", along, TRACK_UM), drop, into), cuts)
 
 
 def footprint_um(stages: Sequence[DrawnStage]) -> tuple[float, float]:
-    """Width and height of the outline that build() draws round these stages: the
-    quads side by side, two tracks above and below the tallest, and the VSS ring
-    with its strap column. For a count other than three it is the same floorplan
-    stretched, since only 3-stage layouts are built."""
+    """Width and height of the outline that build() draws round these stages, on
+    the grid. For a count other than three it is the same floorplan carried to
+    that many quads, since only 3-stage layouts are built."""
     if not stages:
         raise ValueError("a footprint needs at least one stage")
-    reach = [QuadFrame(stage).reach for stage in stages]
-    outer_track = max(reach) + CHANNEL_CLEAR_UM + TRACK_UM / 2 + TRACK_PITCH_UM
-    half_height = outer_track + TRACK_UM / 2 + RING_CLEAR_UM + RING_UM
-    width = 2 * sum(reach) + GAP_UM * (len(stages) - 1) + 2 * RING_CLEAR_UM + STRAP_UM + 2 * RING_UM
-    return width, 2 * half_height
+    outline = place(stages, draw=False).ring_out
+    return outline.width, outline.height
 
 
 @dataclass(frozen=True)
@@ -299,47 +370,127 @@ class Ppf3Layout:
         return self.outline.width * self.outline.height
 
 
-def build(design: PpfDesign) -> Ppf3Layout:
-    stages = design.stages
-    if len(stages) != 3:
-        raise ValueError("ppf3 has exactly three stages")
+MAX_STAGES = 4
 
-    # Quads side by side; the ring turns the other way in stage 2 so each link is planar
+
+def plan(count: int) -> list[tuple[int, bool]]:
+    """Ring offset and mirroring of each stage's quad. The ring turns the other way
+    in every second stage, so each link is planar."""
+    return [((k + 1) % 4, k % 2 == 1) for k in range(count)]
+
+
+@dataclass(frozen=True)
+class Placement:
+    quads: tuple[Quad, ...]
+    inner_track: float
+    outer_track: float
+    ring_in: Box
+    ring_out: Box
+
+
+def place(stages: Sequence[DrawnStage], draw: bool = True) -> Placement:
+    """Quads side by side, the tracks above and below the tallest, and the VSS ring
+    round them. Only 3-stage filters are drawn; other counts are placed for their
+    outline and wiring."""
+    if not 1 <= len(stages) <= MAX_STAGES:
+        raise ValueError(f"a filter has 1 to {MAX_STAGES} stages, got {len(stages)}")
     frames = [QuadFrame(stage) for stage in stages]
     xs = [0.0]
     for left, right in zip(frames, frames[1:]):
         xs.append(xs[-1] + left.reach + GAP_UM + right.reach)
-    plan = ((1, False), (2, True), (3, False))
-    quads = [build_quad(stage, offset, mirrored, x) for stage, (offset, mirrored), x in zip(stages, plan, xs)]
-    drawing = Drawing()
-    for quad in quads:
-        drawing.extend(quad.drawing)
+    quads = tuple(
+        build_quad(stage, offset, mirrored, x) if draw else Quad(QuadFrame(stage), offset, mirrored, x, Drawing())
+        for stage, (offset, mirrored), x in zip(stages, plan(len(stages)), xs)
+    )
 
-    # Tracks for the outer links, above and below the tallest quad
+    # Tracks for the outer links
     top = max(frame.reach for frame in frames) + CHANNEL_CLEAR_UM + TRACK_UM / 2
     inner_track, outer_track = top, top + TRACK_PITCH_UM
 
-    # Stage-to-stage links: b(i) of one stage is a(i) of the next, on the bottom plate of C(i-1)
+    # VSS ring outside the outer tracks
+    first, last = quads[0], quads[-1]
+    ring_in = Box(first.box.x0 - RING_CLEAR_UM - STRAP_UM, -(outer_track + TRACK_UM / 2 + RING_CLEAR_UM),
+                  last.box.x1 + RING_CLEAR_UM, outer_track + TRACK_UM / 2 + RING_CLEAR_UM)
+    ring_out = ring_in.grown(RING_UM)
+    return Placement(quads, inner_track, outer_track, ring_in.snapped(), ring_out.snapped())
+
+
+def route_links(drawing: Drawing, placement: Placement) -> list[list[Route]]:
+    """Stage-to-stage links, by stage pair and phase: b(i) of one stage is a(i) of
+    the next, on the bottom plate of C(i-1)."""
+    quads = placement.quads
+    routes = []
     for k, (quad, following) in enumerate(zip(quads, quads[1:])):
+        pair = []
         for index in range(4):
             source = quad.cap_box(index)
             target = following.cap_box((index - 1) % 4)
             here, there = quad.position(index), following.position((index - 1) % 4)
             if here[1] == "R" and there[1] == "L" and here[0] == there[0]:
-                straight_link(drawing, source, target)
+                pair.append(straight_link(drawing, source, target))
             elif here[1] == "L" and there[1] == "R" and here[0] == there[0]:
-                track = inner_track if k == 0 else outer_track
-                outer_link(drawing, source, target, track if here[0] == "T" else -track, upper=k == 1)
+                track = placement.outer_track if k % 2 else placement.inner_track
+                pair.append(outer_link(drawing, source, target, track if here[0] == "T" else -track, upper=k % 2 == 1))
             else:
                 raise ValueError(f"stage {k + 1} to {k + 2}: no route from {here} to {there}")
+        routes.append(pair)
+    return routes
 
-    first, last = quads[0], quads[-1]
+
+def input_feeds(drawing: Drawing, placement: Placement) -> dict[str, Box]:
+    """Metal5 feeds from the block edge onto the bottom plates of C3 (IN_P) and C1 (IN_N); returns their pins."""
+    first, ring_out = placement.quads[0], placement.ring_out
+    c3, c1 = first.cap_box(3), first.cap_box(1)
+    half = FEED_UM / 2
+    x_p = c3.cx - INPUT_OFFSET_UM
+    x_n = c1.cx + INPUT_OFFSET_UM
+    drawing.add("Metal5", Box(x_p - half, ring_out.y0, x_p + half, c3.y0 + 0.5))
+    drawing.add("Metal5", Box(x_n - half, c1.y1 - 0.5, x_n + half, ring_out.y1))
+    return {
+        "IN_P": Box(x_p - half, ring_out.y0, x_p + half, ring_out.y0 + PIN_DEPTH_UM),
+        "IN_N": Box(x_n - half, ring_out.y1 - PIN_DEPTH_UM, x_n + half, ring_out.y1),
+    }
+
+
+def output_strips(placement: Placement) -> list[tuple[Drawing, Box]]:
+    """Each output from its stage-3 top plate to the nearer edge on TopMetal2, and its pin, in phase order."""
+    last, ring_out = placement.quads[-1], placement.ring_out
+    strips = []
+    for index in range(4):
+        drawing = Drawing()
+        plate = top_plate(last.cap_box(index))
+        x0 = plate.x1 - OUTPUT_UM
+        if plate.cy > 0:
+            stack = Box(x0, plate.y1 - OUTPUT_STACK_UM, plate.x1, plate.y1)
+            strip = Box(x0, stack.y0, plate.x1, ring_out.y1)
+            pin = Box(x0, ring_out.y1 - PIN_DEPTH_UM, plate.x1, ring_out.y1)
+        else:
+            stack = Box(x0, plate.y0, plate.x1, plate.y0 + OUTPUT_STACK_UM)
+            strip = Box(x0, ring_out.y0, plate.x1, stack.y1)
+            pin = Box(x0, ring_out.y0, plate.x1, ring_out.y0 + PIN_DEPTH_UM)
+        topvia2_stack(drawing, stack)
+        drawing.add("TopMetal2", strip)
+        strips.append((drawing, pin))
+    return strips
+
+
+def build(design: PpfDesign) -> Ppf3Layout:
+    if len(design.stages) != 3:
+        raise ValueError("ppf3 has exactly three stages")
+    placement = place(design.stages)
+    quads = placement.quads
+    drawing = Drawing()
+    for quad in quads:
+        drawing.extend(quad.drawing)
+    route_links(drawing, placement)
+
+    first = quads[0]
     frame = first.frame
     labels: list[Label] = []
 
     # Centre node of stage 1: bottom plates of C0 and C2 joined through the middle of the quad
     g, w = frame.half_gap, CROSSBAR_UM
-    c0, c2 = first.cap_box(0), first.cap_box(2)
+    c2 = first.cap_box(2)
     x = first.x
     if not (first.position(0) == "BR" and first.position(2) == "TL"):
         raise ValueError("stage 1 crossbar expects C0 at BR and C2 at TL")
@@ -347,11 +498,8 @@ def build(design: PpfDesign) -> Ppf3Layout:
     drawing.add("Metal5", Box(x - g, -w / 2, x + g, w / 2))
     drawing.add("Metal5", Box(x - g - 0.5, -w / 2, x - g + w, g + 0.5))
 
-    # VSS ring with substrate ties, outside the outer tracks
-    ring_in = Box(first.box.x0 - RING_CLEAR_UM - STRAP_UM, -(outer_track + TRACK_UM / 2 + RING_CLEAR_UM),
-                  last.box.x1 + RING_CLEAR_UM, outer_track + TRACK_UM / 2 + RING_CLEAR_UM)
-    ring_out = ring_in.grown(RING_UM)
-    ring_in, ring_out = ring_in.snapped(), ring_out.snapped()
+    # VSS ring with substrate ties
+    ring_in, ring_out = placement.ring_in, placement.ring_out
     pins: list[Pin] = []
     for box in (Box(ring_out.x0, ring_out.y0, ring_out.x1, ring_in.y0), Box(ring_out.x0, ring_in.y1, ring_out.x1, ring_out.y1),
                 Box(ring_out.x0, ring_in.y0, ring_in.x0, ring_in.y1), Box(ring_in.x1, ring_in.y0, ring_out.x1, ring_in.y1)):
@@ -372,33 +520,14 @@ def build(design: PpfDesign) -> Ppf3Layout:
     drawing.add("Metal5", strap)
     lower_stack(drawing, Box(ring_out.x0, strap.y0, ring_in.x0, strap.y1))
 
-    # Inputs from the block edge onto the bottom plates of C3 (IN_P) and C1 (IN_N)
-    c3, c1 = first.cap_box(3), first.cap_box(1)
-    half = FEED_UM / 2
-    x_p = c3.cx - INPUT_OFFSET_UM
-    x_n = c1.cx + INPUT_OFFSET_UM
-    drawing.add("Metal5", Box(x_p - half, ring_out.y0, x_p + half, c3.y0 + 0.5))
-    drawing.add("Metal5", Box(x_n - half, c1.y1 - 0.5, x_n + half, ring_out.y1))
-    labels.append(Label("Metal5", "IN_P", x_p, ring_out.y0 + half))
-    labels.append(Label("Metal5", "IN_N", x_n, ring_out.y1 - half))
-    pins.append(Pin("IN_P", "Metal5", Box(x_p - half, ring_out.y0, x_p + half, ring_out.y0 + PIN_DEPTH_UM), "INPUT"))
-    pins.append(Pin("IN_N", "Metal5", Box(x_n - half, ring_out.y1 - PIN_DEPTH_UM, x_n + half, ring_out.y1), "INPUT"))
+    # Inputs from the block edge
+    for name, pin in input_feeds(drawing, placement).items():
+        labels.append(Label("Metal5", name, pin.cx, pin.y0 + FEED_UM / 2 if name == "IN_P" else pin.y1 - FEED_UM / 2))
+        pins.append(Pin(name, "Metal5", pin, "INPUT"))
 
-    # Outputs from the stage-3 top plates to the nearer edge on TopMetal2
-    for index, name in enumerate(("I_P", "Q_P", "I_N", "Q_N")):
-        plate = top_plate(last.cap_box(index))
-        up = plate.cy > 0
-        x0 = plate.x1 - OUTPUT_UM
-        if up:
-            stack = Box(x0, plate.y1 - OUTPUT_STACK_UM, plate.x1, plate.y1)
-            strip = Box(x0, stack.y0, plate.x1, ring_out.y1)
-            pin = Box(x0, ring_out.y1 - PIN_DEPTH_UM, plate.x1, ring_out.y1)
-        else:
-            stack = Box(x0, plate.y0, plate.x1, plate.y0 + OUTPUT_STACK_UM)
-            strip = Box(x0, ring_out.y0, plate.x1, stack.y1)
-            pin = Box(x0, ring_out.y0, plate.x1, ring_out.y0 + PIN_DEPTH_UM)
-        topvia2_stack(drawing, stack)
-        drawing.add("TopMetal2", strip)
+    # Outputs to the nearer edge
+    for name, (strip, pin) in zip(("I_P", "Q_P", "I_N", "Q_N"), output_strips(placement)):
+        drawing.extend(strip)
         labels.append(Label("TopMetal2", name, pin.cx, pin.cy))
         pins.append(Pin(name, "TopMetal2", pin, "OUTPUT"))
 
@@ -407,3 +536,40 @@ def build(design: PpfDesign) -> Ppf3Layout:
     dx, dy = -ring_out.x0, -ring_out.y0
     placed = tuple(replace(quad, x=quad.x + dx, y=quad.y + dy, drawing=quad.drawing.moved(dx, dy)) for quad in quads)
     return Ppf3Layout(drawing.moved(dx, dy), placed, ring_out.moved(dx, dy), tuple(pin.moved(dx, dy) for pin in pins))
+
+
+@dataclass(frozen=True)
+class StageWiring:
+    """Drawn wiring of one stage, alike in every phase but the links.
+
+    input_farad sits on each a(i): the resistor's input stack and its Metal5 wire
+    from the cap before. node_farad sits on each b(i): the R-C node's stack, its
+    TopVia1 and its TopMetal1 wire onto the cap after. links holds, by phase, the
+    resistance and capacitance of the route from the stage before.
+    """
+
+    input_farad: float
+    node_farad: float
+    links: tuple[tuple[float, float], ...] = ()
+
+
+@dataclass(frozen=True)
+class Wiring:
+    stages: tuple[StageWiring, ...]
+    feed_farad: float
+    output_farad: tuple[float, ...]
+
+
+def wiring(design: PpfDesign) -> Wiring:
+    """The wiring of a drawn filter, read from the shapes that build() draws."""
+    placement = place(design.stages, draw=False)
+    routes = route_links(Drawing(), placement)
+    found = []
+    for k, stage in enumerate(design.stages):
+        input_side, node_side = draw_unit(Drawing(), QuadFrame(stage), "+x")
+        links = tuple((route.ohm, route.farad) for route in routes[k - 1]) if k else ()
+        found.append(StageWiring(wiring_farad(input_side), wiring_farad(node_side), links))
+    feeds = Drawing()
+    input_feeds(feeds, placement)
+    outputs = tuple(wiring_farad(strip) for strip, _ in output_strips(placement))
+    return Wiring(tuple(found), wiring_farad(feeds) / 2, outputs)

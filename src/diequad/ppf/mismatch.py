@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -116,7 +116,11 @@ def predict(
     """Least IRR over the band of each mismatch sample of the kit-aware model."""
     if samples < 1:
         raise ValueError(f"a mismatch prediction needs at least one sample, got {samples}")
-    stages = model.kit_stages(design, corner, layout)
+    # Links keep their capacitance but lose their few ohms, which keeps the solve at one node a phase and stage
+    stages = [
+        replace(stage, links=tuple(replace(link, ohm=0.0) for link in stage.links))
+        for stage in model.kit_stages(design, corner, layout)
+    ]
     count = len(stages)
     rng = np.random.default_rng(seed)
     r_counts = rng.normal(RPPD_SIGMA_MEAN, 1.0, (samples, count, model.PHASES, 3))

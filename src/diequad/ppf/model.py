@@ -12,6 +12,7 @@ import numpy as np
 import numpy.typing as npt
 
 from diequad import irr, kit
+from diequad.ppf import layout as drawn
 from diequad.ppf.design import PpfDesign
 
 Complex = npt.NDArray[np.complex128]
@@ -41,12 +42,28 @@ class Bench:
 
 
 @dataclass(frozen=True)
+class Link:
+    """Wiring from b(i) of the stage before to a(i) of a stage: its series
+    resistance, and its capacitance to VSS, placed on a(i)."""
+
+    ohm: float = 0.0
+    farad: float = 0.0
+
+    def __post_init__(self) -> None:
+        for name in ("ohm", "farad"):
+            value = getattr(self, name)
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"link {name} must be finite and not negative, got {value}")
+
+
+@dataclass(frozen=True)
 class Stage:
     """One stage at one corner, in ohm and farad.
 
     The resistor branch joins a(i) to b(i) and the capacitor branch joins b(i) to
     a(i+1). Shunts go to VSS at every input and every output node of the stage.
-    The link joins b(i) of the stage before to a(i) of this one.
+    links holds one Link a phase from b(i) of the stage before to a(i) of this
+    one, or nothing where the nodes are one.
     """
 
     r_ohm: float
@@ -54,19 +71,34 @@ class Stage:
     c_series_ohm: float = 0.0
     input_shunt_farad: float = 0.0
     output_shunt_farad: float = 0.0
-    link_ohm: float = 0.0
+    links: tuple[Link, ...] = ()
 
     def __post_init__(self) -> None:
-        for name in ("r_ohm", "c_farad", "c_series_ohm", "input_shunt_farad", "output_shunt_farad", "link_ohm"):
+        for name in ("r_ohm", "c_farad", "c_series_ohm", "input_shunt_farad", "output_shunt_farad"):
             value = getattr(self, name)
             if not math.isfinite(value) or value < 0:
                 raise ValueError(f"stage {name} must be finite and not negative, got {value}")
         if self.r_ohm == 0 or self.c_farad == 0:
             raise ValueError("a stage needs a resistor and a capacitor above zero")
+        if len(self.links) not in (0, PHASES):
+            raise ValueError(f"a stage has a link for each of its {PHASES} phases or none, got {len(self.links)}")
 
     @property
     def pole_hz(self) -> float:
         return 1 / (2 * math.pi * self.r_ohm * self.c_farad)
+
+    @property
+    def linked(self) -> bool:
+        return any(link != Link() for link in self.links)
+
+    @property
+    def symmetric(self) -> bool:
+        """Every phase alike, so the stage is circulant."""
+        return len(set(self.links)) <= 1
+
+
+def equal_links(ohm: float = 0.0, farad: float = 0.0) -> tuple[Link, ...]:
+    return (Link(ohm, farad),) * PHASES
 
 
 @dataclass(frozen=True)
@@ -119,11 +151,77 @@ class Figures:
 
 
 def transfer(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench()) -> Response:
-    """Solve the filter in its bench at every frequency."""
+    """Solve the filter in its bench at every frequency: by sequences where
+    every stage is circulant, by nodes where the phases differ."""
+    hz = _frequencies(stages, freqs)
+    if all(stage.symmetric for stage in stages):
+        outputs = sequence_outputs(stages, hz, bench)
+        return Response(hz, {name: values[0] for name, values in outputs.items()})
     r_ohm = np.array([[[stage.r_ohm] * PHASES for stage in stages]], dtype=np.float64)
     c_farad = np.array([[[stage.c_farad] * PHASES for stage in stages]], dtype=np.float64)
-    hz, outputs = solve_branches(stages, r_ohm, c_farad, freqs, bench)
+    hz, outputs = solve_branches(stages, r_ohm, c_farad, hz, bench)
     return Response(hz, {name: values[0] for name, values in outputs.items()})
+
+
+def _frequencies(stages: Sequence[Stage], freqs: npt.ArrayLike) -> Real:
+    if not stages:
+        raise ValueError("a filter needs at least one stage")
+    if stages[0].linked:
+        raise ValueError("the first stage has no stage before it to link to")
+    hz = np.atleast_1d(np.asarray(freqs, dtype=np.float64))
+    if hz.ndim != 1 or hz.size == 0 or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
+        raise ValueError("frequencies must be a non-empty list of positive finite values")
+    return hz
+
+
+def sequence_outputs(stages: Sequence[Stage], freqs: npt.ArrayLike, bench: Bench = Bench()) -> dict[str, Complex]:
+    """Outputs of a filter whose stages are all circulant, from its two sequences,
+    each shaped (1, frequencies) as solve_branches gives them.
+
+    The differential drive at a(0) and a(2), with a(1) and a(3) on VSS, is the sum
+    of the +j and -j sequences, in which node i carries w^i times node 0. Each
+    sequence is a scalar ladder, solved from the loads back to the source.
+    """
+    hz = _frequencies(stages, freqs)
+    if not all(stage.symmetric for stage in stages):
+        raise ValueError("a sequence solve needs every phase of every stage alike")
+    s = np.asarray(2j * np.pi * hz, dtype=np.complex128)
+    admittance: dict[complex, Complex] = {}
+    gain: dict[complex, Complex] = {}
+    for w in (1j, -1j):
+        admittance[w], gain[w] = _ladder(stages, s, w, bench.load_farad)
+
+    # Input node a(0) against the source, then every output from both sequences
+    if bench.source_ohm > 0:
+        x = (bench.source_volt / 2) / (1 + bench.source_ohm * (admittance[1j] + admittance[-1j]) / 2)
+    else:
+        x = np.full(hz.shape, bench.source_volt / 2, dtype=np.complex128)
+    return {
+        name: np.asarray(x / 2 * (gain[1j] * 1j**i + gain[-1j] * (-1j) ** i) / bench.source_volt, dtype=np.complex128)[None, :]
+        for i, name in enumerate(OUTPUTS)
+    }
+
+
+def _ladder(stages: Sequence[Stage], s: Complex, w: complex, load_farad: float) -> tuple[Complex, Complex]:
+    """Admittance into a(0) of the first stage and the gain from a(0) to the last
+    stage's b(0), in the sequence where node i carries w^i times node 0."""
+    y = s * load_farad
+    gain = np.ones_like(s)
+    for stage in reversed(stages):
+        g = 1 / stage.r_ohm
+        yc = 1 / (stage.c_series_ohm + 1 / (s * stage.c_farad))
+        y11 = g + yc + s * stage.input_shunt_farad
+        y22 = g + yc + s * stage.output_shunt_farad
+        ratio = (g + w * yc) / (y22 + y)
+        y = y11 - (g + yc / w) * ratio
+        gain = gain * ratio
+        if stage.links:
+            link = stage.links[0]
+            node = y + s * link.farad
+            through = 1 / (1 + link.ohm * node)
+            y = node * through
+            gain = gain * through
+    return y, gain
 
 
 def solve_branches(
@@ -135,13 +233,7 @@ def solve_branches(
     they replace the stages' own r_ohm and c_farad, and the stages give the rest.
     Returns the frequencies and each output shaped (copies, frequencies).
     """
-    if not stages:
-        raise ValueError("a filter needs at least one stage")
-    if stages[0].link_ohm > 0:
-        raise ValueError("the first stage has no stage before it to link to")
-    hz = np.atleast_1d(np.asarray(freqs, dtype=np.float64))
-    if hz.ndim != 1 or hz.size == 0 or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
-        raise ValueError("frequencies must be a non-empty list of positive finite values")
+    hz = _frequencies(stages, freqs)
     r = np.asarray(r_ohm, dtype=np.float64)
     c = np.asarray(c_farad, dtype=np.float64)
     shape = (r.shape[0] if r.ndim == 3 else 0, len(stages), PHASES)
@@ -153,17 +245,15 @@ def solve_branches(
     s = np.asarray(2j * np.pi * hz, dtype=np.complex128)
 
     # Number the nodes; index -1 is VSS
-    count = 0
-
-    def new_nodes() -> list[int]:
-        nonlocal count
-        count += PHASES
-        return list(range(count - PHASES, count))
-
     source_nodes = [0, 1]
     count = 2
     elements: list[tuple[int, int, Complex]] = []
     outputs = [source_nodes[0], -1, source_nodes[1], -1]
+
+    def new_node() -> int:
+        nonlocal count
+        count += 1
+        return count - 1
 
     def conductance(ohm: float | Real) -> Complex:
         value = np.reshape(1 / np.asarray(ohm, dtype=np.float64), (-1, 1))
@@ -173,14 +263,15 @@ def solve_branches(
         return np.asarray(np.broadcast_to(s * farad, (copies, hz.size)), dtype=np.complex128)
 
     for number, stage in enumerate(stages):
-        # Link from the stage before, merged when it has no resistance
-        if stage.link_ohm > 0:
-            inputs = new_nodes()
-            for i in range(PHASES):
-                elements.append((outputs[i], inputs[i], conductance(stage.link_ohm)))
-        else:
-            inputs = outputs
-        nodes = new_nodes()
+        # Links from the stage before, each merged when it has no resistance
+        inputs = list(outputs)
+        for i, link in enumerate(stage.links):
+            if link.ohm > 0:
+                inputs[i] = new_node()
+                elements.append((outputs[i], inputs[i], conductance(link.ohm)))
+            if link.farad > 0:
+                elements.append((inputs[i], -1, shunt(link.farad)))
+        nodes = [new_node() for _ in range(PHASES)]
 
         # Branches of the four phases
         for i in range(PHASES):
@@ -314,25 +405,40 @@ def load_corners(limits: Path) -> list[Corner]:
     return corners
 
 
-def kit_stages(design: PpfDesign, corner: Corner = Corner("tt"), layout: bool = True) -> list[Stage]:
+def kit_stages(
+    design: PpfDesign, corner: Corner = Corner("tt"), layout: bool = True, wiring: drawn.Wiring | None = None, averaged: bool = False
+) -> list[Stage]:
     """Stages of a drawn filter at one corner.
 
     With layout=False the stages hold the kit devices alone, as the schematic does.
     With layout=True they hold what extraction adds: the rppd in its postsim form
     with Magic's contact cuts, the via stacks and ring wires in the resistor branch,
-    and the Metal5 bottom plate of each capacitor on its input node.
+    the Metal5 bottom plate of each capacitor on its input node, and the drawn
+    wiring (layout.wiring, or the one given): each resistor's stacks and wires, the
+    links between stages phase by phase, the input feeds and the output strips.
+    averaged=True spreads each stage's links equally over its phases, which keeps
+    the filter circulant for the fast sequence solve.
     """
+    wired = (wiring or drawn.wiring(design)) if layout else None
     stages = []
-    for drawn in design.stages:
-        w, length = drawn.res_w_um, drawn.res_l_um
-        if layout:
-            ohm = kit.rppd_extracted_ohm(w, length, corner.res, corner.temp_c) + drawn.unit.series_ohm
-            end = kit.rppd_end_farad(w, length, postsim=True)
-            plate = kit.cmim_bottom_plate_farad(drawn.cap_side_um)
-        else:
+    for k, stage in enumerate(design.stages):
+        w, length = stage.res_w_um, stage.res_l_um
+        farad = stage.capacitor_farad(corner.cap, corner.temp_c)
+        if wired is None:
             ohm = kit.rppd_ohm(w, length, corner.res, corner.temp_c)
             end = kit.rppd_end_farad(w, length)
-            plate = 0.0
-        farad = drawn.capacitor_farad(corner.cap, corner.temp_c)
-        stages.append(Stage(ohm, farad, kit.CMIM_SERIES_OHM, end + plate, end))
+            stages.append(Stage(ohm, farad, kit.CMIM_SERIES_OHM, end, end))
+            continue
+        ohm = kit.rppd_extracted_ohm(w, length, corner.res, corner.temp_c) + stage.unit.series_ohm
+        end = kit.rppd_end_farad(w, length, postsim=True)
+        plate = kit.cmim_bottom_plate_farad(stage.cap_side_um)
+        wiring_k = wired.stages[k]
+        input_farad = end + plate + wiring_k.input_farad + (wired.feed_farad if k == 0 else 0.0)
+        output_farad = end + wiring_k.node_farad
+        if k == len(design.stages) - 1:
+            output_farad += sum(wired.output_farad) / len(wired.output_farad)
+        links = tuple(Link(link_ohm, link_farad) for link_ohm, link_farad in wiring_k.links)
+        if averaged and links:
+            links = equal_links(sum(link.ohm for link in links) / PHASES, sum(link.farad for link in links) / PHASES)
+        stages.append(Stage(ohm, farad, kit.CMIM_SERIES_OHM, input_farad, output_farad, links))
     return stages

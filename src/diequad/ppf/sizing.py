@@ -46,6 +46,10 @@ CAP_EVALUATIONS = 400
 CORNER_SPREAD = 1.6
 SEED = 1
 
+# Back-off of every capacitor while the snapped outline is over the area limit
+AREA_BACKOFF = 0.998
+AREA_STEPS = 100
+
 # The Ka-band paper's set, section II: 800 fF with 101, 135 and 204 ohm
 PAPER_C_FARAD = 800e-15
 PAPER_R_OHM = (101.0, 135.0, 204.0)
@@ -321,24 +325,31 @@ def evaluate(
     poles_hz: Sequence[float] = (),
     caps_farad: Sequence[float] = (),
 ) -> Candidate:
-    results = tuple(CornerFigures(c.name, model.figures(model.kit_stages(design, c), bench)) for c in corners)
+    """The drawn filter's figures at every corner, with its links phase by phase."""
+    wired = layout.wiring(design)
+    results = tuple(CornerFigures(c.name, model.figures(model.kit_stages(design, c, wiring=wired), bench)) for c in corners)
     width, height = layout.footprint_um(design.stages)
     return Candidate(design, results, width * height, body_um2, tuple(poles_hz), tuple(caps_farad))
 
 
-def _worst_amp(design: PpfDesign, corners: Sequence[Corner], bench: Bench) -> float:
+def _stages(design: PpfDesign, corner: Corner, wired: layout.Wiring) -> list[model.Stage]:
+    # Links spread over the phases keep the optimiser on the sequence solve
+    return model.kit_stages(design, corner, wiring=wired, averaged=True)
+
+
+def _worst_amp(design: PpfDesign, corners: Sequence[Corner], bench: Bench, wired: layout.Wiring) -> float:
     freqs = bench.band()
     worst = 0.0
     for corner in corners:
-        amp_db, _ = model.errors(model.transfer(model.kit_stages(design, corner), freqs, bench))
+        amp_db, _ = model.errors(model.transfer(_stages(design, corner, wired), freqs, bench))
         worst = max(worst, float(np.max(np.abs(amp_db))))
     return worst
 
 
-def _worst_loss(design: PpfDesign, corners: Sequence[Corner], bench: Bench) -> float:
+def _worst_loss(design: PpfDesign, corners: Sequence[Corner], bench: Bench, wired: layout.Wiring) -> float:
     worst = -math.inf
     for corner in corners:
-        response = model.transfer(model.kit_stages(design, corner), [bench.loss_hz], bench)
+        response = model.transfer(_stages(design, corner, wired), [bench.loss_hz], bench)
         worst = max(worst, model.loss_db(response, bench.loss_hz))
     return worst
 
@@ -359,13 +370,14 @@ def _guarded(objective: Callable[[Vector], float]) -> Callable[[Vector], float]:
 
 
 def place_poles(
-    caps: Sequence[float], start_hz: Sequence[float], body_um2: float, corners: Sequence[Corner], bench: Bench
+    caps: Sequence[float], start_hz: Sequence[float], body_um2: float, corners: Sequence[Corner], bench: Bench, wired: layout.Wiring
 ) -> list[float]:
-    """Poles that make the worst amplitude imbalance over the corners least, highest first."""
+    """Poles that make the worst amplitude imbalance over the corners least, highest
+    first, with the wiring held as drawn for the start."""
 
     def objective(x: Vector) -> float:
         poles = sorted((float(value) for value in np.exp(x)), reverse=True)
-        return _worst_amp(draw(poles, caps, body_um2, grid=False), corners, bench)
+        return _worst_amp(draw(poles, caps, body_um2, grid=False), corners, bench, wired)
 
     x0 = np.log(np.asarray(start_hz, dtype=np.float64))
     simplex = np.vstack([x0] + [x0 + 0.15 * np.eye(len(x0))[i] for i in range(len(x0))])
@@ -377,9 +389,16 @@ def place_poles(
 
 
 def set_impedance(
-    poles: Sequence[float], start_farad: Sequence[float], body_um2: float, corners: Sequence[Corner], bench: Bench, area_max_um2: float
+    poles: Sequence[float],
+    start_farad: Sequence[float],
+    body_um2: float,
+    corners: Sequence[Corner],
+    bench: Bench,
+    area_max_um2: float,
+    wired: layout.Wiring,
 ) -> list[float]:
-    """Capacitors, and so resistors, that make the worst loss least inside the area limit."""
+    """Capacitors, and so resistors, that make the worst loss least inside the area
+    limit, with the wiring held as drawn for the start."""
     low, high = (math.log(value) for value in C_RANGE_FARAD)
 
     def objective(x: Vector) -> float:
@@ -388,7 +407,7 @@ def set_impedance(
         drawn = draw(poles, caps, body_um2, grid=False)
         width, height = layout.footprint_um(drawn.stages)
         over = max(width * height / area_max_um2 - 1, 0.0)
-        return _worst_loss(drawn, corners, bench) + 100 * (over + outside)
+        return _worst_loss(drawn, corners, bench, wired) + 100 * (over + outside)
 
     x0 = np.log(np.asarray(start_farad, dtype=np.float64))
     simplex = np.vstack([x0] + [x0 + 0.3 * np.eye(len(x0))[i] for i in range(len(x0))])
@@ -414,16 +433,28 @@ def best_design(
     area_max_um2: float,
     start: Candidate | None = None,
 ) -> Candidate:
-    """Poles and impedances of a count-stage filter, in turns, then snapped to the grid."""
+    """Poles and impedances of a count-stage filter, in turns, then snapped to the
+    grid and backed off until the drawn outline fits the area limit."""
     if start is not None and start.stage_count == count and start.poles_hz:
         poles, caps, rounds = list(start.poles_hz), list(start.caps_farad), 1
     else:
         poles, caps, rounds = start_poles(count, bench.band_hz), [START_FARAD] * count, ROUNDS
     for _ in range(rounds):
-        poles = place_poles(caps, poles, body_um2, corners, bench)
-        caps = set_impedance(poles, caps, body_um2, corners, bench, area_max_um2)
-    poles = place_poles(caps, poles, body_um2, corners, bench)
-    return evaluate(draw(poles, caps, body_um2), corners, bench, body_um2, poles, caps)
+        wired = layout.wiring(draw(poles, caps, body_um2, grid=False))
+        poles = place_poles(caps, poles, body_um2, corners, bench, wired)
+        caps = set_impedance(poles, caps, body_um2, corners, bench, area_max_um2, wired)
+    wired = layout.wiring(draw(poles, caps, body_um2, grid=False))
+    poles = place_poles(caps, poles, body_um2, corners, bench, wired)
+
+    # Snapping rounds the plates and bodies up or down, so shrink every capacitor a little at a time
+    drawn = draw(poles, caps, body_um2)
+    for _ in range(AREA_STEPS):
+        width, height = layout.footprint_um(drawn.stages)
+        if width * height <= area_max_um2:
+            break
+        caps = [cap * AREA_BACKOFF for cap in caps]
+        drawn = draw(poles, caps, body_um2)
+    return evaluate(drawn, corners, bench, body_um2, poles, caps)
 
 
 def paper_design() -> PpfDesign:
@@ -564,7 +595,7 @@ def size(request: Request, spec: Spec) -> Sizing:
         raise SizingError(
             f"no filter of {'up to ' if request.stages is None else ''}{counts[-1]} stages holds the budget of"
             f" {budget.amp_db:.4f} dB and {budget.phase_deg:.4f} deg that {target:g} dBc leaves; the best reached is"
-            f" {best.stage_count} stages: " + "; ".join(budget.misses(best.worst, best.area_um2))
+            f" {best.stage_count} stages in {best.area_um2:.0f} um2: " + "; ".join(budget.misses(best.worst, best.area_um2))
         )
 
     # Bodies large enough for the mismatch target at the 0.1th percentile: the

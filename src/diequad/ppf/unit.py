@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from functools import cached_property
 
 from diequad import kit
 
@@ -46,27 +47,27 @@ class ResistorUnit:
     w: float
     l: float
 
-    @property
+    @cached_property
     def strip_inner(self) -> float:
         return self.l / 2 + STRIP_GAP_UM
 
-    @property
+    @cached_property
     def half(self) -> float:
         # Pads end on the diagonal, so a wire reaching a pad from the side and one
         # reaching it from the end are equally long.
         return kit.snap_up(max(self.strip_inner + max(WIRE_UM, TOPMETAL1_MIN_UM), self.w / 2 + 1.0))
 
-    @property
+    @cached_property
     def pad_height(self) -> float:
         return round(self.half - self.strip_inner, 6)
 
-    @property
+    @cached_property
     def via_cuts(self) -> tuple[int, int]:
         across = cuts(2 * self.half, VIA_UM, VIA_PITCH_UM, VIA_ENCLOSURE_UM)
         along = cuts(self.pad_height, VIA_UM, VIA_PITCH_UM, VIA_ENCLOSURE_UM)
         return across, along
 
-    @property
+    @cached_property
     def topvia1_cuts(self) -> tuple[int, int]:
         enclosure = max(TOPVIA1_M5_ENCLOSURE_UM, TOPVIA1_TM1_ENCLOSURE_UM)
         across = cuts(2 * self.half, TOPVIA1_UM, TOPVIA1_PITCH_UM, enclosure)
@@ -81,13 +82,13 @@ class ResistorUnit:
             ohm += kit.TOPVIA1_CUT_OHM / (tv_across * tv_along)
         return ohm
 
-    @property
+    @cached_property
     def wire_ohm(self) -> float:
         input_side = PATH_UM / WIRE_UM * kit.SHEET_OHM["Metal5"]
         node_side = (PATH_UM + MIM_M5_MARGIN_UM + MIM_TM1_INSET_UM) / WIRE_UM * kit.SHEET_OHM["TopMetal1"]
         return input_side + node_side
 
-    @property
+    @cached_property
     def series_ohm(self) -> float:
         """Everything in the branch besides the rppd itself."""
         return self.stack_ohm(False) + self.stack_ohm(True) + self.wire_ohm

@@ -53,16 +53,22 @@ def netlist(schematic: Path, rcfile: Path, folder: Path, timeout_s: int = TIMEOU
     # Start from an empty HOME, so no ~/.xschem takes part, and from no netlist
     folder = folder.resolve()
     home = folder / "home"
-    shutil.rmtree(home, ignore_errors=True)
-    home.mkdir(parents=True)
+    scratch = folder / "tmp"
+    for private in (home, scratch):
+        shutil.rmtree(private, ignore_errors=True)
+        private.mkdir(parents=True)
     (folder / NETLIST_NAME).unlink(missing_ok=True)
     environment = dict(os.environ, HOME=str(home))
     environment.pop("DISPLAY", None)
 
-    # Run without X, readline or the interactive loop
+    # Run without X, readline or the interactive loop. xschem names its scratch
+    # folders from rand() seeded with the time in seconds, so runs started in the
+    # same second collide in /tmp and some exit 1 or crash. Keep them in the run
+    # folder, and keep undo in memory.
     command = [
         program, "-q", "-x", "-r", "-n", "-s",
         "--rcfile", str(rcfile.resolve()),
+        "--tcl", f"set XSCHEM_TMP_DIR {{{scratch}}}; set undo_type memory",
         "-o", str(folder), "-N", NETLIST_NAME,
         str(schematic.resolve()),
     ]

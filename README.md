@@ -17,8 +17,8 @@ Each command sets up its own virtual environment in `.venv` on first use.
 
 | command | what it does |
 |---|---|
-| `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist, GDS, LEF and xschem symbol) and prints its stage values (about 20 s) |
-| `make test` | rebuilds every layout and netlist, runs pytest, mypy and the layout check, runs `signoff run` on every configuration, and prints `signoff/pending` |
+| `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist, GDS, LEF and xschem symbol) and prints its stage values (10.7 s with `time make ppf3` on the working tree of commit RUN_COMMIT, 8 cores, venv already made) |
+| `make test` | rebuilds every layout and netlist, runs pytest across the machine's cores (pytest-xdist), mypy and the layout check, runs `signoff run` on every configuration, and prints `signoff/pending` |
 | `make ppf3-model` | extracts the built `ppf3`, refits the Verilog-A model `views/ppf3.va` to it and checks it in ngspice (about 35 s; `make ppf3-va`, part of `make test`, writes `build/ppf3/ppf3.va` only, see `doc/ppf3_views.rst`) |
 | `make check-symbol` | netlists the symbol's testbench in xschem batch mode and prints the nets of the placed `ppf3` |
 | `make datasheet` | rewrites `doc/ppf3_datasheet.md` and its plots from the last `signoff run signoff/ppf3.toml`; `make test` rebuilds it and holds the committed one equal |
@@ -26,6 +26,8 @@ Each command sets up its own virtual environment in `.venv` on first use.
 | `make crossings` | runs the ac bench on the extracted `ppf3` at typical and at the six crossed rppd and MIM corners of `benches/ppf3_crossings.toml` (about 25 s, never run by CI, see `doc/ppf3_crossings.rst`) |
 | `make gmc_inv` | writes the inverter transconductor cell `build/gmc_lpf/gmc_inv.spice`, sized from the gm/ID tables (part of `make test`) |
 | `make gmc_lpf` | sizes the gm-C low-pass and its supply loop, prints the predicted figures at every corner and writes the schematic `build/gmc_lpf/gmc_lpf.spice` (about 10 s, part of `make test`, see `doc/gmc_lpf.rst`) |
+| `make model-table` | sizes the default band again and prints the model's figures beside those of the last `signoff run signoff/ppf3.toml` at the seven corners (never run by CI, see `doc/ppf3_model.rst`) |
+| `make model-band2` | sizes, draws and extracts a 1.1 GHz to 2.5 GHz filter into `build/ppf3_band2/`, runs `benches/ppf3_band2_ac.sp` on it at the seven corners and prints the same table (never run by CI) |
 | `make gmc-crossings` | runs both `gmc_lpf` benches on the schematic at the six crossed corners of `benches/gmc_lpf_crossings.toml` (never run by CI) |
 | `make gmid` | sweeps `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice at the five gm-C corners and rewrites the committed tables in `src/diequad/gmc/tables/` (about 10 s on 8 cores); `make test` checks that the committed tables are what the sweep writes |
 | `make inverter-study` | prints the inverter study of `doc/gmc_inverter_study.rst` and keeps it in `build/inverter_study.txt` (never run by CI) |
@@ -48,13 +50,15 @@ The package also installs the `diequad` command in `.venv/bin`.
 | `diequad ppf3-model` | fits the Verilog-A model to an extracted netlist (`--check` compares a model with it in ngspice) |
 | `diequad check-symbol SCHEMATIC` | netlists a testbench that places `views/ppf3.sym` in xschem batch mode with `views/xschemrc`: exit 0 with the nets of `x1`, 1 with the reason (a missing symbol, an init error, pins out of order) |
 | `diequad datasheet` | writes the datasheet from a signoff run folder and the LEF (`--named` names the run) |
+| `diequad model-table --sized JSON --run FOLDER` | the figures of a `diequad size --json` answer beside those that a signoff run or sim measured on its extraction, corner by corner |
+| `diequad extracted-parts` | an extracted `ppf3` solved by nodes at the seven corners: whole, without its coupling capacitors, and without any wiring capacitance |
 | `diequad check-layout GDS` | the layout check of a drawn filter: exit 0 when every stage's four R-C paths agree within 0.1 um and in via count and the centre node is strapped to VSS, 1 with the failing path named, 2 on a GDS that is missing, unreadable or not a filter |
 
 ## What the machine must have
 
 | tool | use |
 |---|---|
-| Python 3.11 with `venv` | the package and its tests (numpy, scipy, jinja2, klayout, matplotlib, pillow, pytest and mypy come from PyPI) |
+| Python 3.11 with `venv` | the package and its tests (numpy, scipy, jinja2, klayout, matplotlib, pillow, psutil, pytest, pytest-xdist and mypy come from PyPI) |
 | ngspice 45 | benches and the tests' device comparisons |
 | the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, OSDI modules and the SG13_dev PCells |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table over corners and mismatch |
