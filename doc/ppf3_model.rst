@@ -269,10 +269,10 @@ Model against the extracted layout
 The tables below set the sizer's prediction beside the figures that ``signoff``
 measured on the rc extraction of the same layout, at the seven locked corners. The
 default band comes from ``make model-table`` after ``signoff run signoff/ppf3.toml`` on
-the working tree of commit RUN_COMMIT, and the second band from ``make model-band2``
+commit 5ef247f, and the second band from ``make model-band2``
 (a 1.1 GHz to 2.5 GHz filter drawn by ``diequad size --out``, extracted with
 ``signoff extract`` and run with ``benches/ppf3_band2_ac.sp``, whose loss point is the
-band's geometric centre, 1.658 GHz) on the same tree. The difference is the extracted
+band's geometric centre, 1.658 GHz) on the same commit. The difference is the extracted
 figure less the model's. ``signoff run`` judges the least IRR at tt alone, so the
 default band's IRR column has one corner.
 

@@ -169,7 +169,7 @@ Run time
 Most of a sizing run is Nelder-Mead calling the model, and the 10,000 mismatch
 samples. The model solves a circulant filter as two scalar ladders rather than by
 nodes (``doc/ppf3_model.rst``). One run on the same 8-core machine, one command after
-the other, on the working tree of commit RUN_COMMIT, timed
+the other, on the working tree that became commit 5ef247f, timed
 ``diequad size --band 950M 2.15G`` as follows:
 
 .. list-table::
@@ -230,8 +230,8 @@ no sample's least IRR by more than 0.017 dB, and the 0.1th percentile by 0.003 d
 Sign-off run
 ------------
 
-The figures below come from ``signoff run signoff/ppf3.toml`` on the working tree of
-commit RUN_COMMIT, on 2026-12-22, with signoff 1.6c. DRC, LVS and rc extraction passed,
+The figures below come from ``signoff run signoff/ppf3.toml`` on commit 5ef247f, on
+2026-12-22, with signoff 1.6c. DRC, LVS and rc extraction passed,
 every row of the specification was met, the six planted faults were caught, and the
 last line was ``SIGNOFF PASS``.
 

@@ -100,7 +100,7 @@ capacitor. The extra wiring and coupling cost little against the limits:
    * - row
      - outputs on the plates (e68b19e)
      - outputs at the edge (6f165fd)
-     - resized with the links in the model (RUN_COMMIT)
+     - resized with the links in the model (5ef247f)
      - limit
    * - amplitude imbalance
      - 0.1323 dB (high_rc_cold)
@@ -124,8 +124,8 @@ capacitor. The extra wiring and coupling cost little against the limits:
      - 12 dB
 
 Every column comes from ``signoff run signoff/ppf3.toml`` (SIGNOFF PASS), the first on
-commit e68b19e before the outputs reached the edge, the last on the working tree of
-commit RUN_COMMIT with the filter of ``doc/ppf3_sizing.rst``. The phase error doubled
+commit e68b19e before the outputs reached the edge, the last on commit 5ef247f with
+the filter of ``doc/ppf3_sizing.rst``. The phase error doubled
 when the outputs reached the edge, but it stays far inside its row.
 
 LEF abstract
@@ -258,7 +258,7 @@ with 0.37 dB.
 ``diequad ppf3-model --check`` compiles the model with OpenVAF, runs it and the
 extracted netlist in ngspice over the same 51 points from 0.1 GHz to 10 GHz, and
 exits 1 when any output misses 0.1 dB or 0.5 deg. ``make ppf3-model`` on the working
-tree of commit RUN_COMMIT printed, as the model minus the extraction:
+tree that became commit 5ef247f printed, as the model minus the extraction:
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ Each command sets up its own virtual environment in `.venv` on first use.
 
 | command | what it does |
 |---|---|
-| `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist, GDS, LEF and xschem symbol) and prints its stage values (10.7 s with `time make ppf3` on the working tree of commit RUN_COMMIT, 8 cores, venv already made) |
+| `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist, GDS, LEF and xschem symbol) and prints its stage values (10.7 s with `time make ppf3` on the working tree that became commit 5ef247f, 8 cores, venv already made) |
 | `make test` | rebuilds every layout and netlist, runs pytest across the machine's cores (pytest-xdist), mypy and the layout check, runs `signoff run` on every configuration, and prints `signoff/pending` |
 | `make ppf3-model` | extracts the built `ppf3`, refits the Verilog-A model `views/ppf3.va` to it and checks it in ngspice (about 35 s; `make ppf3-va`, part of `make test`, writes `build/ppf3/ppf3.va` only, see `doc/ppf3_views.rst`) |
 | `make check-symbol` | netlists the symbol's testbench in xschem batch mode and prints the nets of the placed `ppf3` |
