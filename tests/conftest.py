@@ -5,6 +5,8 @@ from __future__ import annotations
 import fcntl
 import os
 import pickle
+import shutil
+import subprocess
 from collections.abc import Callable
 from pathlib import Path
 from typing import TypeVar, cast
@@ -95,4 +97,24 @@ def sized_netlist(tmp_path_factory: pytest.TempPathFactory, sized: sizing.Sizing
     path = tmp_path_factory.mktemp("sized") / "ppf3.spice"
     spice.write_text(path, spice.ppf_netlist(sized.design))
     print(f"wrote the sized netlist to {path}")
+    return path
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    """An extraction of build/ppf3, in a folder of this test run."""
+    for need in (ROOT / "build" / "ppf3" / "ppf3.gds", ROOT / "build" / "ppf3" / "ppf3.spice"):
+        assert need.is_file(), f"{need} is missing: run make views first"
+    program = shutil.which("signoff")
+    assert program is not None, "signoff is not on PATH"
+
+    # Extract into own folders, since the default ones under build/ are emptied and
+    # rewritten by every extraction, including those of other pytest workers
+    folder = tmp_path_factory.mktemp("extracted")
+    print(f"running signoff extract signoff/ppf3.toml ppf3 into {folder}")
+    command = [program, "extract", "signoff/ppf3.toml", "ppf3", "--to", str(folder), "--out", str(folder / "logs")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, f"signoff extract failed (exit {done.returncode}): {done.stdout}{done.stderr}"
+    path = folder / "ppf3.spice"
+    assert path.is_file(), f"signoff extract wrote no {path}: {done.stdout}{done.stderr}"
     return path

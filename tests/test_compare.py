@@ -212,7 +212,7 @@ def test_limits_without_corners(tmp_path: Path) -> None:
     with pytest.raises(compare.CompareError, match="names no"):
         compare.build(CASE / "size.json", CASE / "run", limits)
     limits.write_text('[[corner]]\nprocess = "tt"\n')
-    with pytest.raises(compare.CompareError, match="has no name"):
+    with pytest.raises(compare.CompareError, match="is incomplete"):
         compare.build(CASE / "size.json", CASE / "run", limits)
     print("a limits file with no corner, or a nameless one, is refused")
 

@@ -2,15 +2,13 @@
 
 from __future__ import annotations
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from diequad import ngspice
 from diequad.kit import Kit
-from diequad.ppf import extracted
+from diequad.ppf import extracted as extraction
 from diequad.ppf.model import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,38 +28,23 @@ Cw3 Q_N__x IN_N 4f
 """
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory: pytest.TempPathFactory) -> Path:
-    """An extraction of build/ppf3 in a folder of this test run."""
-    for need in (ROOT / "build" / "ppf3" / "ppf3.gds", ROOT / "build" / "ppf3" / "ppf3.spice"):
-        assert need.is_file(), f"{need} is missing: run make views first"
-    program = shutil.which("signoff")
-    assert program is not None, "signoff is not on PATH"
-    folder = tmp_path_factory.mktemp("extracted")
-    print(f"running signoff extract signoff/ppf3.toml ppf3 into {folder}")
-    command = [program, "extract", "signoff/ppf3.toml", "ppf3", "--to", str(folder), "--out", str(folder / "logs")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, f"signoff extract failed (exit {done.returncode}): {done.stdout}{done.stderr}"
-    return folder / "ppf3.spice"
-
-
 @pytest.mark.parametrize("corner", [Corner("tt"), Corner("high_rc_cold", "wcs", "wcs", -40.0)], ids=lambda corner: corner.name)
-def test_nodal_solve_is_ngspice(tmp_path: Path, kit: Kit, netlist: Path, corner: Corner) -> None:
-    deck = ngspice.standalone_deck(BENCH.read_text(), netlist, kit, corner.res, corner.cap, corner.temp_c)
+def test_nodal_solve_is_ngspice(tmp_path: Path, kit: Kit, extracted: Path, corner: Corner) -> None:
+    deck = ngspice.standalone_deck(BENCH.read_text(), extracted, kit, corner.res, corner.cap, corner.temp_c)
     simulated = ngspice.run(deck, tmp_path / "run", kit)
-    solved = extracted.figures(extracted.read(netlist), corner).as_dict()
+    solved = extraction.figures(extraction.read(extracted), corner).as_dict()
     print(f"{corner.name}: ngspice {simulated}")
     print(f"{corner.name}: nodal   {solved}")
     for name, value in solved.items():
         assert value == pytest.approx(simulated[name], abs=1e-3)
 
 
-def test_parts_move_the_figures(netlist: Path) -> None:
-    network = extracted.read(netlist)
-    whole = extracted.figures(network, Corner("tt"))
-    uncoupled = extracted.figures(network, Corner("tt"), coupling=False)
-    alike = extracted.figures(network, Corner("tt"), coupling=False, outputs_alike=True)
-    bare = extracted.figures(network, Corner("tt"), coupling=False, wiring_c=False)
+def test_parts_move_the_figures(extracted: Path) -> None:
+    network = extraction.read(extracted)
+    whole = extraction.figures(network, Corner("tt"))
+    uncoupled = extraction.figures(network, Corner("tt"), coupling=False)
+    alike = extraction.figures(network, Corner("tt"), coupling=False, outputs_alike=True)
+    bare = extraction.figures(network, Corner("tt"), coupling=False, wiring_c=False)
     print(f"whole        {whole.line()}\nno coupling  {uncoupled.line()}\noutputs alike {alike.line()}\nno wiring C  {bare.line()}")
     assert bare.loss_db < uncoupled.loss_db < whole.loss_db
     assert bare.phase_error_deg < uncoupled.phase_error_deg < whole.phase_error_deg
@@ -74,7 +57,7 @@ def test_parts_move_the_figures(netlist: Path) -> None:
 def test_small_network(tmp_path: Path) -> None:
     path = tmp_path / "small.spice"
     path.write_text(SMALL)
-    network = extracted.read(path)
+    network = extraction.read(path)
     kinds = [element.kind for element in network.elements]
     coupled = sorted(element.value for element in network.coupling())
     print(f"elements {kinds}; coupling {coupled}")
@@ -101,12 +84,12 @@ def test_bad_netlist_fails(tmp_path: Path, case: str, old: str, new: str, messag
     path = tmp_path / "bad.spice"
     assert old in SMALL
     path.write_text(SMALL.replace(old, new))
-    with pytest.raises(extracted.ExtractedError, match=message) as caught:
-        extracted.read(path)
+    with pytest.raises(extraction.ExtractedError, match=message) as caught:
+        extraction.read(path)
     print(f"{case}: {caught.value}")
 
 
 def test_missing_netlist_fails(tmp_path: Path) -> None:
-    with pytest.raises(extracted.ExtractedError, match="cannot read") as caught:
-        extracted.read(tmp_path / "none.spice")
+    with pytest.raises(extraction.ExtractedError, match="cannot read") as caught:
+        extraction.read(tmp_path / "none.spice")
     print(f"missing file: {caught.value}")

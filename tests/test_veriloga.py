@@ -3,8 +3,6 @@
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -46,26 +44,6 @@ def scaled(response: Response, node: str, factor: complex | np.ndarray) -> Respo
     outputs = dict(response.outputs)
     outputs[node] = outputs[node] * factor
     return Response(response.freqs, outputs)
-
-
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
-    """The current extraction of build/ppf3, in a folder of this test run."""
-    for need in (ROOT / "build" / "ppf3" / "ppf3.gds", ROOT / "build" / "ppf3" / "ppf3.spice"):
-        assert need.is_file(), f"{need} is missing: run make views first"
-    program = shutil.which("signoff")
-    assert program is not None, "signoff is not on PATH"
-
-    # Extract into own folders, since the default ones under build/ are emptied and
-    # rewritten by every extraction, including those of other pytest workers
-    folder = tmp_path_factory.mktemp("extracted")
-    print(f"running signoff extract signoff/ppf3.toml ppf3 into {folder}")
-    command = [program, "extract", "signoff/ppf3.toml", "ppf3", "--to", str(folder), "--out", str(folder / "logs")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, f"signoff extract failed (exit {done.returncode}): {done.stdout}{done.stderr}"
-    path = folder / "ppf3.spice"
-    assert path.is_file(), f"signoff extract wrote no {path}: {done.stdout}{done.stderr}"
-    return path
 
 
 @pytest.fixture(scope="module")

@@ -7,11 +7,12 @@ import io
 import json
 import math
 import sys
-import tomllib
 from collections.abc import Sequence
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
+
+from diequad.ppf import model
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -113,17 +114,12 @@ def read_text(path: Path, what: str) -> str:
 
 
 def load_corners(limits: Path) -> tuple[str, ...]:
+    if not limits.is_file():
+        raise CompareError(f"there is no limits file {limits}")
     try:
-        table = tomllib.loads(read_text(limits, "limits file"))
-    except tomllib.TOMLDecodeError as error:
-        raise CompareError(f"the limits file {limits} is not TOML: {error}") from None
-    entries = table.get("corner", [])
-    if not isinstance(entries, list) or not entries:
-        raise CompareError(f"the limits file {limits} names no [[corner]]")
-    names = [entry.get("name") if isinstance(entry, dict) else None for entry in entries]
-    if not all(isinstance(name, str) and name for name in names):
-        raise CompareError(f"a [[corner]] of the limits file {limits} has no name")
-    return tuple(str(name) for name in names)
+        return tuple(corner.name for corner in model.load_corners(limits))
+    except ValueError as error:
+        raise CompareError(str(error)) from None
 
 
 # Read the sizer's JSON
