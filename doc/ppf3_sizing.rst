@@ -51,9 +51,9 @@ Compared with the first cut (``doc/ppf3_first_run.rst``), the poles sit closer
 together (2.34 GHz to 0.85 GHz against 2.46 GHz to 0.81 GHz), and stages 2 and 3 carry
 less capacitance and more resistance. The block is 155.97 um x 86.10 um. The sizer's
 answer before the drawn links were in its model held 581.7 fF, 303.5 fF and 199.0 fF
-in 13,014 um2, with the same poles within 1 MHz. The links' capacitance raised the
-predicted loss by about 0.37 dB, and the capacitor step bought part of it back with
-4% more capacitance.
+in 13,014 um2, with the same poles within 1 MHz. The drawn wiring raises that answer's
+predicted worst loss from 9.21 dB to 9.59 dB, and the capacitor step, with 4% more
+capacitance, brings the new answer to 9.58 dB.
 
 How the sizer works
 -------------------
@@ -323,9 +323,9 @@ sizing, whose model held no link wiring (the datasheet's run of commit 6f165fd, 
      - 9.634 dB
      - 0.366 dB / 0.362 dB
 
-The 4% more capacitance that the capacitor step spent on the links' loss gave back
-the loss that the links cost (9.634 dB against 9.638 dB), for 415 um2. The phase error
-came out 0.015 deg lower, and that cause was not isolated by a run of its own.
+After extraction the new answer loses 9.634 dB against 9.638 dB, with 415 um2 more.
+The phase error came out 0.015 deg lower, and that cause was not isolated by a run of
+its own.
 
 You get more samples from ``signoff sim`` with ``--samples``. The run
 ``signoff sim signoff/ppf3.toml ac --corner tt --samples 200 -j 3 --out build/mc200``
