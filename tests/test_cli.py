@@ -273,3 +273,14 @@ def test_inverter_study_without_ngspice() -> None:
     headings = [line.split(".")[0] for line in done.stdout.splitlines() if line[:2].rstrip(".").isdigit()]
     assert headings == ["1", "2", "3", "4", "5", "6", "7"]
     assert "highest bound at slow_cold: L 0.18 um" in done.stdout
+
+
+def test_write_text_leaves_no_partial(tmp_path: Path) -> None:
+    # The target is a folder, so the rename fails after the partial file is written
+    target = tmp_path / "ppf3.spice"
+    target.mkdir()
+    with pytest.raises(OSError) as caught:
+        spice.write_text(target, "* netlist\n")
+    left = sorted(path.name for path in tmp_path.iterdir())
+    print(f"{caught.value}; left {left}")
+    assert left == ["ppf3.spice"]

@@ -66,14 +66,13 @@ def remove_folders(folders: list[Path]) -> None:
 
 
 def remove_files(paths: list[Path]) -> None:
-    """Remove each path and its partial file, where they are plain files."""
+    """Remove each view already written, where it is a plain file."""
     for path in paths:
-        for candidate in (path, path.with_name("partial-" + path.name)):
-            try:
-                if candidate.is_file() or candidate.is_symlink():
-                    candidate.unlink()
-            except OSError:
-                pass
+        try:
+            if path.is_file() or path.is_symlink():
+                path.unlink()
+        except OSError:
+            pass
 
 
 def write_view(path: Path, text: str) -> None:
@@ -91,11 +90,7 @@ def build_views(sizing: sizing_mod.Sizing, out: Path, kit: kitmod.Kit) -> list[P
     cell = f"ppf{count}"
     netlist = spice.ppf_netlist(drawn, cell)
     if count != 3:
-        try:
-            write_view(out / f"{cell}.spice", netlist)
-        except BaseException:
-            remove_files([out / f"{cell}.spice"])
-            raise
+        write_view(out / f"{cell}.spice", netlist)
         print(f"diequad: layouts of {count}-stage filters are not built yet; wrote the netlist only", file=sys.stderr)
         return [out / f"{cell}.spice"]
 

@@ -419,7 +419,7 @@ def kit_stages(
     averaged=True spreads each stage's links equally over its phases, which keeps
     the filter circulant for the fast sequence solve.
     """
-    wired = (wiring or drawn.wiring(design)) if layout else None
+    wired = None if not layout else wiring if wiring is not None else drawn.wiring(design)
     stages = []
     for k, stage in enumerate(design.stages):
         w, length = stage.res_w_um, stage.res_l_um
