@@ -10,7 +10,7 @@ STAMP := $(VENV)/.installed
 # project would otherwise import the original's sources, unpatched.
 export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all ppf3 gmc_inv gmc_lpf views ppf3-va ppf3-model gmid inverter-study check-layout check-symbol test pytest mypy signoff figures datasheet datasheet-check crossings gmc-crossings model-band2 model-table pending lock clean
+.PHONY: all ppf3 gmc_inv gmc_lpf gmc-probe gmc-probe-signoff gmc-group-probe views ppf3-va ppf3-model gmid inverter-study check-layout check-symbol test pytest mypy signoff figures datasheet datasheet-check crossings gmc-crossings model-band2 model-table pending lock clean
 
 all: ppf3
 
@@ -33,6 +33,20 @@ gmc_lpf: $(STAMP)
 	$(BIN)/diequad gmc-lpf --out build/gmc_lpf
 
 views: ppf3 ppf3-va gmc_inv gmc_lpf
+
+# rppd probe cells of the gm-C input bias resistor, never run by CI
+gmc-probe: $(STAMP)
+	$(BIN)/python -m diequad.gmc.probe --out build/gmc_probe
+
+gmc-probe-signoff: gmc-probe
+	signoff run benches/probes/gmc_rppd.toml --only drc,lvs,pex
+	$(BIN)/python -m diequad.gmc.probe --out build/gmc_probe --extracted build/signoff/gmc_rppd/netlists
+
+# Probe of one gm-C inverter group (IN_P) against the gm/ID tables, never run by CI
+gmc-group-probe: $(STAMP)
+	$(BIN)/python -m diequad.gmc.probe --group --out build/gmc_probe
+	signoff run benches/probes/gmc_group.toml --only drc,lvs,pex
+	$(BIN)/python -m diequad.gmc.probe --group --out build/gmc_probe --extracted build/signoff/gmc_group/netlists
 
 # Verilog-A model of ppf3, fitted to the extracted layout
 ppf3-va: ppf3

@@ -17,12 +17,16 @@ con OUT_N 0 100f
 .control
 set num_threads=1
 
-* Quiescent current and the tuned supply
+* Quiescent current, the tuned supply, the lock and the output offset
 op
 let idd_ma = -1000 * i(vdd)
 let vddf_v = v(xdut.VDDF)
+let lock_error_mv = 1000 * abs(v(xdut.LOCK_OUT) - v(xdut.LOCK_CM))
+let offset_mv = 1000 * (v(OUT_P) - v(OUT_N))
 print idd_ma
 print vddf_v
+print lock_error_mv
+print offset_mv
 
 * Ripple from 10 MHz to 2.15 GHz in steps of 10 MHz, both ends included
 ac lin 215 10e6 2.15e9
@@ -32,7 +36,7 @@ let ripple_db = vecmax(relative) - vecmin(relative)
 print ripple_db
 
 * -3 dB point against the gain at 10 MHz, the first point: the first fall through -3 dB
-ac dec 200 10e6 40e9
+ac dec 50 10e6 40e9
 let gain = db(v(OUT_P) - v(OUT_N))
 let relative = gain - gain[0]
 meas ac f3db_hz when relative=-3 fall=1

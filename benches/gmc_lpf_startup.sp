@@ -26,7 +26,7 @@ let gatep_op = v(xdut.GATE_P)
 let gaten_op = v(xdut.GATE_N)
 
 * Start from zero supply; the input gates settle through the bias rppd last
-tran 2n 20u
+tran 10n 20u
 meas tran vddf_end find v(xdut.VDDF) at=20u
 meas tran pass_end find v(xdut.PASS_GATE) at=20u
 meas tran lock_end find v(xdut.LOCK_OUT) at=20u

@@ -118,3 +118,22 @@ def extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
     path = folder / "ppf3.spice"
     assert path.is_file(), f"signoff extract wrote no {path}: {done.stdout}{done.stderr}"
     return path
+
+
+@pytest.fixture(scope="session")
+def gmc_extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    """An rc extraction of build/gmc_lpf, in a folder of this test run."""
+    for need in (ROOT / "build" / "gmc_lpf" / "gmc_lpf.gds", ROOT / "build" / "gmc_lpf" / "gmc_lpf.spice"):
+        assert need.is_file(), f"{need} is missing: run make gmc_lpf first"
+    program = shutil.which("signoff")
+    assert program is not None, "signoff is not on PATH"
+
+    # Extract into own folders, because every extraction and signoff run empty the defaults under build/
+    folder = tmp_path_factory.mktemp("gmc_extracted")
+    print(f"running signoff extract signoff/gmc_lpf.toml gmc_lpf into {folder}")
+    command = [program, "extract", "signoff/gmc_lpf.toml", "gmc_lpf", "--to", str(folder), "--out", str(folder / "logs")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, f"signoff extract failed (exit {done.returncode}): {done.stdout}{done.stderr}"
+    path = folder / "gmc_lpf.spice"
+    assert path.is_file(), f"signoff extract wrote no {path}: {done.stdout}{done.stderr}"
+    return path

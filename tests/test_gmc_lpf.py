@@ -6,9 +6,11 @@ import math
 import os
 import re
 import shutil
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
+from typing import Any
 
 import numpy as np
 from scipy.optimize import brentq
@@ -20,6 +22,7 @@ from diequad.kit import Kit
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "gmc_lpf.limits.toml"
+CONFIG = ROOT / "signoff" / "gmc_lpf.toml"
 AC_BENCH = ROOT / "benches" / "gmc_lpf_ac.sp"
 STARTUP_BENCH = ROOT / "benches" / "gmc_lpf_startup.sp"
 CASES = ROOT / "tests" / "cases"
@@ -58,6 +61,14 @@ def run_corners(bench: Path, netlist: Path, corners: tuple[gmid.Corner, ...], fo
 
     with ThreadPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
         return dict(zip((corner.name for corner in corners), pool.map(one, corners)))
+
+
+def own_row(name: str) -> dict[str, Any]:
+    """One [[spec]] row of signoff/gmc_lpf.toml."""
+    rows: list[dict[str, Any]] = [row for row in tomllib.loads(CONFIG.read_text()).get("spec", []) if row.get("name") == name]
+    if len(rows) != 1:
+        raise ValueError(f"{CONFIG.name} has {len(rows)} [[spec]] rows named {name}")
+    return rows[0]
 
 
 @pytest.fixture(scope="module")
@@ -113,6 +124,35 @@ def test_startup_reaches_the_operating_point(tmp_path: Path, netlist: Path, corn
         assert found[name]["settle_mv"] < 1.0, name
 
 
+@pytest.mark.parametrize("corner", ["tt", "fast", "fast_hot"])
+def test_lock_error_where_the_loop_locks(drawn: design.Design, ac_runs: dict[str, dict[str, float]], corner: str) -> None:
+    row = own_row("lock_error")
+    state = next(figures.state for figures in drawn.corners if figures.corner == corner)
+    run = ac_runs[corner]
+    print(f"{corner:<10} {state:<9} LOCK_OUT {run['lock_error_mv']:.4f} mV from LOCK_CM, VDDF {run['vddf_v']:.4f} V")
+    assert state == "locked"
+    assert corner in row["corners"]
+    assert ac_runs[corner]["lock_error_mv"] <= row["max"]
+
+
+def test_lock_error_where_the_loop_saturates(drawn: design.Design, ac_runs: dict[str, dict[str, float]], corners: tuple[gmid.Corner, ...]) -> None:
+    # The corners left out of the row must be those where the loop saturates, and there it shows
+    row = own_row("lock_error")
+    saturated = [figures.corner for figures in drawn.corners if figures.state == "saturated"]
+    for name in saturated:
+        print(f"{name:<10} saturated: LOCK_OUT {ac_runs[name]['lock_error_mv']:.3f} mV from LOCK_CM")
+    assert saturated == [corner.name for corner in corners if corner.name not in row["corners"]]
+    for name in saturated:
+        assert ac_runs[name]["lock_error_mv"] > row["max"], name
+
+
+def test_output_offset_of_the_symmetric_schematic(ac_runs: dict[str, dict[str, float]]) -> None:
+    # The two sides are equal, so only the solver's tolerance is left
+    for name, figures in ac_runs.items():
+        print(f"{name:<10} offset {figures['offset_mv']:.3g} mV")
+        assert abs(figures["offset_mv"]) < 1e-3, name
+
+
 def test_schematic_holds_kit_devices_only(netlist: Path) -> None:
     text = netlist.read_text()
     body = [line.split() for line in text.splitlines() if line and not line.startswith(("*", "."))]
@@ -157,7 +197,7 @@ def test_measure_of_a_known_response() -> None:
     f_hz = design.frequencies()
     for f0, q in ((3e9, 0.83), (2.5e9, 0.6), (4e9, 1.1)):
         x = f_hz / f0
-        h = 1 / (1 - x * x + 1j * x / q)
+        h = np.asarray(1 / (1 - x * x + 1j * x / q), dtype=np.complex128)
         found = design.measure(f_hz, h)
         print(f"f0 {f0 / 1e9:g} GHz, Q {q}: measured {found.f0_hz / 1e9:.4f} GHz, Q {found.q:.4f}, -3 dB {found.f3db_hz / 1e9:.4f} GHz, ripple {found.ripple_db:.4f} dB")
         assert found.f0_hz == pytest.approx(f0, rel=1e-3)
@@ -209,6 +249,14 @@ def stand_in(name: str) -> str:
     return (CASES / name).read_text()
 
 
+def with_lock(cell: str, lock_out_v: float, lock_cm_v: float) -> str:
+    """A stand-in with LOCK_OUT and LOCK_CM held by ideal sources to VSS, which draw nothing from VDD."""
+    if cell.count(".ends gmc_lpf") != 1:
+        raise ValueError("the stand-in has no single .ends gmc_lpf")
+    sources = f"V_LOCK_OUT LOCK_OUT VSS {lock_out_v:g}\nV_LOCK_CM LOCK_CM VSS {lock_cm_v:g}\n"
+    return cell.replace(".ends gmc_lpf", sources + ".ends gmc_lpf")
+
+
 def run_stand_in(bench: Path, cell: str, folder: Path, corner: gmid.Corner, kit: Kit) -> dict[str, float]:
     netlist = folder / "stand_in.spice"
     spice.write_text(netlist, cell)
@@ -219,7 +267,7 @@ def test_ac_bench_against_a_hand_calculation(tmp_path: Path, corners: tuple[gmid
     # Stand-in: a series R-L into C on each side, f0 3 GHz and Q 0.85 with the
     # bench's 50 ohm and 100 fF, and 1 kohm from VDD to VSS through VDDF
     typical = corners[0]
-    found = run_stand_in(AC_BENCH, stand_in("gmc_lpf_rlc.spice"), tmp_path / "rlc", typical, kit)
+    found = run_stand_in(AC_BENCH, with_lock(stand_in("gmc_lpf_rlc.spice"), 0.55, 0.54), tmp_path / "rlc", typical, kit)
     capacitance = 200e-15 + 100e-15
     inductance = 1 / ((2 * math.pi * 3e9) ** 2 * capacitance)
     resistance = 158.0 + 50.0
@@ -232,6 +280,27 @@ def test_ac_bench_against_a_hand_calculation(tmp_path: Path, corners: tuple[gmid
     assert found["ripple_db"] == pytest.approx(hand["ripple_db"], abs=0.005)
     assert found["idd_ma"] == pytest.approx(1.2, rel=1e-6)
     assert found["vddf_v"] == pytest.approx(1.08, rel=1e-6)
+    assert found["lock_error_mv"] == pytest.approx(10.0, abs=1e-6)
+    assert found["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_lock_and_offset_figures_against_a_hand_calculation(tmp_path: Path, corners: tuple[gmid.Corner, ...], kit: Kit) -> None:
+    # LOCK_OUT 0.1 mV past the row above LOCK_CM, then 0.1 mV inside it below.
+    # 10 kohm from one output to VSS pulls it below VDD/2 through the 208 ohm
+    # of its side, so the offset takes the sign of the other side.
+    typical = corners[0]
+    limit = own_row("lock_error")["max"]
+    shunted = 1000 * (0.6 * 10e3 / (10e3 + 208.0) - 0.6)
+    cases = {
+        "past_above_p_shunted": (0.54 + (limit + 0.1) / 1000, "OUT_P", limit + 0.1, shunted),
+        "inside_below_n_shunted": (0.54 - (limit - 0.1) / 1000, "OUT_N", limit - 0.1, -shunted),
+    }
+    for case, (lock_out_v, output, lock_error, offset) in cases.items():
+        cell = with_lock(stand_in("gmc_lpf_rlc.spice"), lock_out_v, 0.54).replace(".ends gmc_lpf", f"R_SHUNT {output} VSS 10k\n.ends gmc_lpf")
+        found = run_stand_in(AC_BENCH, cell, tmp_path / case, typical, kit)
+        print(f"{case}: lock error {found['lock_error_mv']:.6g} mV, offset {found['offset_mv']:.6g} mV; by hand {lock_error:.6g} mV, {offset:.6g} mV")
+        assert found["lock_error_mv"] == pytest.approx(lock_error, abs=1e-6)
+        assert found["offset_mv"] == pytest.approx(offset, rel=1e-4)
 
 
 def test_startup_bench_against_a_hand_calculation(tmp_path: Path, corners: tuple[gmid.Corner, ...], kit: Kit) -> None:
@@ -251,17 +320,24 @@ def test_benches_fail_on_a_broken_cell(tmp_path: Path, corners: tuple[gmid.Corne
     typical = corners[0]
 
     # No VDDF inside the cell, so the probe cannot be read
-    cell = stand_in("gmc_lpf_rlc.spice").replace("VDDF", "INNER")
+    cell = with_lock(stand_in("gmc_lpf_rlc.spice"), 0.55, 0.54).replace("VDDF", "INNER")
     with pytest.raises(ngspice.NgspiceError) as raised:
         run_stand_in(AC_BENCH, cell, tmp_path / "no_vddf", typical, kit)
     print(f"no VDDF: {raised.value}")
 
     # Outputs straight through the resistors, which never fall 3 dB
-    flat = "\n".join(line for line in stand_in("gmc_lpf_rlc.spice").splitlines() if not line.startswith(("L_", "C_")))
+    flat = "\n".join(line for line in with_lock(stand_in("gmc_lpf_rlc.spice"), 0.55, 0.54).splitlines() if not line.startswith(("L_", "C_")))
     flat = flat.replace("MID_P", "OUT_P").replace("MID_N", "OUT_N")
     with pytest.raises(ngspice.NgspiceError) as raised:
         run_stand_in(AC_BENCH, flat, tmp_path / "flat", typical, kit)
     print(f"flat response: {raised.value}")
+
+    # No LOCK_CM inside the cell
+    cell = with_lock(stand_in("gmc_lpf_rlc.spice"), 0.55, 0.54).replace("V_LOCK_CM LOCK_CM VSS 0.54\n", "")
+    assert "LOCK_CM" not in cell
+    with pytest.raises(ngspice.NgspiceError) as raised:
+        run_stand_in(AC_BENCH, cell, tmp_path / "no_lock_cm", typical, kit)
+    print(f"no LOCK_CM: {raised.value}")
 
     # A bench that is not there
     with pytest.raises(gmid.GmidError, match="cannot read the bench"):
@@ -395,3 +471,71 @@ def test_coupling_corner_by_hand(drawn: design.Design) -> None:
     typical = drawn.typical()
     print(f"coupling corner at tt {typical.highpass_hz / 1e3:.2f} kHz, by hand {hand / 1e3:.2f} kHz")
     assert typical.highpass_hz == pytest.approx(hand, rel=1e-6)
+
+
+def without_damping_of_one_side(netlist: str) -> str:
+    kept = [line for line in netlist.splitlines() if not line.startswith(("XN_DAMPING_P ", "XP_DAMPING_P "))]
+    if len(kept) != len(netlist.splitlines()) - 2:
+        raise ValueError("the schematic has no single XN_DAMPING_P and XP_DAMPING_P")
+    return "\n".join(kept) + "\n"
+
+
+def sense_gate_on_vss(netlist: str) -> str:
+    moved, count = re.subn(r"^(XP_AMP_SENSE \S+) LOCK_OUT ", r"\1 VSS ", netlist, flags=re.M)
+    if count != 1:
+        raise ValueError("the schematic has no XP_AMP_SENSE with its gate on LOCK_OUT")
+    return moved
+
+
+def run_fault(cell: str, folder: Path, corners: tuple[gmid.Corner, ...], kit: Kit) -> dict[str, dict[str, float]]:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "gmc_lpf.spice"
+    spice.write_text(path, cell)
+    return run_corners(AC_BENCH, path, corners, folder, kit)
+
+
+def test_fault_copies_refuse_a_changed_schematic(netlist: Path) -> None:
+    text = netlist.read_text()
+    for fault in (without_damping_of_one_side, sense_gate_on_vss):
+        with pytest.raises(ValueError, match="the schematic has no") as raised:
+            fault(fault(text))
+        print(f"{fault.__name__} applied twice: {raised.value}")
+
+
+def test_fault_damping_of_one_side_removed(tmp_path: Path, netlist: Path, ac_runs: dict[str, dict[str, float]], corners: tuple[gmid.Corner, ...], kit: Kit) -> None:
+    found = run_fault(without_damping_of_one_side(netlist.read_text()), tmp_path, corners, kit)
+    row = own_row("ripple_held")
+    for name, figures in found.items():
+        clean = ac_runs[name]
+        print(
+            f"{name:<10} without damping on P: ripple {figures['ripple_db']:.3f} dB (clean {clean['ripple_db']:.3f}),"
+            f" -3 dB {figures['f3db_ghz']:.3f} GHz (clean {clean['f3db_ghz']:.3f}), offset {figures['offset_mv']:.3f} mV"
+        )
+
+    # Catch it where the row holds without the fault
+    caught = [name for name in row["corners"] if ac_runs[name]["ripple_db"] <= row["max"] < found[name]["ripple_db"]]
+    print(f"ripple_held caught at {caught}")
+    assert caught
+
+
+def test_fault_sense_gate_on_vss(tmp_path: Path, netlist: Path, ac_runs: dict[str, dict[str, float]], corners: tuple[gmid.Corner, ...], kit: Kit) -> None:
+    found = run_fault(sense_gate_on_vss(netlist.read_text()), tmp_path, corners, kit)
+    lock = own_row("lock_error")
+    cutoff = own_row("cutoff_held")
+    for name, figures in found.items():
+        clean = ac_runs[name]
+        print(
+            f"{name:<10} sense gate on VSS: lock error {figures['lock_error_mv']:.1f} mV (clean {clean['lock_error_mv']:.2f}),"
+            f" -3 dB {figures['f3db_ghz']:.4f} GHz (clean {clean['f3db_ghz']:.3f}), IDD {figures['idd_ma']:.3f} mA, VDDF {figures['vddf_v']:.3f} V"
+        )
+
+    # Catch it where the row holds without the fault
+    caught = [name for name in lock["corners"] if ac_runs[name]["lock_error_mv"] <= lock["max"] < found[name]["lock_error_mv"]]
+    print(f"lock_error caught at {caught}")
+    assert caught
+
+    # Check the cut-off falls at every corner, below the row where it is held
+    for name, figures in found.items():
+        assert figures["f3db_ghz"] < ac_runs[name]["f3db_ghz"], name
+    for name in cutoff["corners"]:
+        assert found[name]["f3db_ghz"] < cutoff["min"], name

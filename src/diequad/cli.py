@@ -17,6 +17,8 @@ from diequad import irr
 from diequad import kit as kitmod
 from diequad import ngspice, spice
 from diequad.gmc import design, gmid, inverter, lookup, report
+from diequad.gmc import extracted as gmc_extracted
+from diequad.gmc import layout as gmc_layout
 from diequad.ppf import bandwidth, check, compare, extracted, gds, layout, model
 from diequad.ppf import sizing as sizing_mod
 from diequad.views import datasheet, lef, symbol, veriloga, xschem
@@ -265,7 +267,8 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
         drawing = replace(drawing, unit=inverter.Shape(unit.wn_um, unit.wp_um, si_number(args.length) * 1e6, unit.folded))
     if args.pass_width is not None:
         drawing = replace(drawing, pass_w_um=si_number(args.pass_width) * 1e6)
-    drawn = design.design(corners, tables, rows, drawing, scale=scale, f0_hz=f0)
+    wiring = design.Wiring.none() if args.wiring is None else gmc_extracted.load_table(args.wiring)
+    drawn = design.design(corners, tables, rows, drawing, scale=scale, f0_hz=f0, wiring=wiring)
     text = design.netlist(drawn)
     print("\n".join(drawn.lines()))
     if args.simulate:
@@ -283,6 +286,24 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
         path = args.out / f"{design.CELL}.spice"
         spice.write_text(path, text)
         print(f"wrote {path}")
+    if args.out is not None and not args.no_layout:
+        kit = kitmod.load_kit(args.kit)
+        sheet, placed = gmc_layout.draw(drawn, kit)
+        path = args.out / f"{design.CELL}.gds"
+        gmc_layout.write_gds(sheet, path)
+        box = placed.outline
+        print(f"layout {box.width / 1000:.2f} um x {box.height / 1000:.2f} um; generator's wiring estimate:")
+        print("  " + placed.wiring().line())
+        print(f"wrote {path}")
+    return 0
+
+
+def write_gmc_wiring(args: argparse.Namespace) -> int:
+    found = gmc_extracted.read(args.extracted)
+    wiring = design.Wiring.of({node: found.farad(node) for node in design.NODES}, gmc_extracted.DRAWN_RATIOS, args.reference_trim)
+    print(wiring.line())
+    gmc_extracted.write_table(wiring, args.out, args.named)
+    print(f"wrote {args.out}")
     return 0
 
 
@@ -401,7 +422,16 @@ def main(argv: list[str] | None = None) -> int:
     lowpass.add_argument("--simulate", action="store_true", help="also run the ac bench in ngspice at every corner")
     lowpass.add_argument("--bench", type=Path, default=Path("benches/gmc_lpf_ac.sp"), help="ac bench for --simulate")
     lowpass.add_argument("--work", type=Path, default=Path("build/gmc_lpf_runs"), help="run folders for --simulate")
-    lowpass.add_argument("--out", type=Path, help=f"write the schematic ({design.CELL}.spice) here")
+    lowpass.add_argument("--out", type=Path, help=f"write the schematic ({design.CELL}.spice) and the layout ({design.CELL}.gds) here")
+    lowpass.add_argument("--no-layout", action="store_true", help="write the schematic alone")
+    lowpass.add_argument("--wiring", type=Path, default=gmid.TABLES / gmc_extracted.TABLE_NAME, help="table of each filter node's wiring capacitance (default: the committed extracted figures)")
+    lowpass.add_argument("--no-wiring", dest="wiring", action="store_const", const=None, help="size without wiring capacitance")
+
+    wiring_table = commands.add_parser("gmc-wiring", help="read each filter node's wiring capacitance from an extracted gmc_lpf and write the table that gmc-lpf sizes with")
+    wiring_table.add_argument("--extracted", type=Path, default=Path("build/signoff/gmc_lpf/netlists/gmc_lpf.spice"), help="extracted netlist of gmc_lpf")
+    wiring_table.add_argument("--named", required=True, help="the run that made the extraction, for the table's header")
+    wiring_table.add_argument("--reference-trim", type=float, required=True, help="the reference length over the model's, chosen on the extracted netlist")
+    wiring_table.add_argument("--out", type=Path, default=gmid.TABLES / gmc_extracted.TABLE_NAME)
     lowpass.add_argument("--tables", type=Path, default=gmid.TABLES, help="folder of the gm/ID tables")
     lowpass.add_argument("--kit", default=kitmod.KIT_NAME)
     lowpass.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners and rows")
@@ -459,6 +489,8 @@ def main(argv: list[str] | None = None) -> int:
             return print_inverter(args)
         if args.command == "gmc-lpf":
             return build_gmc_lpf(args)
+        if args.command == "gmc-wiring":
+            return write_gmc_wiring(args)
         if args.command == "inverter-study":
             return run_study(args)
         if args.command == "check-symbol":

@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 import math
-from collections.abc import Sequence
+from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -82,8 +82,9 @@ class Drawing:
     pair_fingers: int = 2
     amplifier_l_um: float = 0.5
     amplifier_nmos_w_um: float = 2.0
-    stage2_w_um: float = 8.0
-    stage2_fingers: int = 4
+    # The load's four copies in 16 um match the mirror's half copy in 2 um, so the second stage adds no systematic offset
+    stage2_w_um: float = 16.0
+    stage2_fingers: int = 8
     miller_side_um: float = 40.0
     zero_resistor_l_um: float = 6.0
     gate_cap_side_um: float = 20.0
@@ -244,7 +245,68 @@ def source_at(drawing: Drawing, corner: Corner) -> Source:
     )
 
 
-def response(sizes: Sizes, port: TwoPort, source: Source, f_hz: Real, load_f: float = study.LOAD_F) -> Complex:
+@dataclass(frozen=True)
+class Wiring:
+    """What the drawn block adds: each filter node's wiring capacitance to ground in farads, and the drawn devices' capacitance against the tables.
+
+    The drawn fingers are extracted one device each with pre_layout=0, which
+    the tables' folded columns do not describe, so the gate, drain and overlap
+    capacitances are scaled by the ratios that the inverter group probe measured.
+    """
+
+    gate_p: float = 0.0
+    gate_n: float = 0.0
+    n1_p: float = 0.0
+    n1_n: float = 0.0
+    out_p: float = 0.0
+    out_n: float = 0.0
+    gate_ratio: float = 1.0
+    drain_ratio: float = 1.0
+    overlap_ratio: float = 1.0
+    reference_trim: float = 1.0
+
+    def __post_init__(self) -> None:
+        for node in NODES:
+            value = getattr(self, node.lower())
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value >= 0):
+                raise GmidError(f"the wiring of {node} must be a capacitance of zero or more farads, got {value!r}")
+        if isinstance(self.reference_trim, bool) or not isinstance(self.reference_trim, (int, float)) or not (math.isfinite(self.reference_trim) and 0.8 <= self.reference_trim <= 1.25):
+            raise GmidError(f"the reference trim must lie from 0.8 to 1.25, got {self.reference_trim!r}")
+        for name in ("gate_ratio", "drain_ratio", "overlap_ratio"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and 0.5 <= value <= 2.0):
+                raise GmidError(f"the drawn devices' {name.replace('_', ' ')} must lie from 0.5 to 2, got {value!r}")
+
+    @classmethod
+    def none(cls) -> Wiring:
+        return cls()
+
+    @classmethod
+    def of(cls, farads: Mapping[str, float], ratios: tuple[float, float, float] = (1.0, 1.0, 1.0), trim: float = 1.0) -> Wiring:
+        """Wiring from a mapping of node name to farads and the drawn devices' gate, drain and overlap ratios; a node left out has none."""
+        unknown = sorted(set(farads) - set(NODES))
+        if unknown:
+            raise GmidError(f"{', '.join(unknown)} is not a filter node (the nodes are {', '.join(NODES)})")
+        gate, drain, overlap = ratios
+        return cls(**{node.lower(): value for node, value in farads.items()}, gate_ratio=gate, drain_ratio=drain, overlap_ratio=overlap, reference_trim=trim)
+
+    @property
+    def drawn(self) -> bool:
+        return any(self.farad(node) for node in NODES) or (self.gate_ratio, self.drain_ratio, self.overlap_ratio) != (1.0, 1.0, 1.0)
+
+    def farad(self, node: str) -> float:
+        if node not in NODES:
+            raise GmidError(f"{node} is not a filter node (the nodes are {', '.join(NODES)})")
+        return float(getattr(self, node.lower()))
+
+    def line(self) -> str:
+        ratios = f"; drawn devices' gate, drain and overlap capacitance x{self.gate_ratio:g}, x{self.drain_ratio:g}, x{self.overlap_ratio:g}; reference trim x{self.reference_trim:g}"
+        return "wiring to ground: " + ", ".join(f"{node} {self.farad(node) * 1e15:.2f} fF" for node in NODES) + ratios
+
+
+def response(
+    sizes: Sizes, port: TwoPort, source: Source, f_hz: Real, load_f: float = study.LOAD_F, wiring: Wiring = Wiring()
+) -> Complex:
     """Differential output over the open-circuit differential source voltage, by nodal analysis.
 
     Each side's source is 50 ohm with the coupling MIM in series into the input
@@ -254,14 +316,16 @@ def response(sizes: Sizes, port: TwoPort, source: Source, f_hz: Real, load_f: fl
     index = {name: number for number, name in enumerate(NODES)}
     unit = port.figures
     s = 2j * np.pi * f_hz
+    cin, cout = unit.cin_f * wiring.gate_ratio, unit.cout_f * wiring.drain_ratio
+    cgd, cdg = port.cgd_f * wiring.overlap_ratio, port.cdg_f * wiring.overlap_ratio
     admittance = np.zeros((f_hz.size, len(NODES), len(NODES)), dtype=np.complex128)
     for stage in stages(sizes):
         units = drawn_units(stage.units, port.unit)
         gate, output = index[stage.gate], index[stage.output]
-        admittance[:, gate, gate] += units * s * unit.cin_f
-        admittance[:, gate, output] -= units * s * port.cgd_f
-        admittance[:, output, gate] += units * (unit.gm_s - s * port.cdg_f)
-        admittance[:, output, output] += units * (unit.gds_s + s * unit.cout_f)
+        admittance[:, gate, gate] += units * s * cin
+        admittance[:, gate, output] -= units * s * cgd
+        admittance[:, output, gate] += units * (unit.gm_s - s * cdg)
+        admittance[:, output, output] += units * (unit.gds_s + s * cout)
 
     # Sources and loads
     drive = np.zeros((f_hz.size, len(NODES)), dtype=np.complex128)
@@ -271,6 +335,10 @@ def response(sizes: Sizes, port: TwoPort, source: Source, f_hz: Real, load_f: fl
         admittance[:, gate, gate] += series + 1 / source.bias_ohm
         drive[:, gate] = volt * series
         admittance[:, index[f"OUT_{side}"], index[f"OUT_{side}"]] += s * load_f
+
+    # Add each node's wiring to ground
+    for node in NODES:
+        admittance[:, index[node], index[node]] += s * wiring.farad(node)
     solved = np.linalg.solve(admittance, drive[..., None])[..., 0]
     return np.asarray(solved[:, index["OUT_P"]] - solved[:, index["OUT_N"]], dtype=np.complex128)
 
@@ -452,7 +520,9 @@ class CornerFigures:
         )
 
 
-def at_corner(drawing: Drawing, corner: Corner, tables: tuple[Table, Table], sizes: Sizes, reference_l_um: float) -> CornerFigures:
+def at_corner(
+    drawing: Drawing, corner: Corner, tables: tuple[Table, Table], sizes: Sizes, reference_l_um: float, wiring: Wiring = Wiring()
+) -> CornerFigures:
     nmos, pmos = tables
     units = filter_units(sizes, drawing.unit) + drawing.fixed_units
 
@@ -467,20 +537,22 @@ def at_corner(drawing: Drawing, corner: Corner, tables: tuple[Table, Table], siz
     port = unit_two_port(drawing.unit, nmos, pmos, supply)
     source = source_at(drawing, corner)
     f_hz = frequencies()
-    found = measure(f_hz, response(sizes, port, source, f_hz))
+    found = measure(f_hz, response(sizes, port, source, f_hz, wiring=wiring))
     current = units * port.figures.current_a + drawing.mirror_copies * bias
     return CornerFigures(corner.name, supply, state, port, bias, found, current, source.highpass_hz)
 
 
 # Sizing
 
-def damping_for(scale: float, port: TwoPort, source: Source, peak_target_db: float, cross: float) -> tuple[Sizes, Measured]:
+def damping_for(
+    scale: float, port: TwoPort, source: Source, peak_target_db: float, cross: float, wiring: Wiring = Wiring()
+) -> tuple[Sizes, Measured]:
     """Damping width that gives the response the peak asked for."""
     f_hz = frequencies()
 
     def shaped(damping: float) -> tuple[Sizes, Measured]:
         sizes = Sizes(scale, damping, cross, CM_SHARE * scale)
-        return sizes, measure(f_hz, response(sizes, port, source, f_hz))
+        return sizes, measure(f_hz, response(sizes, port, source, f_hz, wiring=wiring))
 
     low, high = 0.02 * scale, 5.0 * scale
     if shaped(low)[1].peak_db < peak_target_db:
@@ -507,8 +579,10 @@ class Target:
         return peak_db(self.q)
 
 
-def typical_lock(scale: float, drawing: Drawing, corner: Corner, tables: tuple[Table, Table], target: Target) -> tuple[float, Sizes]:
-    """Supply at the design corner, and the widths drawn for it, whose response has the target's -3 dB point and peak."""
+def typical_lock(
+    scale: float, drawing: Drawing, corner: Corner, tables: tuple[Table, Table], target: Target, wiring: Wiring = Wiring()
+) -> tuple[float, Sizes]:
+    """Supply at the design corner, and the widths drawn for it, whose response with the wiring has the target's -3 dB point and peak."""
     nmos, pmos = tables
     top = min(corner.vdd_v, SUPPLY_RANGE_V[1]) - DESIGN_DROPOUT_V
     source = source_at(drawing, corner)
@@ -516,7 +590,7 @@ def typical_lock(scale: float, drawing: Drawing, corner: Corner, tables: tuple[T
     def shaped(supply: float) -> tuple[Sizes, Measured]:
         port = unit_two_port(drawing.unit, nmos, pmos, supply)
         gm_gds = port.figures.gm_s / port.figures.gds_s
-        return damping_for(scale, port, source, target.peak_db, output_cross(scale, gm_gds))
+        return damping_for(scale, port, source, target.peak_db, output_cross(scale, gm_gds), wiring)
 
     def excess(supply: float) -> float:
         return shaped(supply)[1].f3db_hz / target.f3db_hz - 1
@@ -541,6 +615,7 @@ class Design:
     drawing: Drawing
     corners: tuple[CornerFigures, ...]
     rows: Rows
+    wiring: Wiring
 
     def typical(self) -> CornerFigures:
         return next(figures for figures in self.corners if figures.corner == DESIGN_CORNER)
@@ -554,6 +629,7 @@ class Design:
             f" common-mode sets {sizes.cm:g}, output cross pair {sizes.cross_out:.2f} (gm/gds {self.gm_gds:.2f})",
             f"reference rppd {self.drawing.reference_w_um:g} um x {self.reference_l_um:g} um;"
             f" {filter_units(sizes, self.drawing.unit) + self.drawing.fixed_units:.1f} unit inverters on the tuned supply",
+            self.wiring.line(),
             "predicted at each corner:",
         ]
         lines += [f"  {figures.line()}" for figures in self.corners]
@@ -577,17 +653,23 @@ class Design:
 
 
 def size_at(
-    scale: float, corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]], target: Target, drawing: Drawing, rows: Rows
+    scale: float,
+    corners: Sequence[Corner],
+    tables: dict[str, tuple[Table, Table]],
+    target: Target,
+    drawing: Drawing,
+    rows: Rows,
+    wiring: Wiring = Wiring(),
 ) -> Design:
-    """The filter with integrators of scale units, locked for the target at the design corner."""
+    """The filter with integrators of scale units and the wiring given, locked for the target at the design corner."""
     typical = next((corner for corner in corners if corner.name == DESIGN_CORNER), None)
     if typical is None:
         raise GmidError(f"the specification has no corner {DESIGN_CORNER} to set the lock point at")
-    supply, sizes = typical_lock(scale, drawing, typical, tables[typical.name], target)
-    length = reference_length(drawing, typical, tables[typical.name], supply)
-    figures = tuple(at_corner(drawing, corner, tables[corner.name], sizes, length) for corner in corners)
+    supply, sizes = typical_lock(scale, drawing, typical, tables[typical.name], target, wiring)
+    length = kitmod.snap(reference_length(drawing, typical, tables[typical.name], supply) * wiring.reference_trim)
+    figures = tuple(at_corner(drawing, corner, tables[corner.name], sizes, length, wiring) for corner in corners)
     port = next(found.port for found in figures if found.corner == DESIGN_CORNER)
-    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, drawing, figures, rows)
+    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, drawing, figures, rows, wiring)
 
 
 def check_tables(corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]]) -> None:
@@ -609,8 +691,13 @@ def design(
     drawing: Drawing = Drawing(),
     scale: float | None = None,
     f0_hz: float | None = None,
+    wiring: Wiring = Wiring(),
 ) -> Design:
-    """Size the low-pass: the response from the ripple row, the widest integrators that the current row allows."""
+    """Size the low-pass: the response from the ripple row, the widest integrators that the current row allows.
+
+    The wiring's capacitance is carried at every corner, so the typical lock
+    point is set for the target with it included.
+    """
     if not corners:
         raise GmidError("the design needs at least one corner")
     check_tables(corners, tables)
@@ -625,9 +712,11 @@ def design(
     if scale is not None:
         if not (math.isfinite(scale) and scale > 0):
             raise GmidError(f"the integrators must be a positive number of unit inverters, got {scale!r}")
-        return size_at(scale, corners, tables, target, drawing, rows)
+        return size_at(scale, corners, tables, target, drawing, rows, wiring)
 
-    # Widest integrators within the current row's share
+    # Widest integrators within the current row's share, on the schematic's own
+    # model. The drawn block's wiring then moves the lock point only, because the
+    # model's current at fast_hot with it lies about 10% above the extraction's.
     budget = rows.current_max_a * CURRENT_SHARE
 
     def excess(units: float) -> float:
@@ -648,7 +737,7 @@ def design(
     if excess(high) < 0:
         raise GmidError(f"integrators of {high:g} units still draw less than {budget * 1e3:.2f} mA at every corner")
     widest = float(brentq(excess, low, high, xtol=0.01))
-    return size_at(math.floor(widest * 2) / 2, corners, tables, target, drawing, rows)
+    return size_at(math.floor(widest * 2) / 2, corners, tables, target, drawing, rows, wiring)
 
 
 # Schematic
