@@ -4,8 +4,9 @@ Design review
 Before any design work, reviewers who had no part in the plan worked concrete cases
 through it with the kit's models or a nodal model. Each finding below names the
 case that failed, how it was fixed, and the test or run that now covers it. A second
-review of the plan added the cases numbered S1 and on, and a review of the changes
-before the sizer added T1 to T3. The row
+review of the plan added the cases numbered S1 and on, a review of the changes
+before the sizer added T1 to T3, and a review of the gm-C layout's plan added L1 to
+L6. The row
 ``diequad:review:design_review_table`` stays in ``signoff/pending`` until every finding
 names a test or run that exists.
 
@@ -203,3 +204,58 @@ names a test or run that exists.
        ``tests/test_mismatch_samples.py`` holds the predicted mean IRR within 1 dB
        of 40 ngspice samples, and ``tests/test_sizing.py`` grows the bodies for a
        target 0.3 dB above what 2 um2 gives. Figures in ``doc/ppf3_sizing.rst``.
+   * - L1
+     - With the error amplifier's sense gate tied to VSS the filter is dead, yet
+       ``startup_settle`` and ``supply_current_held`` pass, because the start-up
+       bench compares the end of its transient with the same circuit's operating
+       point.
+     - major
+     - Each fault is one fixed patch named on one row of the ac bench. The own row
+       ``lock_error`` holds LOCK_OUT within 5 mV of LOCK_CM at tt, fast and fast_hot,
+       and the sense gate on VSS is named on it.
+     - ``signoff run signoff/gmc_lpf.toml`` catches ``sense_gate_vss`` on
+       ``lock_error`` and ``damping_removed`` on ``ripple_held`` (faults 2 of 2,
+       ``doc/gmc_lpf_layout.rst``). ``tests/test_gmc_lpf.py`` simulates both on the
+       schematic at the five corners.
+   * - L2
+     - On a netlist with a device a finger the start-up bench took 155 s a corner,
+       which a gm-C budget of 5 minutes ignored.
+     - major
+     - The start-up row runs at tt and the two extremes, the faults are named on ac
+       rows, and two counts of the benches were cut (the start-up bench's output
+       step, the -3 dB sweep's points a decade).
+     - Measured times in ``doc/gmc_lpf_layout.rst`` and the README: the gm-C sign-off
+       with its faults took 5 min 16 s on 8 cores.
+   * - L3
+     - The locked pending list held no ``gmc_lpf`` row, so a row missed after
+       extraction would end in SIGNOFF FAIL.
+     - major
+     - The locked list holds ``gmc_lpf:*``.
+     - ``gmc_lpf:spec:cutoff_held`` is listed with its figure (2.39 GHz at slow)
+       and three recorded attempts in ``doc/gmc_lpf_layout.rst``; ``signoff lock``
+       passes.
+   * - L4
+     - Sides mirrored about a vertical line put IN_N on the right edge and both
+       outputs on the centre line.
+     - minor
+     - The sides are mirrored about a horizontal axis, the signal runs left to
+       right, and the loop sits at the left end on the axis.
+     - ``diequad.gmc.layout`` draws that floorplan (``doc/gmc_lpf_layout.rst``), and
+       ``tests/test_gmc_layout.py`` checks the ports' labels.
+   * - L5
+     - The benches probe inner nets that no top-cell label reaches under a layout
+       fault, and an unlabelled probe is an ngspice error, not a catch.
+     - minor
+     - VDDF, PASS_GATE, LOCK_OUT, LOCK_CM, N1_P, N1_N, GATE_P and GATE_N are labelled
+       on metal in the top cell.
+     - ``tests/test_gmc_layout.py`` checks each label on its own net's metal, and
+       both faults were caught through them.
+   * - L6
+     - Every finger a device of its own with the model's default diffusion for a
+       lone finger gives -3 dB at 2.81 GHz against 3.57 GHz on the schematic.
+     - major
+     - One multi-finger group was extracted on a probe before the block was drawn.
+     - The probe in ``doc/gmc_lpf_layout.rst`` (``make gmc-group-probe``) shows the
+       extraction writing exactly the schematic's diffusion, and
+       ``tests/test_gmc_group_probe.py`` holds the schematic group's Cgg and Cdd to
+       the tables' folded columns within 5%.

@@ -9,7 +9,7 @@ of each node hold the common mode, and a damping inverter on node 1 sets Q. Ever
 inverter runs from a tuned supply ``VDDF``, which a supply loop holds where a replica
 inverter's gm meets the conductance of an ``rppd`` reference. The inputs are coupled
 through MIM capacitors and biased at the trip point of that supply. The block is
-signed off on its schematic until its layout comes in the next release.
+signed off on the extraction of its layout (``doc/gmc_lpf_layout.rst``).
 
 Unless a figure names another run, it comes from commit d761276 with ngspice-45 and
 the ihp-sg13g2 kit 0.3.0. Predicted figures and the ngspice figures beside them were
@@ -342,18 +342,14 @@ with ``bcs`` passives equal ``slow``, because the loop is saturated there.
 Sign-off
 --------
 
-``signoff/gmc_lpf.toml`` includes the locked limits, names the schematic
-``build/gmc_lpf/gmc_lpf.spice`` with no layout, and runs both benches at the five
-locked corners. Its own stretch row ``startup_settle`` holds the start-up at 1 mV.
-``make test`` runs it after ``ppf3``.
-
-Every locked row of ``gmc_lpf`` is a stretch row, and ``signoff`` stops its spec check
-with "no binding row is measured by a bench" when no row binds. A binding row of the
-project's own would fail for want of a layout, and the locked pending list has no
-``gmc_lpf`` row to hold it. ``signoff/pending`` therefore holds ``gmc_lpf:spec:run``
-as a ``tool:`` row, the last line of the run is ``SIGNOFF OPEN``, and
-``tests/test_gmc_lpf.py`` runs both benches in ngspice at all five corners in its
-place. The stretch rows are measured and printed by every run.
+``signoff/gmc_lpf.toml`` includes the locked limits and signs the block off on the rc
+extraction of its layout. The project's own binding rows (``startup_settle``,
+``lock_error``, ``supply_current_held``, ``cutoff_held`` and ``ripple_held``) hold the
+locked stretch rows where the schematic meets them, and two faults show that they
+catch what they guard. The layout, its probes and the run's figures are in
+``doc/gmc_lpf_layout.rst``. The figures above are those of the schematic at commit
+d761276, sized without wiring; ``make gmc_lpf`` now sizes with the extracted wiring of
+the layout, which moves the damping and the lock point.
 
 Running it
 ----------

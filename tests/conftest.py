@@ -100,40 +100,32 @@ def sized_netlist(tmp_path_factory: pytest.TempPathFactory, sized: sizing.Sizing
     return path
 
 
-@pytest.fixture(scope="session")
-def extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
-    """An extraction of build/ppf3, in a folder of this test run."""
-    for need in (ROOT / "build" / "ppf3" / "ppf3.gds", ROOT / "build" / "ppf3" / "ppf3.spice"):
-        assert need.is_file(), f"{need} is missing: run make views first"
+def extraction(tmp_path_factory: pytest.TempPathFactory, cell: str, make_target: str) -> Path:
+    """An extraction of build/<cell> through signoff/<cell>.toml, in a folder of this test run."""
+    for need in (ROOT / "build" / cell / f"{cell}.gds", ROOT / "build" / cell / f"{cell}.spice"):
+        assert need.is_file(), f"{need} is missing: run make {make_target} first"
     program = shutil.which("signoff")
     assert program is not None, "signoff is not on PATH"
 
     # Extract into own folders, since the default ones under build/ are emptied and
-    # rewritten by every extraction, including those of other pytest workers
-    folder = tmp_path_factory.mktemp("extracted")
-    print(f"running signoff extract signoff/ppf3.toml ppf3 into {folder}")
-    command = [program, "extract", "signoff/ppf3.toml", "ppf3", "--to", str(folder), "--out", str(folder / "logs")]
+    # rewritten by every extraction and signoff run, including those of other pytest workers
+    folder = tmp_path_factory.mktemp(f"{cell}_extracted")
+    print(f"running signoff extract signoff/{cell}.toml {cell} into {folder}")
+    command = [program, "extract", f"signoff/{cell}.toml", cell, "--to", str(folder), "--out", str(folder / "logs")]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, f"signoff extract failed (exit {done.returncode}): {done.stdout}{done.stderr}"
-    path = folder / "ppf3.spice"
+    path = folder / f"{cell}.spice"
     assert path.is_file(), f"signoff extract wrote no {path}: {done.stdout}{done.stderr}"
     return path
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    """An extraction of build/ppf3, in a folder of this test run."""
+    return extraction(tmp_path_factory, "ppf3", "views")
 
 
 @pytest.fixture(scope="session")
 def gmc_extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
     """An rc extraction of build/gmc_lpf, in a folder of this test run."""
-    for need in (ROOT / "build" / "gmc_lpf" / "gmc_lpf.gds", ROOT / "build" / "gmc_lpf" / "gmc_lpf.spice"):
-        assert need.is_file(), f"{need} is missing: run make gmc_lpf first"
-    program = shutil.which("signoff")
-    assert program is not None, "signoff is not on PATH"
-
-    # Extract into own folders, because every extraction and signoff run empty the defaults under build/
-    folder = tmp_path_factory.mktemp("gmc_extracted")
-    print(f"running signoff extract signoff/gmc_lpf.toml gmc_lpf into {folder}")
-    command = [program, "extract", "signoff/gmc_lpf.toml", "gmc_lpf", "--to", str(folder), "--out", str(folder / "logs")]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, f"signoff extract failed (exit {done.returncode}): {done.stdout}{done.stderr}"
-    path = folder / "gmc_lpf.spice"
-    assert path.is_file(), f"signoff extract wrote no {path}: {done.stdout}{done.stderr}"
-    return path
+    return extraction(tmp_path_factory, "gmc_lpf", "gmc_lpf")

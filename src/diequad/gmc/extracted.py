@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import re
 import tomllib
-from collections.abc import Sequence
+from collections.abc import Iterator, Sequence
 from pathlib import Path
 
 from diequad.gmc.design import CELL, NODES, PORTS, Wiring
@@ -28,18 +28,64 @@ def net_of(node: str) -> str:
     return ppf_extracted.net_of(node).split(".")[0].upper()
 
 
-def logical_lines(text: str, path: Path) -> list[tuple[int, str]]:
+def logical_lines(text: str, path: Path, error: type[ValueError] = ExtractedError) -> list[tuple[int, str]]:
     """The netlist's lines with each continuation (+) joined to the line it continues, and their first line numbers."""
     found: list[tuple[int, str]] = []
     for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("+"):
             if not found:
-                raise ExtractedError(f"{path}:{number}: the first line is a continuation")
+                raise error(f"{path}:{number}: the first line is a continuation")
             first, head = found[-1]
             found[-1] = (first, f"{head} {line[1:]}")
         else:
             found.append((number, line))
     return found
+
+
+class Subcircuit:
+    """The one flat subcircuit of a netlist file, read in order, with each element line inside it handed out.
+
+    A .end inside the subcircuit is handed out too, so that each reader words that fault its own way.
+    """
+
+    def __init__(self, path: Path, cell: str, error: type[ValueError] = ExtractedError) -> None:
+        self.path = path
+        self.cell = cell
+        self.error = error
+        self.ports: tuple[str, ...] = ()
+
+    def __iter__(self) -> Iterator[tuple[str, list[str], str]]:
+        path, cell, error = self.path, self.cell, self.error
+        try:
+            text = path.read_text()
+        except OSError as failure:
+            raise error(f"cannot read {path}: {failure.strerror or failure}") from failure
+        inside = ended = False
+        for number, line in logical_lines(text, path, error):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            where = f"{path}:{number}"
+            head = words[0].lower()
+
+            # Check the subcircuit bounds; the netlist is flat, so it holds the cell alone
+            if head == ".subckt":
+                if inside or ended or len(words) < 2 or words[1] != cell:
+                    raise error(f"{where}: expected one flat subcircuit {cell}, found {line.strip()!r}")
+                inside, self.ports = True, tuple(words[2:])
+                continue
+            if head == ".ends":
+                if not inside:
+                    raise error(f"{where}: .ends outside the subcircuit {cell}")
+                inside, ended = False, True
+                continue
+            if head == ".end" and not inside:
+                continue
+            if not inside:
+                raise error(f"{where}: cannot read {line.strip()!r} outside the subcircuit {cell}")
+            yield where, words, line
+        if not ended:
+            raise error(f"{path} holds no complete subcircuit {cell}")
 
 
 def device_nets(words: Sequence[str]) -> list[str]:
@@ -57,38 +103,13 @@ def device_nets(words: Sequence[str]) -> list[str]:
 
 def read(path: Path, cell: str = CELL) -> Wiring:
     """Wiring capacitance of each filter node, summed over every capacitor with one end on the node or its pieces."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ExtractedError(f"cannot read {path}: {error.strerror or error}") from error
-    ports: tuple[str, ...] = ()
     capacitors: list[Element] = []
     nets: set[str] = set()
-    inside = ended = False
-    for number, line in logical_lines(text, path):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        where = f"{path}:{number}"
+    subcircuit = Subcircuit(path, cell)
+    for where, words, line in subcircuit:
         head = words[0].lower()
-
-        # Subcircuit bounds; the netlist is flat, so it holds the cell alone
-        if head == ".subckt":
-            if inside or ended or len(words) < 2 or words[1] != cell:
-                raise ExtractedError(f"{where}: expected one flat subcircuit {cell}, found {line.strip()!r}")
-            inside, ports = True, tuple(words[2:])
-            continue
-        if head == ".ends":
-            if not inside:
-                raise ExtractedError(f"{where}: .ends outside the subcircuit {cell}")
-            inside, ended = False, True
-            continue
         if head == ".end":
-            if inside:
-                raise ExtractedError(f"{where}: .end inside the subcircuit {cell}, which has no .ends")
-            continue
-        if not inside:
-            raise ExtractedError(f"{where}: cannot read {line.strip()!r} outside the subcircuit {cell}")
+            raise ExtractedError(f"{where}: .end inside the subcircuit {cell}, which has no .ends")
 
         # Elements: wires, wiring capacitors and kit devices
         try:
@@ -105,9 +126,7 @@ def read(path: Path, cell: str = CELL) -> Wiring:
                 raise ValueError(f"element {words[0]} is neither a wire, a capacitor nor a kit device")
         except (ValueError, KeyError, IndexError) as error:
             raise ExtractedError(f"{where}: cannot read {line.strip()!r}: {error}") from error
-    if not ended:
-        raise ExtractedError(f"{path} holds no complete subcircuit {cell}")
-    missing = [port for port in PORTS if port not in ports]
+    missing = [port for port in PORTS if port not in subcircuit.ports]
     if missing:
         raise ExtractedError(f"subcircuit {cell} of {path} lacks the ports {', '.join(missing)}")
 

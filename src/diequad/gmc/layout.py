@@ -1035,6 +1035,11 @@ def write_gds(sheet: Sheet, path: Path) -> None:
     for layer, text, x, y in sheet.labels:
         number, _ = LAYERS[layer]
         top.shapes(layout.layer(number, gds.LABEL_DATATYPE)).insert(db.Text(text, db.Trans(x, y)))
+    write_layout(layout, path)
+
+
+def write_layout(layout: Any, path: Path) -> None:
+    """Write a KLayout layout through a partial file, so a failed write leaves no GDS behind."""
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name("partial-" + path.name)
     try:

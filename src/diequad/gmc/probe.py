@@ -323,20 +323,11 @@ def schematic(cell: str, probe: Probe, drawn: str) -> str:
     )
 
 
-def write_layout(layout: Any, top: Any, path: Path) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name("partial-" + path.name)
-    try:
-        with gds.kit_output_to_stderr():
-            layout.write(str(partial))
-        partial.replace(path)
-    except (RuntimeError, OSError) as error:
-        partial.unlink(missing_ok=True)
-        raise OSError(f"cannot write {path}: {error}") from error
-
-
 def write_probe(folder: Path, kit: kitmod.Kit, probe: Probe | None = None) -> list[Written]:
     """Write the GDS and the schematic of both probe cells into folder."""
+    # Imported here, because the layout module imports this one
+    from diequad.gmc.layout import write_layout
+
     probe = checked(probe or default_probe())
     bent = probe.bent
     forms = (
@@ -348,7 +339,7 @@ def write_probe(folder: Path, kit: kitmod.Kit, probe: Probe | None = None) -> li
         layout, top = draw(probe, kit)
         gds_path = folder / f"{cell}.gds"
         schematic_path = folder / f"{cell}.spice"
-        write_layout(layout, top, gds_path)
+        write_layout(layout, gds_path)
         spice.write_text(schematic_path, schematic(cell, probe, drawn))
         area = top.bbox().width() * top.bbox().height() * DBU_UM * DBU_UM
         written.append(Written(cell, gds_path, schematic_path, area, resistor_area_um2(layout, top)))
@@ -373,8 +364,8 @@ class Body:
         return self.length_um - self.bends * (2 * self.width_um + space_um - model_bend_um(self.width_um, space_um))
 
 
-def read_bodies(path: Path, cell: str) -> list[Body]:
-    """The PolyRes bodies of a cell, flattened."""
+def read_cell(path: Path, cell: str) -> tuple[Any, Any]:
+    """A GDS file's layout and its cell; a missing or garbled file, or one without the cell, fails."""
     import klayout.db as db
 
     if not path.is_file():
@@ -386,7 +377,14 @@ def read_bodies(path: Path, cell: str) -> list[Body]:
         raise ProbeError(f"cannot read {path}: {error}") from error
     if not layout.has_cell(cell):
         raise ProbeError(f"{path} holds no cell {cell}")
-    top = layout.cell(cell)
+    return layout, layout.cell(cell)
+
+
+def read_bodies(path: Path, cell: str) -> list[Body]:
+    """The PolyRes bodies of a cell, flattened."""
+    import klayout.db as db
+
+    layout, top = read_cell(path, cell)
     index = layout.find_layer(*POLYRES)
     if index is None:
         raise ProbeError(f"{path} has no PolyRes ({POLYRES[0]}/{POLYRES[1]})")
@@ -618,43 +616,14 @@ class GroupNetlist:
 
 def read_group_netlist(path: Path, cell: str = GROUP_CELL) -> GroupNetlist:
     """A flat group netlist, schematic or extracted; a missing, garbled or foreign file fails."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ProbeError(f"cannot read {path}: {error.strerror or error}") from error
-    ports: tuple[str, ...] | None = None
     transistors: list[Transistor] = []
     capacitors: list[tuple[str, str, float]] = []
     resistors = 0
-    inside = ended = False
-    try:
-        lines = gmc_extracted.logical_lines(text, path)
-    except ValueError as error:
-        raise ProbeError(str(error)) from error
-    for number, line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        where = f"{path}:{number}"
+    subcircuit = gmc_extracted.Subcircuit(path, cell, ProbeError)
+    for where, words, line in subcircuit:
         head = words[0].lower()
 
-        # Subcircuit bounds
-        if head == ".subckt":
-            if inside or ended or len(words) < 2 or words[1] != cell:
-                raise ProbeError(f"{where}: expected one flat subcircuit {cell}, found {line.strip()!r}")
-            inside, ports = True, tuple(words[2:])
-            continue
-        if head == ".ends":
-            if not inside:
-                raise ProbeError(f"{where}: .ends outside the subcircuit {cell}")
-            inside, ended = False, True
-            continue
-        if head == ".end" and not inside:
-            continue
-        if not inside:
-            raise ProbeError(f"{where}: cannot read {line.strip()!r} outside the subcircuit {cell}")
-
-        # Transistors, wires and wiring capacitors
+        # Read transistors, wires and wiring capacitors
         try:
             if head[0] == "x":
                 transistors.append(read_transistor(words))
@@ -672,8 +641,7 @@ def read_group_netlist(path: Path, cell: str = GROUP_CELL) -> GroupNetlist:
                 raise ValueError(f"element {words[0]} is neither a transistor, a wire nor a capacitor")
         except (ValueError, KeyError, IndexError) as error:
             raise ProbeError(f"{where}: cannot read {line.strip()!r}: {error}") from error
-    if not ended or ports is None:
-        raise ProbeError(f"{path} holds no complete subcircuit {cell}")
+    ports = subcircuit.ports
     if sorted(ports) != sorted(GROUP_PORTS):
         raise ProbeError(f"{cell} in {path} has ports {' '.join(ports)}, expected {' '.join(GROUP_PORTS)}")
     if not transistors:
@@ -797,16 +765,7 @@ def read_gates(path: Path, cell: str = GROUP_CELL) -> list[Gate]:
     """Every channel of a cell, flattened, from left to right."""
     import klayout.db as db
 
-    if not path.is_file():
-        raise ProbeError(f"no GDS at {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ProbeError(f"cannot read {path}: {error}") from error
-    if not layout.has_cell(cell):
-        raise ProbeError(f"{path} holds no cell {cell}")
-    top = layout.cell(cell)
+    layout, top = read_cell(path, cell)
 
     def region(layer: tuple[int, int]) -> Any:
         index = layout.find_layer(*layer)

@@ -25,7 +25,9 @@ Each command sets up its own virtual environment in `.venv` on first use.
 | `make check-layout` | builds `ppf3` and measures its R-C path lengths, via counts and ground strap from the GDS (see `doc/ppf3_layout_check.rst`) |
 | `make crossings` | runs the ac bench on the extracted `ppf3` at typical and at the six crossed rppd and MIM corners of `benches/ppf3_crossings.toml` (about 25 s, never run by CI, see `doc/ppf3_crossings.rst`) |
 | `make gmc_inv` | writes the inverter transconductor cell `build/gmc_lpf/gmc_inv.spice`, sized from the gm/ID tables (part of `make test`) |
-| `make gmc_lpf` | sizes the gm-C low-pass and its supply loop, prints the predicted figures at every corner and writes the schematic `build/gmc_lpf/gmc_lpf.spice` (about 10 s, part of `make test`, see `doc/gmc_lpf.rst`) |
+| `make gmc_lpf` | sizes the gm-C low-pass and its supply loop with the committed extracted wiring, prints the predicted figures at every corner and writes the schematic `build/gmc_lpf/gmc_lpf.spice` and the layout `build/gmc_lpf/gmc_lpf.gds` (about 15 s, part of `make test`, see `doc/gmc_lpf.rst` and `doc/gmc_lpf_layout.rst`) |
+| `make gmc-probe-signoff` | draws the two probe cells of the 1100 um input bias rppd, bent and in straight pieces, runs DRC, LVS and extraction on them and measures their resistance (never run by CI) |
+| `make gmc-group-probe` | draws one gm-C inverter group as the block does, extracts it and prints its capacitances beside the schematic's and the tables' (never run by CI) |
 | `make model-table` | sizes the default band again and prints the model's figures beside those of the last `signoff run signoff/ppf3.toml` at the seven corners (never run by CI, see `doc/ppf3_model.rst`) |
 | `make model-band2` | sizes, draws and extracts a 1.1 GHz to 2.5 GHz filter into `build/ppf3_band2/`, runs `benches/ppf3_band2_ac.sp` on it at the seven corners and prints the same table (never run by CI) |
 | `make gmc-crossings` | runs both `gmc_lpf` benches on the schematic at the six crossed corners of `benches/gmc_lpf_crossings.toml` (never run by CI) |
@@ -33,6 +35,14 @@ Each command sets up its own virtual environment in `.venv` on first use.
 | `make inverter-study` | prints the inverter study of `doc/gmc_inverter_study.rst` and keeps it in `build/inverter_study.txt` (never run by CI) |
 
 `.ci/run` calls `make test` after checking that the tools below are on the machine.
+On a clean clone of commit a087fda with an empty HOME it took 8 min 59 s on 8 cores
+(41 min 10 s of CPU time, so about 21 minutes of work for each of 2 cores):
+
+| step of `make test` | measured on 8 cores |
+|---|---|
+| pytest across the cores | 94 s (685 passed, 4 listed misses) |
+| `signoff run signoff/ppf3.toml`, 6 faults | about 1.5 min |
+| `signoff run signoff/gmc_lpf.toml` on the rc extraction, 2 faults | about 5.5 min (spec 243 s, faults 85 s) |
 
 The package also installs the `diequad` command in `.venv/bin`.
 
@@ -46,7 +56,8 @@ The package also installs the `diequad` command in `.venv/bin`.
 | `diequad gmid` | what `make gmid` runs: the gm/ID sweeps, one ngspice run folder a device, corner and length |
 | `diequad inverter` | an inverter's trip point, gm, current, capacitances and speed bound at every gm-C corner from the tables (`--wn 2u --wp 4u --single` for the design review's inverter, `--gm 6m` to size one, `--simulate` to run ngspice beside them, `--out DIR` to write `gmc_inv.spice`) |
 | `diequad inverter-study` | the whole inverter study with its ngspice runs (`--no-simulate` for the table figures alone) |
-| `diequad gmc-lpf` | what `make gmc_lpf` runs (`--simulate` to run the ac bench in ngspice at every corner beside the prediction, `--scale`, `--f0`, `--length` and `--pass-width` for other choices) |
+| `diequad gmc-lpf` | what `make gmc_lpf` runs (`--simulate` to run the ac bench in ngspice at every corner beside the prediction, `--scale`, `--f0`, `--length` and `--pass-width` for other choices, `--no-wiring` to size on the schematic alone, `--no-layout` to write the schematic alone) |
+| `diequad gmc-wiring` | reads each filter node's wiring from an extracted `gmc_lpf` and writes the table that `gmc-lpf` sizes with (`--named` names the run, `--reference-trim` gives the lock point's trim) |
 | `diequad ppf3-model` | fits the Verilog-A model to an extracted netlist (`--check` compares a model with it in ngspice) |
 | `diequad check-symbol SCHEMATIC` | netlists a testbench that places `views/ppf3.sym` in xschem batch mode with `views/xschemrc`: exit 0 with the nets of `x1`, 1 with the reason (a missing symbol, an init error, pins out of order) |
 | `diequad datasheet` | writes the datasheet from a signoff run folder and the LEF (`--named` names the run) |
@@ -69,8 +80,8 @@ The package also installs the `diequad` command in `.venv/bin`.
 
 Only a run of `signoff run signoff/NAME.toml` whose last line is `SIGNOFF PASS` is
 signed off. Any other last line (`SIGNOFF OPEN`, `PARTIAL`, `FAIL` or `ERROR`) is not.
-`signoff/gmc_lpf.toml` ends in `SIGNOFF OPEN` until the layout exists (see
-`doc/gmc_lpf.rst`).
+`signoff/gmc_lpf.toml` ends in `SIGNOFF OPEN`, because `cutoff_held` misses at the
+slow corner after extraction and stays listed (see `doc/gmc_lpf_layout.rst`).
 
 ## The specification
 
@@ -89,5 +100,5 @@ each, and CI prints it. No release is cut while it holds a row.
 | `views/` | the hand-over views of `ppf3` (symbol, LEF, Verilog-A model) and the project's xschem rcfile, generated and committed |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs written here, `tests/fixtures/` for files from elsewhere |
-| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`), the sizer and its sign-off run (`ppf3_sizing.rst`), the crossed rppd and MIM corners (`ppf3_crossings.rst`), the layout check and the planted faults (`ppf3_layout_check.rst`), the first cut's run (`ppf3_first_run.rst`), the hand-over views (`ppf3_views.rst`) and the datasheet (`ppf3_datasheet.md`), the gm/ID tables and the inverter study (`gmc_inverter_study.rst`), and the gm-C low-pass (`gmc_lpf.rst`) |
+| `doc/` | design review table (`design_review.rst`), the budget and transfer model (`ppf3_model.rst`), the sizer and its sign-off run (`ppf3_sizing.rst`), the crossed rppd and MIM corners (`ppf3_crossings.rst`), the layout check and the planted faults (`ppf3_layout_check.rst`), the first cut's run (`ppf3_first_run.rst`), the hand-over views (`ppf3_views.rst`) and the datasheet (`ppf3_datasheet.md`), the gm/ID tables and the inverter study (`gmc_inverter_study.rst`), the gm-C low-pass (`gmc_lpf.rst`) and its layout (`gmc_lpf_layout.rst`) |
 | `build/` | everything generated; never committed |
