@@ -101,9 +101,6 @@ class Box:
     def union(self, other: Box) -> Box:
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
-    def mirrored(self) -> Box:
-        return Box(self.x0, -self.y1, self.x1, -self.y0)
-
 
 def centred(cx: int, cy: int, width: int, height: int) -> Box:
     return Box(snap(cx - width / 2), snap(cy - height / 2), snap(cx + width / 2), snap(cy + height / 2))
@@ -138,10 +135,10 @@ class Sheet:
             self.cells[key] = cell
         return self.cells[key]
 
-    def place(self, cell: Any, x: int, y: int, mirror: bool = False, rotate: int = 0) -> Any:
+    def place(self, cell: Any, x: int, y: int, rotate: int = 0) -> Any:
         import klayout.db as db
 
-        trans = db.Trans(rotate, mirror, x, y)
+        trans = db.Trans(rotate, False, x, y)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return trans
 
@@ -232,26 +229,19 @@ def pcell_boxes(sheet: Sheet, cell: Any, layer: str) -> list[Box]:
     return sorted(found, key=lambda box: (box.x0, box.y0))
 
 
-def place_mos(sheet: Sheet, model: str, w_nm: int, l_nm: int, fingers: int, x: int, y: int, flip: bool) -> Mos:
-    """A kit transistor whose diffusion's lower left corner lands on (x, y); flip mirrors it about its own middle."""
+def place_mos(sheet: Sheet, model: str, w_nm: int, l_nm: int, fingers: int, x: int, y: int) -> Mos:
+    """A kit transistor whose diffusion's lower left corner lands on (x, y)."""
     kind = "nmos" if model.endswith("nmos") else "pmos"
     cell = sheet.pcell(kind, {"model": model, "w": um(w_nm), "l": um(l_nm), "ng": fingers})
     activ = max(pcell_boxes(sheet, cell, "Activ"), key=lambda box: box.width * box.height)
-    height = activ.height
     columns = [box for box in pcell_boxes(sheet, cell, "Metal1") if box.y0 == activ.y0 and box.y1 == activ.y1]
     fingers_drawn = [box for box in pcell_boxes(sheet, cell, "GatPoly")]
     if len(columns) != fingers + 1 or len(fingers_drawn) != fingers:
         raise LayoutError(f"the {kind} PCell of {fingers} fingers drew {len(columns)} columns and {len(fingers_drawn)} gates")
-    if flip:
-        sheet.place(cell, x - activ.x0, y + height + activ.y0, mirror=True)
+    sheet.place(cell, x - activ.x0, y - activ.y0)
 
-        def moved(box: Box) -> Box:
-            return Box(box.x0 - activ.x0 + x, y + height - (box.y1 - activ.y0), box.x1 - activ.x0 + x, y + height - (box.y0 - activ.y0))
-    else:
-        sheet.place(cell, x - activ.x0, y - activ.y0)
-
-        def moved(box: Box) -> Box:
-            return Box(box.x0 - activ.x0 + x, box.y0 - activ.y0 + y, box.x1 - activ.x0 + x, box.y1 - activ.y0 + y)
+    def moved(box: Box) -> Box:
+        return Box(box.x0 - activ.x0 + x, box.y0 - activ.y0 + y, box.x1 - activ.x0 + x, box.y1 - activ.y0 + y)
 
     return Mos(moved(activ), tuple(moved(box) for box in columns), tuple(moved(box) for box in fingers_drawn))
 
@@ -664,8 +654,8 @@ class Block:
         def at(low: int, height: int) -> int:
             return low if side > 0 else -low - height
 
-        pm = place_mos(sheet, p.model, p.w_nm, p.l_nm, p.fingers, snap(middle - self.activ_width(p) / 2), at(pmos_y, wp), False)
-        nm = place_mos(sheet, n.model, n.w_nm, n.l_nm, n.fingers, snap(middle - self.activ_width(n) / 2), at(nmos_y, wn), False)
+        pm = place_mos(sheet, p.model, p.w_nm, p.l_nm, p.fingers, snap(middle - self.activ_width(p) / 2), at(pmos_y, wp))
+        nm = place_mos(sheet, n.model, n.w_nm, n.l_nm, n.fingers, snap(middle - self.activ_width(n) / 2), at(nmos_y, wn))
 
         # Sources to the rails
         reach_rail(sheet, pm.sources, side * (pmos_y - SOURCE_REACH))
@@ -725,7 +715,7 @@ class Block:
         width = max(activ + 400, len(slots) * TRACK_PITCH * 5 // 4 + 400)
         finger = device.w_nm // device.fingers
         y = rail_edge + SOURCE_REACH if up else rail_edge - SOURCE_REACH - finger
-        mos = place_mos(sheet, device.model, device.w_nm, device.l_nm, device.fingers, snap(x0 + (width - activ) / 2), y, False)
+        mos = place_mos(sheet, device.model, device.w_nm, device.l_nm, device.fingers, snap(x0 + (width - activ) / 2), y)
 
         # Rails, straps and the gate bar
         if source == rail_net:
