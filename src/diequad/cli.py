@@ -426,15 +426,15 @@ def main(argv: list[str] | None = None) -> int:
     lowpass.add_argument("--no-layout", action="store_true", help="write the schematic alone")
     lowpass.add_argument("--wiring", type=Path, default=gmid.TABLES / gmc_extracted.TABLE_NAME, help="table of each filter node's wiring capacitance (default: the committed extracted figures)")
     lowpass.add_argument("--no-wiring", dest="wiring", action="store_const", const=None, help="size without wiring capacitance")
+    lowpass.add_argument("--tables", type=Path, default=gmid.TABLES, help="folder of the gm/ID tables")
+    lowpass.add_argument("--kit", default=kitmod.KIT_NAME)
+    lowpass.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners and rows")
 
     wiring_table = commands.add_parser("gmc-wiring", help="read each filter node's wiring capacitance from an extracted gmc_lpf and write the table that gmc-lpf sizes with")
     wiring_table.add_argument("--extracted", type=Path, default=Path("build/signoff/gmc_lpf/netlists/gmc_lpf.spice"), help="extracted netlist of gmc_lpf")
     wiring_table.add_argument("--named", required=True, help="the run that made the extraction, for the table's header")
     wiring_table.add_argument("--reference-trim", type=float, required=True, help="the reference length over the model's, chosen on the extracted netlist")
     wiring_table.add_argument("--out", type=Path, default=gmid.TABLES / gmc_extracted.TABLE_NAME)
-    lowpass.add_argument("--tables", type=Path, default=gmid.TABLES, help="folder of the gm/ID tables")
-    lowpass.add_argument("--kit", default=kitmod.KIT_NAME)
-    lowpass.add_argument("--limits", type=Path, default=GMC_LIMITS, help="locked limits file with the gm-C corners and rows")
 
     layout_check = commands.add_parser("check-layout", help="R-C path lengths, via counts and the ground strap of a drawn filter")
     layout_check.add_argument("gds", type=Path, metavar="GDS")

@@ -962,12 +962,7 @@ class Block:
         """VSS ring over a p tap at the edge, VDD frame on TopMetal1 above it, and the rails joined to them."""
         sheet = self.sheet
         inner = outer.grown(-RING)
-        for side in (
-            Box(outer.x0, outer.y0, outer.x1, inner.y0),
-            Box(outer.x0, inner.y1, outer.x1, outer.y1),
-            Box(outer.x0, inner.y0, inner.x0, inner.y1),
-            Box(inner.x1, inner.y0, outer.x1, inner.y1),
-        ):
+        for side in frame_sides(outer, inner):
             sheet.rect("Metal1", side)
             sheet.rect("Metal2", side)
             tap = side.grown(-300)
@@ -986,14 +981,8 @@ class Block:
             sheet.rect("Metal2", joint)
 
         # VDD frame and its stacks from the loop's rails
-        frame = outer
         inside = Box(outer.x0 + FRAME, outer.y0 + 3000, outer.x1 - 3000, outer.y1 - 3000)
-        for side in (
-            Box(frame.x0, frame.y0, frame.x1, inside.y0),
-            Box(frame.x0, inside.y1, frame.x1, frame.y1),
-            Box(frame.x0, inside.y0, inside.x0, inside.y1),
-            Box(inside.x1, inside.y0, frame.x1, inside.y1),
-        ):
+        for side in frame_sides(outer, inside):
             sheet.rect("TopMetal1", side)
         sheet.label("TopMetal1", "VDD", outer.x0 + FRAME // 2, 0)
         for rail in self.vdd_rails:
@@ -1003,6 +992,16 @@ class Block:
             sheet.rect("Metal1", joint)
             sheet.rect("Metal2", joint)
             sheet.stack(STACK_X, rail.cy, "Metal2", "TopMetal1", 1400, rail.height - 400)
+
+
+def frame_sides(outer: Box, inner: Box) -> tuple[Box, ...]:
+    """The four sides of the frame between outer and inner: bottom and top across the whole width, then left and right."""
+    return (
+        Box(outer.x0, outer.y0, outer.x1, inner.y0),
+        Box(outer.x0, inner.y1, outer.x1, outer.y1),
+        Box(outer.x0, inner.y0, inner.x0, inner.y1),
+        Box(inner.x1, inner.y0, outer.x1, inner.y1),
+    )
 
 
 def draw(drawn: design.Design, kit: kitmod.Kit, cell: str = design.CELL) -> tuple[Sheet, Drawn]:
