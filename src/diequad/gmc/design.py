@@ -290,10 +290,6 @@ class Wiring:
         gate, drain, overlap = ratios
         return cls(**{node.lower(): value for node, value in farads.items()}, gate_ratio=gate, drain_ratio=drain, overlap_ratio=overlap, reference_trim=trim)
 
-    @property
-    def drawn(self) -> bool:
-        return any(self.farad(node) for node in NODES) or (self.gate_ratio, self.drain_ratio, self.overlap_ratio) != (1.0, 1.0, 1.0)
-
     def farad(self, node: str) -> float:
         if node not in NODES:
             raise GmidError(f"{node} is not a filter node (the nodes are {', '.join(NODES)})")
