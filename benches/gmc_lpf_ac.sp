@@ -1,4 +1,4 @@
-gmc_lpf ac bench: 100 ohm differential source at VDD/2 into 100 fF per output
+gmc_lpf ac bench: 100 ohm differential source at VDD/2 into a capacitor on each output
 
 * Source: 50 ohm from each input to VDD/2 + Vs/2 and VDD/2 - Vs/2, Vs = 1 V
 vdd VDD 0 dc {vdd}
@@ -10,9 +10,10 @@ rsn sn IN_N 50
 
 xdut IN_P IN_N OUT_P OUT_N VDD 0 gmc_lpf
 
-* Loads
-cop OUT_P 0 100f
-con OUT_N 0 100f
+* Loads, 100 fF each unless a run sets another
+.param load=100f
+cop OUT_P 0 {load}
+con OUT_N 0 {load}
 
 .control
 set num_threads=1
@@ -48,6 +49,11 @@ let phase = 180 / pi * cph(v(OUT_P) - v(OUT_N))
 meas ac f0_hz when phase=-90 fall=1
 let f0_ghz = f0_hz / 1e9
 print f0_ghz
+
+* Curves for the datasheet, one file per run folder
+set wr_singlescale
+set wr_vecnames
+wrdata gmc_lpf_ac_curves.txt gain phase
 .endc
 
 .end
