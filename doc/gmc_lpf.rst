@@ -282,10 +282,11 @@ across it is 16 mV at ``slow`` and the ripple there 0.92 dB, so the drawn one is
 Crossed corners
 ---------------
 
-``make gmc-crossings`` runs both benches on the schematic at six crossings of
-``benches/gmc_lpf_crossings.toml``: the slow-cold devices at the high supply, the
-fast-hot devices at the low supply, and passives set against the transistors. The
-figures below come from that target on d761276.
+Before the layout, ``make gmc-crossings`` ran both benches on the schematic at six
+crossings of ``benches/gmc_lpf_crossings.toml``: the slow-cold devices at the high
+supply, the fast-hot devices at the low supply, and passives set against the
+transistors. The figures below come from that target on d761276. The target now runs
+on the rc extraction, and its figures are in ``doc/gmc_lpf_layout.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +366,14 @@ in ngspice at every corner.
 attempts above. A missing table, a table of the wrong device, a ripple row tighter
 than the peak margin or a target that the tables cannot reach each end in one line
 of error, and nothing is written.
+
+``--load`` sizes the filter for another capacitor on each output than the
+specification's 100 fF, and the ac bench takes the load as its ``load`` parameter,
+which ``--simulate`` sets. ``tests/test_gmc_load.py`` sizes the schematic for 50 fF and
+for 200 fF and runs the ac bench on each at tt with its load. In its run at commit
+LOADRUN the predicted -3 dB point lay 1.5% and 0.4% below ngspice's, and the
+predicted ripple within 0.03 dB of it. With the committed wiring, loads up to 260 fF
+size. From 270 fF the lock point at tt no longer reaches the target -3 dB point, and
+from about 500 fF the narrowest integrators that reach it already draw more than the
+current row allows. A load out of reach ends in one line that names it, and nothing
+is written.

@@ -269,6 +269,128 @@ The row stays listed as ``gmc_lpf:spec:cutoff_held`` with the figure of the sign
 run. It would need the filter nodes' wiring below about 7%, which the PCells' drain
 columns alone nearly use up.
 
+Crossings
+---------
+
+``make gmc-crossings`` runs both benches on the rc extraction at the six crossings of
+``benches/gmc_lpf_crossings.toml``: the slow-cold devices at the high supply, the
+fast-hot devices at the low supply, and passives set against the transistors. The
+figures below come from the target's two ``signoff sim`` commands, run in a clean
+export of commit e543223, and from the same commands with ``--schematic``. The views
+added after it shorten the two output tracks by 0.5 um and move the block to the
+origin, and leave every device and net as it was.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 12 12 14 14
+
+   * - crossing
+     - -3 dB (GHz)
+     - ripple (dB)
+     - current (mA)
+     - VDDF (V)
+     - lock error (mV)
+     - start-up (mV)
+   * - ss, 1.32 V, -40 C, passives ``wcs``
+     - 3.036 / 3.623
+     - 0.600 / 0.451
+     - 3.46 / 3.61
+     - 1.234 / 1.239
+     - 1.32 / 1.19
+     - 0.00007 / 0.00046
+   * - ff, 1.08 V, 120 C, passives ``bcs``
+     - 3.347 / 4.051
+     - 0.408 / 0.145
+     - 5.88 / 6.33
+     - 0.913 / 0.925
+     - 0.81 / 0.73
+     - 0.00013 / 0.00005
+   * - ss, 1.08 V, 120 C, passives ``bcs``
+     - 2.382 / 2.917
+     - 2.21 / 0.87
+     - 3.35 / 3.57
+     - 1.062 / 1.072
+     - 132 / 127 (saturated)
+     - 0.00027 / 0.00013
+   * - ss, 1.08 V, -40 C, passives ``bcs``
+     - 1.117 / 1.334
+     - 13.76 / 10.59
+     - 0.84 / 0.86
+     - 1.076 / 1.079
+     - 448 / 446 (saturated)
+     - 0.00013 / 0.00049
+   * - ff, 1.32 V, -40 C, passives ``wcs``
+     - 2.933 / 3.436
+     - 0.784 / 0.329
+     - 3.58 / 3.73
+     - 1.005 / 1.009
+     - 0.60 / 0.74
+     - 0.00020 / 0.00003
+   * - ff, 1.32 V, 120 C, passives ``wcs``
+     - 2.779 / 3.303
+     - 1.121 / 0.461
+     - 4.49 / 4.69
+     - 0.858 / 0.865
+     - 2.14 / 2.23
+     - 0.00015 / 0.00005
+
+Each cell gives the extraction first, then the schematic. The block starts and
+settles at every crossing, the loop locks where the devices have speed to spare, and
+the current stays under the 6 mA row on the extraction (5.88 mA at most). The two ss
+crossings at 1.08 V saturate the loop, as slow and slow_cold do, and miss the cut-off
+and ripple rows for the same reason.
+
+The ripple row also misses on the extraction at three crossings where the loop locks:
+0.600 dB at ss, 1.32 V, -40 C, 0.784 dB at ff, 1.32 V, -40 C with ``wcs`` passives,
+and 1.121 dB at ff, 1.32 V, 120 C with ``wcs`` passives. The schematic meets the row
+at all three. The lock point sets f0 at tt a reference's largest rise above the least
+f0 that holds the ripple row, but the extraction's -3 dB point at tt lies 8% below the
+one that the sizing predicts (see the parasitics section), which uses up that margin
+where a ``wcs`` reference and a cold Q add to it. Raising the lock point by 8% would
+raise the current at fast_hot, where the loop also locks, by about as much, from
+5.87 mA to about 6.3 mA, past the 6 mA row. That estimate was not run. These
+crossings are therefore listed in ``signoff/pending`` rather than mended.
+
+Hand-over views
+---------------
+
+``make gmc_lpf`` writes the LEF abstract and the xschem symbol beside the schematic
+and the GDS, with the generators of ppf3's views, and ``signoff/gmc_lpf.toml`` holds
+``views/gmc_lpf.lef`` and ``views/gmc_lpf.sym`` equal to them in its ``rebuilt``
+check. The block's lower-left corner is at the origin, and each pin is a shape on its
+own net's metal at the edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - metal
+     - edge
+   * - IN_P, IN_N
+     - input
+     - Metal5, 2 um by 2 um
+     - left
+   * - OUT_P, OUT_N
+     - output
+     - Metal4, 2 um by 1 um
+     - right
+   * - VDD
+     - inout, power
+     - TopMetal1 frame
+     - all four
+   * - VSS
+     - inout, ground
+     - Metal1 and Metal2 ring
+     - all four
+
+The LEF covers every other metal of the outline with an obstruction.
+``tests/test_gmc_views.py`` reads it back with OpenROAD and the kit's tech LEF, and
+``make check-symbol`` netlists ``tests/cases/gmc_lpf_symbol_tb.sch``, which places the
+symbol, with the six pins in order. ``doc/gmc_lpf_datasheet.md`` is generated from the
+signoff run by ``make gmc-datasheet``, and ``make signoff`` rebuilds it from its own run
+and holds the committed one equal, apart from the line that names the run.
+
 Faults
 ------
 

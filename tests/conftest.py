@@ -18,8 +18,11 @@ import pytest
 if "PYTEST_XDIST_WORKER" in os.environ:
     os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
+from diequad import cli, spice
 from diequad import kit as kitmod
-from diequad import spice
+from diequad.gmc import design as gmc_design
+from diequad.gmc import extracted as gmc_wiring
+from diequad.gmc import gmid, lookup
 from diequad.ppf import bandwidth, design, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -129,3 +132,30 @@ def extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
 def gmc_extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
     """An rc extraction of build/gmc_lpf, in a folder of this test run."""
     return extraction(tmp_path_factory, "gmc_lpf", "gmc_lpf")
+
+
+@pytest.fixture(scope="session")
+def gmc_sized(tmp_path_factory: pytest.TempPathFactory) -> gmc_design.Design:
+    """The gm-C low-pass that make gmc_lpf draws, sized with the committed wiring table (about 20 s)."""
+    limits = ROOT / "signoff" / "gmc_lpf.limits.toml"
+
+    def compute() -> gmc_design.Design:
+        corners = gmid.load_corners(limits)
+        tables = lookup.tables_for([corner.name for corner in corners])
+        wiring = gmc_wiring.load_table(gmid.TABLES / gmc_wiring.TABLE_NAME)
+        return gmc_design.design(corners, tables, gmc_design.load_rows(limits), wiring=wiring)
+
+    return computed_once("gmc_sized", tmp_path_factory, compute)
+
+
+@pytest.fixture(scope="session")
+def gmc_views(tmp_path_factory: pytest.TempPathFactory) -> Path:
+    """The folder that diequad gmc-lpf --out writes, as make gmc_lpf runs it (about 20 s), shared by the workers."""
+    def compute() -> Path:
+        folder = tmp_path_factory.getbasetemp().parent / "gmc_views" if "PYTEST_XDIST_WORKER" in os.environ else tmp_path_factory.mktemp("gmc_views")
+        print(f"running diequad gmc-lpf --out {folder}")
+        status = cli.main(["gmc-lpf", "--out", str(folder)])
+        assert status == 0, f"diequad gmc-lpf exited {status}"
+        return folder
+
+    return computed_once("gmc_views", tmp_path_factory, compute)

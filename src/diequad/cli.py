@@ -169,14 +169,20 @@ def check_layout(gds_path: Path, cell: str | None) -> int:
 
 
 def check_symbol(testbench: Path, rcfile: Path, work: Path, placed: Path | None) -> int:
+    known = {"ppf3": spice.PORTS, design.CELL: design.PORTS}
     try:
-        nets = xschem.check_placement(testbench, rcfile, work, symbol=placed)
+        cell = xschem.placed_cell(testbench)
+        if cell not in known:
+            raise xschem.XschemError(f"{testbench} places {cell} as x1, but check-symbol knows the ports of {' and '.join(known)} only")
+        ports = known[cell]
+        nets = xschem.check_placement(testbench, rcfile, work, xschem.testbench_nets(ports), cell, ports=ports, symbol=placed)
     except xschem.XschemError as error:
         print(f"diequad: check-symbol: {error}", file=sys.stderr)
         return 1
-    print(f"xschem netlisted {testbench} with {rcfile}; x1 connects:")
-    for port, net in zip(spice.PORTS, nets):
-        print(f"  {port:<4} {net}")
+    print(f"xschem netlisted {testbench} with {rcfile}; x1 ({cell}) connects:")
+    width = max(len(port) for port in ports)
+    for port, net in zip(ports, nets):
+        print(f"  {port:<{width}} {net}")
     return 0
 
 
@@ -261,6 +267,10 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
     tables = gmc_tables(corners, args.tables)
     scale = None if args.scale is None else si_number(args.scale)
     f0 = None if args.f0 is None else si_number(args.f0)
+    try:
+        load = si_number(args.load)
+    except sizing_mod.SizingError as error:
+        raise gmid.GmidError(f"the load on each output: {error}") from error
     drawing = design.Drawing()
     if args.length is not None:
         unit = drawing.unit
@@ -268,7 +278,7 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
     if args.pass_width is not None:
         drawing = replace(drawing, pass_w_um=si_number(args.pass_width) * 1e6)
     wiring = design.Wiring.none() if args.wiring is None else gmc_extracted.load_table(args.wiring)
-    drawn = design.design(corners, tables, rows, drawing, scale=scale, f0_hz=f0, wiring=wiring)
+    drawn = design.design(corners, tables, rows, drawing, scale=scale, f0_hz=f0, wiring=wiring, load_f=load)
     text = design.netlist(drawn)
     print("\n".join(drawn.lines()))
     if args.simulate:
@@ -277,7 +287,7 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
         spice.write_text(netlist, text)
         print(f"ngspice, {args.bench}:")
         for corner in corners:
-            found = design.simulate(args.bench, netlist, corner, args.work / corner.name, kit)
+            found = design.simulate(args.bench, netlist, corner, args.work / corner.name, kit, load)
             print(
                 f"  {corner.name:<10} {found['vddf_v']:.3f} V  -3 dB {found['f3db_ghz']:5.2f} GHz"
                 f"  ripple {found['ripple_db']:5.2f} dB  IDD {found['idd_ma']:5.2f} mA"
@@ -289,12 +299,24 @@ def build_gmc_lpf(args: argparse.Namespace) -> int:
     if args.out is not None and not args.no_layout:
         kit = kitmod.load_kit(args.kit)
         sheet, placed = gmc_layout.draw(drawn, kit)
-        path = args.out / f"{design.CELL}.gds"
-        gmc_layout.write_gds(sheet, path)
+
+        # Abstract and symbol in memory before any file
+        abstract = lef.lef_text(design.CELL, placed.outline.in_um(), placed.pins, design.PORTS)
+        views = [(args.out / f"{design.CELL}.lef", abstract), (args.out / f"{design.CELL}.sym", symbol.symbol_text(design.CELL, design.PORTS))]
+        gds_path = args.out / f"{design.CELL}.gds"
+        written = [gds_path, *(view for view, _ in views)]
+        try:
+            gmc_layout.write_gds(sheet, gds_path)
+            for view, view_text in views:
+                write_view(view, view_text)
+        except BaseException:
+            remove_files(written)
+            raise
         box = placed.outline
         print(f"layout {box.width / 1000:.2f} um x {box.height / 1000:.2f} um; generator's wiring estimate:")
         print("  " + placed.wiring().line())
-        print(f"wrote {path}")
+        for view in written:
+            print(f"wrote {view}")
     return 0
 
 
@@ -419,6 +441,7 @@ def main(argv: list[str] | None = None) -> int:
     lowpass.add_argument("--f0", metavar="HZ", help="f0 of the typical response (default: the least that holds the ripple row at the design's Q, times the reference's largest rise)")
     lowpass.add_argument("--length", metavar="METRE", help="gate length of the unit inverter (default 0.13u)")
     lowpass.add_argument("--pass-width", metavar="METRE", help="width of the pass device (default 1200u)")
+    lowpass.add_argument("--load", metavar="FARAD", default="100f", help="load on each output, which --simulate sets in the bench")
     lowpass.add_argument("--simulate", action="store_true", help="also run the ac bench in ngspice at every corner")
     lowpass.add_argument("--bench", type=Path, default=Path("benches/gmc_lpf_ac.sp"), help="ac bench for --simulate")
     lowpass.add_argument("--work", type=Path, default=Path("build/gmc_lpf_runs"), help="run folders for --simulate")
@@ -440,11 +463,11 @@ def main(argv: list[str] | None = None) -> int:
     layout_check.add_argument("gds", type=Path, metavar="GDS")
     layout_check.add_argument("--cell", help="the filter's cell (default: the only top cell)")
 
-    symbol_check = commands.add_parser("check-symbol", help="netlist a testbench that places the ppf3 symbol in xschem batch mode and check the instance's pins")
+    symbol_check = commands.add_parser("check-symbol", help="netlist a testbench that places a cell's symbol as x1 in xschem batch mode and check the instance's pins against the cell's ports")
     symbol_check.add_argument("testbench", type=Path, metavar="SCHEMATIC")
     symbol_check.add_argument("--rcfile", type=Path, default=Path("views/xschemrc"), help="xschem rcfile (default views/xschemrc)")
     symbol_check.add_argument("--work", type=Path, default=Path("build/check_symbol"), help="run folder")
-    symbol_check.add_argument("--symbol", type=Path, help="the ppf3.sym that xschem must resolve")
+    symbol_check.add_argument("--symbol", type=Path, help="the symbol file that xschem must resolve for x1's cell")
 
     va_model = commands.add_parser("ppf3-model", help="fit the ppf3 Verilog-A model to an extracted netlist, or check a model against one")
     va_model.add_argument("--extracted", type=Path, default=Path("build/extracted/ppf3.spice"), help="extracted netlist of ppf3")
@@ -453,12 +476,13 @@ def main(argv: list[str] | None = None) -> int:
     va_model.add_argument("--work", type=Path, default=Path("build/ppf3_model"), help="run folders")
     va_model.add_argument("--kit", default=kitmod.KIT_NAME)
 
-    sheet = commands.add_parser("datasheet", help="write the ppf3 datasheet and its plots from a signoff run and the LEF")
-    sheet.add_argument("--run", type=Path, default=Path("build/signoff/ppf3"), help="signoff run folder with spec/table.md, spec/values.csv and the curve files")
-    sheet.add_argument("--lef", type=Path, default=Path("views/ppf3.lef"), help="LEF abstract with the pins and the outline")
+    sheet = commands.add_parser("datasheet", help="write the datasheet of ppf3 or gmc_lpf and its plots from a signoff run and the LEF")
+    sheet.add_argument("--cell", choices=list(datasheet.CELLS), help="the block; without it the one MACRO of --lef names the block, and without --lef too it is ppf3")
+    sheet.add_argument("--run", type=Path, help="signoff run folder with spec/table.md, spec/values.csv and the ac runs (build/signoff/CELL)")
+    sheet.add_argument("--lef", type=Path, help="LEF abstract with the pins and the outline (views/CELL.lef)")
     sheet.add_argument("--named", required=True, metavar="TEXT", help="how the datasheet names the run, such as 'signoff run signoff/ppf3.toml at commit 1234abc'")
-    sheet.add_argument("--out", type=Path, default=Path("doc/ppf3_datasheet.md"), help="the datasheet; its plots go to the folder of the same name")
-    sheet.add_argument("--limits", type=Path, default=LIMITS, help="locked limits file with the corners and rows")
+    sheet.add_argument("--out", type=Path, help="the datasheet, doc/CELL_datasheet.md; its plots go to the folder of the same name")
+    sheet.add_argument("--limits", type=Path, help="limits file with the corners and rows, whose include is followed (signoff/ppf3.limits.toml, signoff/gmc_lpf.toml)")
 
     model_table = commands.add_parser("model-table", help="the sizer's predicted figures beside the extracted layout's at every corner")
     model_table.add_argument("--sized", type=Path, required=True, metavar="JSON", help="output of diequad size --json")
@@ -496,7 +520,7 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "check-symbol":
             return check_symbol(args.testbench, args.rcfile, args.work, args.symbol)
         if args.command == "datasheet":
-            return datasheet.main(args.run, args.lef, args.limits, args.named, args.out)
+            return datasheet.main(args.run, args.lef, args.limits, args.named, args.out, args.cell)
         if args.command == "ppf3-model":
             return veriloga.main(args.extracted, args.out, args.work, kitmod.load_kit(args.kit), args.check)
         if args.command == "model-table":

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import math
+import re
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
 from pathlib import Path
@@ -517,7 +518,13 @@ class CornerFigures:
 
 
 def at_corner(
-    drawing: Drawing, corner: Corner, tables: tuple[Table, Table], sizes: Sizes, reference_l_um: float, wiring: Wiring = Wiring()
+    drawing: Drawing,
+    corner: Corner,
+    tables: tuple[Table, Table],
+    sizes: Sizes,
+    reference_l_um: float,
+    wiring: Wiring = Wiring(),
+    load_f: float = study.LOAD_F,
 ) -> CornerFigures:
     nmos, pmos = tables
     units = filter_units(sizes, drawing.unit) + drawing.fixed_units
@@ -533,7 +540,7 @@ def at_corner(
     port = unit_two_port(drawing.unit, nmos, pmos, supply)
     source = source_at(drawing, corner)
     f_hz = frequencies()
-    found = measure(f_hz, response(sizes, port, source, f_hz, wiring=wiring))
+    found = measure(f_hz, response(sizes, port, source, f_hz, load_f, wiring))
     current = units * port.figures.current_a + drawing.mirror_copies * bias
     return CornerFigures(corner.name, supply, state, port, bias, found, current, source.highpass_hz)
 
@@ -541,14 +548,20 @@ def at_corner(
 # Sizing
 
 def damping_for(
-    scale: float, port: TwoPort, source: Source, peak_target_db: float, cross: float, wiring: Wiring = Wiring()
+    scale: float,
+    port: TwoPort,
+    source: Source,
+    peak_target_db: float,
+    cross: float,
+    wiring: Wiring = Wiring(),
+    load_f: float = study.LOAD_F,
 ) -> tuple[Sizes, Measured]:
     """Damping width that gives the response the peak asked for."""
     f_hz = frequencies()
 
     def shaped(damping: float) -> tuple[Sizes, Measured]:
         sizes = Sizes(scale, damping, cross, CM_SHARE * scale)
-        return sizes, measure(f_hz, response(sizes, port, source, f_hz, wiring=wiring))
+        return sizes, measure(f_hz, response(sizes, port, source, f_hz, load_f, wiring))
 
     low, high = 0.02 * scale, 5.0 * scale
     if shaped(low)[1].peak_db < peak_target_db:
@@ -576,9 +589,15 @@ class Target:
 
 
 def typical_lock(
-    scale: float, drawing: Drawing, corner: Corner, tables: tuple[Table, Table], target: Target, wiring: Wiring = Wiring()
+    scale: float,
+    drawing: Drawing,
+    corner: Corner,
+    tables: tuple[Table, Table],
+    target: Target,
+    wiring: Wiring = Wiring(),
+    load_f: float = study.LOAD_F,
 ) -> tuple[float, Sizes]:
-    """Supply at the design corner, and the widths drawn for it, whose response with the wiring has the target's -3 dB point and peak."""
+    """Supply at the design corner, and the widths drawn for it, whose response with the wiring and load has the target's -3 dB point and peak."""
     nmos, pmos = tables
     top = min(corner.vdd_v, SUPPLY_RANGE_V[1]) - DESIGN_DROPOUT_V
     source = source_at(drawing, corner)
@@ -586,7 +605,7 @@ def typical_lock(
     def shaped(supply: float) -> tuple[Sizes, Measured]:
         port = unit_two_port(drawing.unit, nmos, pmos, supply)
         gm_gds = port.figures.gm_s / port.figures.gds_s
-        return damping_for(scale, port, source, target.peak_db, output_cross(scale, gm_gds), wiring)
+        return damping_for(scale, port, source, target.peak_db, output_cross(scale, gm_gds), wiring, load_f)
 
     def excess(supply: float) -> float:
         return shaped(supply)[1].f3db_hz / target.f3db_hz - 1
@@ -612,6 +631,7 @@ class Design:
     corners: tuple[CornerFigures, ...]
     rows: Rows
     wiring: Wiring
+    load_f: float = study.LOAD_F
 
     def typical(self) -> CornerFigures:
         return next(figures for figures in self.corners if figures.corner == DESIGN_CORNER)
@@ -619,7 +639,7 @@ class Design:
     def lines(self) -> list[str]:
         sizes = self.sizes
         lines = [
-            f"target at {DESIGN_CORNER}: f0 {self.target.f0_hz / 1e9:.3f} GHz, Q {self.target.q:.3f},"
+            f"target at {DESIGN_CORNER} with {self.load_f * 1e15:g} fF on each output: f0 {self.target.f0_hz / 1e9:.3f} GHz, Q {self.target.q:.3f},"
             f" -3 dB {self.target.f3db_hz / 1e9:.3f} GHz, peak {self.target.peak_db:.3f} dB",
             f"unit inverter {self.drawing.unit.label()}; integrators {sizes.scale:g} units, damping {sizes.damping:.2f},"
             f" common-mode sets {sizes.cm:g}, output cross pair {sizes.cross_out:.2f} (gm/gds {self.gm_gds:.2f})",
@@ -656,16 +676,17 @@ def size_at(
     drawing: Drawing,
     rows: Rows,
     wiring: Wiring = Wiring(),
+    load_f: float = study.LOAD_F,
 ) -> Design:
-    """The filter with integrators of scale units and the wiring given, locked for the target at the design corner."""
+    """The filter with integrators of scale units and the wiring and load given, locked for the target at the design corner."""
     typical = next((corner for corner in corners if corner.name == DESIGN_CORNER), None)
     if typical is None:
         raise GmidError(f"the specification has no corner {DESIGN_CORNER} to set the lock point at")
-    supply, sizes = typical_lock(scale, drawing, typical, tables[typical.name], target, wiring)
+    supply, sizes = typical_lock(scale, drawing, typical, tables[typical.name], target, wiring, load_f)
     length = kitmod.snap(reference_length(drawing, typical, tables[typical.name], supply) * wiring.reference_trim)
-    figures = tuple(at_corner(drawing, corner, tables[corner.name], sizes, length, wiring) for corner in corners)
+    figures = tuple(at_corner(drawing, corner, tables[corner.name], sizes, length, wiring, load_f) for corner in corners)
     port = next(found.port for found in figures if found.corner == DESIGN_CORNER)
-    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, drawing, figures, rows, wiring)
+    return Design(target, sizes, port.figures.gm_s / port.figures.gds_s, length, drawing, figures, rows, wiring, load_f)
 
 
 def check_tables(corners: Sequence[Corner], tables: dict[str, tuple[Table, Table]]) -> None:
@@ -680,6 +701,14 @@ def check_tables(corners: Sequence[Corner], tables: dict[str, tuple[Table, Table
             raise TableError(f"the tables given for {corner.name} are of {nmos.corner} and {pmos.corner}")
 
 
+def check_load(load_f: float) -> float:
+    """The load on each output, which must be a positive finite capacitance in farads."""
+    if isinstance(load_f, bool) or not isinstance(load_f, (int, float)) or not (math.isfinite(load_f) and load_f > 0):
+        shown = f"{load_f * 1e15:g} fF" if isinstance(load_f, (int, float)) and not isinstance(load_f, bool) else repr(load_f)
+        raise GmidError(f"the load on each output must be a positive finite capacitance, got {shown}")
+    return float(load_f)
+
+
 def design(
     corners: Sequence[Corner],
     tables: dict[str, tuple[Table, Table]],
@@ -688,14 +717,16 @@ def design(
     scale: float | None = None,
     f0_hz: float | None = None,
     wiring: Wiring = Wiring(),
+    load_f: float = study.LOAD_F,
 ) -> Design:
     """Size the low-pass: the response from the ripple row, the widest integrators that the current row allows.
 
-    The wiring's capacitance is carried at every corner, so the typical lock
-    point is set for the target with it included.
+    The wiring's capacitance and the load are carried at every corner, so the
+    typical lock point is set for the target with both included.
     """
     if not corners:
         raise GmidError("the design needs at least one corner")
+    check_load(load_f)
     check_tables(corners, tables)
     if rows.ripple_max_db <= PEAK_MARGIN_DB:
         raise GmidError(f"the ripple row of {rows.ripple_max_db:g} dB leaves no peak above the design's {PEAK_MARGIN_DB:g} dB margin")
@@ -705,18 +736,36 @@ def design(
     if not (math.isfinite(f0_hz) and f0_hz > 0):
         raise GmidError(f"the typical f0 must be a positive frequency, got {f0_hz!r}")
     target = Target(f0_hz, q)
-    if scale is not None:
-        if not (math.isfinite(scale) and scale > 0):
-            raise GmidError(f"the integrators must be a positive number of unit inverters, got {scale!r}")
-        return size_at(scale, corners, tables, target, drawing, rows, wiring)
+    if scale is not None and not (math.isfinite(scale) and scale > 0):
+        raise GmidError(f"the integrators must be a positive number of unit inverters, got {scale!r}")
 
-    # Widest integrators within the current row's share, on the schematic's own
-    # model. The drawn block's wiring then moves the lock point only, because the
-    # model's current at fast_hot with it lies about 10% above the extraction's.
+    # Name the load in any failure of the sizing, since it decides which widths can reach the target
+    try:
+        if scale is not None:
+            return size_at(scale, corners, tables, target, drawing, rows, wiring, load_f)
+        return widest(corners, tables, target, drawing, rows, wiring, load_f)
+    except (GmidError, TableError) as error:
+        raise GmidError(f"with {load_f * 1e15:g} fF on each output, {error}") from error
+
+
+def widest(
+    corners: Sequence[Corner],
+    tables: dict[str, tuple[Table, Table]],
+    target: Target,
+    drawing: Drawing,
+    rows: Rows,
+    wiring: Wiring,
+    load_f: float,
+) -> Design:
+    """The widest integrators within the current row's share, on the schematic's own model.
+
+    The drawn block's wiring then moves the lock point only, because the
+    model's current at fast_hot with it lies about 10% above the extraction's.
+    """
     budget = rows.current_max_a * CURRENT_SHARE
 
     def excess(units: float) -> float:
-        return max(figures.current_a for figures in size_at(units, corners, tables, target, drawing, rows).corners) - budget
+        return max(figures.current_a for figures in size_at(units, corners, tables, target, drawing, rows, load_f=load_f).corners) - budget
 
     # Narrow integrators cannot reach the target past the load, so start from the narrowest that can
     low, high = SCALE_RANGE
@@ -732,8 +781,8 @@ def design(
         raise GmidError(f"integrators of {low:g} units already draw more than {budget * 1e3:.2f} mA at some corner")
     if excess(high) < 0:
         raise GmidError(f"integrators of {high:g} units still draw less than {budget * 1e3:.2f} mA at every corner")
-    widest = float(brentq(excess, low, high, xtol=0.01))
-    return size_at(math.floor(widest * 2) / 2, corners, tables, target, drawing, rows, wiring)
+    found = float(brentq(excess, low, high, xtol=0.01))
+    return size_at(math.floor(found * 2) / 2, corners, tables, target, drawing, rows, wiring, load_f)
 
 
 # Schematic
@@ -884,16 +933,33 @@ def netlist(drawn: Design, cell: str = CELL) -> str:
 
 # Benches outside signoff
 
-def bench_deck(bench: Path, netlist: Path, corner: Corner, kit: kitmod.Kit) -> str:
-    """A bench as signoff runs it on the schematic: the corner's models, temperature and supply, then the cell."""
+LOAD_LINE = re.compile(r"^[ \t]*\.param[ \t]+load[ \t]*=.*$", re.MULTILINE | re.IGNORECASE)
+
+
+def with_load(text: str, load_f: float, bench: Path) -> str:
+    """The bench with its one .param load line set to load_f."""
+    check_load(load_f)
+    found = LOAD_LINE.findall(text)
+    if len(found) != 1:
+        raise GmidError(f"the bench {bench} must hold exactly one .param load line to set the load, found {len(found)}")
+    return LOAD_LINE.sub(f".param load={load_f * 1e15:.9g}f", text)
+
+
+def bench_deck(bench: Path, netlist: Path, corner: Corner, kit: kitmod.Kit, load_f: float | None = None) -> str:
+    """A bench as signoff runs it on the schematic: the corner's models, temperature and supply, then the cell.
+
+    A load given replaces the bench's own; without one the bench is left as it is.
+    """
     try:
         text = bench.read_text()
     except OSError as error:
         raise GmidError(f"cannot read the bench {bench}: {error}") from error
+    if load_f is not None:
+        text = with_load(text, load_f, bench)
     extra = [f'.lib "{mos_library(kit)}" mos_{corner.process}', f".param vdd={corner.vdd_v:g}"]
     return ngspice.standalone_deck(text, netlist.resolve(), kit, corner.res, corner.cap, corner.temp_c, extra)
 
 
-def simulate(bench: Path, netlist: Path, corner: Corner, folder: Path, kit: kitmod.Kit) -> dict[str, float]:
-    deck = bench_deck(bench, netlist, corner, kit)
+def simulate(bench: Path, netlist: Path, corner: Corner, folder: Path, kit: kitmod.Kit, load_f: float | None = None) -> dict[str, float]:
+    deck = bench_deck(bench, netlist, corner, kit, load_f)
     return ngspice.run(deck, folder, kit, timeout_s=600, modules=ngspice.MOS_MODULES + ngspice.RESISTOR_MODULES)

@@ -10,7 +10,8 @@ from typing import Any
 
 from diequad import kit as kitmod
 from diequad.gmc import design, probe
-from diequad.ppf import gds
+from diequad.ppf import gds, geometry
+from diequad.ppf.layout import Pin
 
 # Coordinates are integer nanometres on the kit's 5 nm grid
 UM = 1000
@@ -101,6 +102,12 @@ class Box:
     def union(self, other: Box) -> Box:
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
+    def moved(self, dx: int, dy: int) -> Box:
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def in_um(self) -> geometry.Box:
+        return geometry.Box(self.x0 / UM, self.y0 / UM, self.x1 / UM, self.y1 / UM)
+
 
 def centred(cx: int, cy: int, width: int, height: int) -> Box:
     return Box(snap(cx - width / 2), snap(cy - height / 2), snap(cx + width / 2), snap(cy + height / 2))
@@ -124,6 +131,14 @@ class Sheet:
 
     def label(self, layer: str, text: str, x: int, y: int) -> None:
         self.labels.append((layer, text, x, y))
+
+    def move(self, dx: int, dy: int) -> None:
+        """Shift every shape, label and placed PCell; the top cell holds only instances until write_gds."""
+        import klayout.db as db
+
+        self.shapes = {layer: [box.moved(dx, dy) for box in boxes] for layer, boxes in self.shapes.items()}
+        self.labels = [(layer, text, x + dx, y + dy) for layer, text, x, y in self.labels]
+        self.top.transform(db.Trans(dx, dy))
 
     def pcell(self, name: str, params: dict[str, Any]) -> Any:
         key = (name, tuple(sorted((k, str(v)) for k, v in params.items())))
@@ -480,6 +495,7 @@ BENDS = 19
 BEND_SPACE_UM = 0.18
 RING = 2000
 FRAME = 6000
+PIN_DEPTH = 2000
 STACK_X = 4000
 LOOP_X = 8000
 
@@ -500,11 +516,12 @@ PROBED = ("PASS_GATE", "LOCK_OUT", "LOCK_CM", "N1_P", "N1_N", "GATE_P", "GATE_N"
 
 @dataclass(frozen=True)
 class Drawn:
-    """What was drawn: the outline, and each net's horizontal tracks."""
+    """What was drawn: the outline, each net's horizontal tracks and the ports' pin shapes in um."""
 
     outline: Box
     tracks: dict[str, tuple[Box, ...]]
     wires: dict[str, tuple[tuple[str, Box], ...]]
+    pins: tuple[Pin, ...] = ()
 
     def wiring_farad(self, net: str) -> float:
         """Area and fringe capacitance to the substrate of a net's routed wires, with Magic's nominal terms."""
@@ -552,6 +569,7 @@ class Block:
         self.extent = Box(0, 0, 0, 0)
         self.rows = 0
         self.last_row = (Box(0, 0, 1, 1), "")
+        self.pins: list[tuple[str, str, Box, str, str]] = []
 
     def device(self, name: str) -> Device:
         if name not in self.devices:
@@ -901,19 +919,23 @@ class Block:
             offset = (NET_WIDTH.get(net, WIRE) + SPACE["Metal5"] + 400) // 2
             self.router.spines[net] = self.column_x[column] + (-offset if net.endswith("_P") else offset)
 
-        # Outputs leave on the right edge
+        # Outputs leave on the right edge. The terminal is set back by half the track
+        # width, because the track's end cap would otherwise stick out of the outline.
         edge = reach_in + INPUT_ROW + ROW_SPACE + RING + 3000
         outer = Box(0, -edge, filter_right + 3000 + RING, edge)
         for net, side in (("OUT_P", 1), ("OUT_N", -1)):
             y = side * (AXIS_RAIL // 2 + 4000)
-            self.router.add(Terminal(net, outer.x1, y, "Metal4", self.filter_bands[side]))
+            self.router.add(Terminal(net, outer.x1 - NET_WIDTH[net] // 2, y, "Metal4", self.filter_bands[side]))
 
         # Route, then the rings and the labels
         self.router.route(sheet)
         self.rings(outer)
         for net, side in (("OUT_P", 1), ("OUT_N", -1)):
             track = self.track(net, self.filter_bands[side])
+            if track.x1 != outer.x1:
+                raise LayoutError(f"the {net} track ends at x = {um(track.x1)}, not at the right edge {um(outer.x1)}")
             sheet.label("Metal4", net, outer.x1 - 500, track.cy)
+            self.pins.append((net, "Metal4", Box(outer.x1 - PIN_DEPTH, track.y0, outer.x1, track.y1), "OUTPUT", "SIGNAL"))
         for net in PROBED:
             groups = [group for group in self.router.groups.values() if group.net == net and group.track is not None]
             longest = max(groups, key=lambda group: group.track.width if group.track else 0)
@@ -924,12 +946,17 @@ class Block:
         unused = sorted(set(d) - self.used)
         if unused:
             raise LayoutError(f"the layout leaves out {', '.join(unused)}")
+
+        # Lower-left corner of the outline at the origin, as the LEF has it
+        dx, dy = -outer.x0, -outer.y0
+        sheet.move(dx, dy)
         tracks: dict[str, list[Box]] = {}
         for group in self.router.groups.values():
             if group.track is not None:
-                tracks.setdefault(group.net, []).append(group.track)
-        wires = {net: tuple(found) for net, found in self.router.wires.items()}
-        return Drawn(outer, {net: tuple(boxes) for net, boxes in tracks.items()}, wires)
+                tracks.setdefault(group.net, []).append(group.track.moved(dx, dy))
+        wires = {net: tuple((layer, box.moved(dx, dy)) for layer, box in found) for net, found in self.router.wires.items()}
+        pins = tuple(Pin(name, layer, box.moved(dx, dy).in_um(), direction, use) for name, layer, box, direction, use in self.pins)
+        return Drawn(outer.moved(dx, dy), {net: tuple(boxes) for net, boxes in tracks.items()}, wires, pins)
 
     def track(self, net: str, band: str) -> Box:
         group = self.router.groups[(net, band)]
@@ -957,6 +984,7 @@ class Block:
             strip = Box(0, plate.cy - 1000, plate.x0 + 1000, plate.cy + 1000)
             sheet.rect("Metal5", strip)
             sheet.label("Metal5", port, 1000, plate.cy)
+            self.pins.append((port, "Metal5", Box(strip.x0, strip.y0, strip.x0 + PIN_DEPTH, strip.y1), "INPUT", "SIGNAL"))
 
     def rings(self, outer: Box) -> None:
         """VSS ring over a p tap at the edge, VDD frame on TopMetal1 above it, and the rails joined to them."""
@@ -965,6 +993,7 @@ class Block:
         for side in frame_sides(outer, inner):
             sheet.rect("Metal1", side)
             sheet.rect("Metal2", side)
+            self.pins += [("VSS", metal, side, "INOUT", "GROUND") for metal in ("Metal1", "Metal2")]
             tap = side.grown(-300)
             cell = sheet.pcell("ptap1", {"w": um(tap.width), "l": um(tap.height)})
             sheet.place(cell, tap.x0, tap.y0)
@@ -984,6 +1013,7 @@ class Block:
         inside = Box(outer.x0 + FRAME, outer.y0 + 3000, outer.x1 - 3000, outer.y1 - 3000)
         for side in frame_sides(outer, inside):
             sheet.rect("TopMetal1", side)
+            self.pins.append(("VDD", "TopMetal1", side, "INOUT", "POWER"))
         sheet.label("TopMetal1", "VDD", outer.x0 + FRAME // 2, 0)
         for rail in self.vdd_rails:
             if rail is self.axis or rail.x0 > self.axis.x0 - 2000:

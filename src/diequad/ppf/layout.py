@@ -442,8 +442,10 @@ def input_feeds(drawing: Drawing, placement: Placement) -> dict[str, Box]:
     first, ring_out = placement.quads[0], placement.ring_out
     c3, c1 = first.cap_box(3), first.cap_box(1)
     half = FEED_UM / 2
-    x_p = c3.cx - INPUT_OFFSET_UM
-    x_n = c1.cx + INPUT_OFFSET_UM
+
+    # Capacitors of an odd number of grid steps centre off the grid, so the feeds are snapped onto it
+    x_p = kit.snap(c3.cx - INPUT_OFFSET_UM)
+    x_n = kit.snap(c1.cx + INPUT_OFFSET_UM)
     drawing.add("Metal5", Box(x_p - half, ring_out.y0, x_p + half, c3.y0 + 0.5))
     drawing.add("Metal5", Box(x_n - half, c1.y1 - 0.5, x_n + half, ring_out.y1))
     return {

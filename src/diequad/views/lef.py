@@ -11,6 +11,7 @@ from diequad.ppf.layout import Pin
 
 ROUTING = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 DBU = 1000
+GRID_NM = 5
 
 
 class LefError(ValueError):
@@ -19,6 +20,12 @@ class LefError(ValueError):
 
 def number(value_um: float) -> str:
     return f"{round(value_um * DBU) / DBU:.3f}"
+
+
+def on_grid(box: Box) -> bool:
+    """Every corner on the kit's 5 nm manufacturing grid, to a thousandth of a nanometre."""
+    steps = [value * DBU / GRID_NM for value in (box.x0, box.y0, box.x1, box.y1)]
+    return all(abs(step - round(step)) < 1e-3 / GRID_NM for step in steps)
 
 
 def rect(box: Box) -> str:
@@ -49,6 +56,8 @@ def keep_out(outline: Box, pins: Sequence[Pin], layer: str) -> list[Box]:
 def lef_text(cell: str, outline: Box, pins: Sequence[Pin], ports: Sequence[str] = spice.PORTS) -> str:
     if (outline.x0, outline.y0) != (0.0, 0.0):
         raise LefError(f"the outline of {cell} starts at ({outline.x0}, {outline.y0}), not at the origin")
+    if not on_grid(outline):
+        raise LefError(f"the outline of {cell}, {outline}, is off the {GRID_NM} nm grid")
     names = {pin.name for pin in pins}
     missing = [port for port in ports if port not in names]
     if missing:
@@ -59,6 +68,8 @@ def lef_text(cell: str, outline: Box, pins: Sequence[Pin], ports: Sequence[str] 
     for pin in pins:
         if pin.layer not in ROUTING:
             raise LefError(f"pin {pin.name} is on {pin.layer}, which is no routing layer")
+        if not on_grid(pin.box):
+            raise LefError(f"pin {pin.name} at {pin.box} is off the {GRID_NM} nm grid")
         inside = outline.x0 <= pin.box.x0 and pin.box.x1 <= outline.x1 and outline.y0 <= pin.box.y0 and pin.box.y1 <= outline.y1
         edge = pin.box.x0 == outline.x0 or pin.box.x1 == outline.x1 or pin.box.y0 == outline.y0 or pin.box.y1 == outline.y1
         if not (inside and edge):

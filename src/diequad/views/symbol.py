@@ -10,7 +10,10 @@ from diequad.spice import PORTS, write_text
 
 GENERATOR = "diequad.views.symbol.symbol_text"
 HEADER = "xschem version=3.4.7 file_version=1.2"
-SUPPLIES = ("VSS",)
+GROUNDS = ("VSS",)
+POWERS = ("VDD",)
+SUPPLIES = POWERS + GROUNDS
+WRAPPED = ("ppf3",)
 GRID = 20
 BODY_HALF_WIDTH = 60
 
@@ -44,12 +47,13 @@ def _column(count: int, pitch: int) -> list[int]:
 
 
 def place_pins(ports: Sequence[str]) -> Layout:
-    """Inputs on the left, outputs on the right in port order, supplies at the bottom."""
+    """Inputs on the left, outputs on the right in port order, VDD on top and VSS at the bottom."""
     if len(set(ports)) != len(ports):
         raise ValueError(f"the ports {list(ports)} repeat a name")
     inputs = [port for port in ports if direction(port) == "in"]
     outputs = [port for port in ports if direction(port) == "out"]
-    supplies = [port for port in ports if direction(port) == "inout"]
+    powers = [port for port in ports if port in POWERS]
+    grounds = [port for port in ports if port in GROUNDS]
     if not inputs or not outputs:
         raise ValueError(f"the ports {list(ports)} need at least one input (IN_*) and one output")
 
@@ -69,7 +73,8 @@ def place_pins(ports: Sequence[str]) -> Layout:
     pin_x = BODY_HALF_WIDTH + GRID
     places = {port: (-pin_x, y) for port, y in zip(inputs, left)}
     places |= {port: (pin_x, y) for port, y in zip(outputs, right)}
-    places |= {port: (x, half_height + GRID) for port, x in zip(supplies, _column(len(supplies), 2 * GRID))}
+    places |= {port: (x, -half_height - GRID) for port, x in zip(powers, _column(len(powers), 2 * GRID))}
+    places |= {port: (x, half_height + GRID) for port, x in zip(grounds, _column(len(grounds), 2 * GRID))}
     pins = [Pin(port, direction(port), number, *places[port]) for number, port in enumerate(ports, start=1)]
     return Layout(pins, half_height)
 
@@ -83,7 +88,9 @@ def include_note(cell: str) -> str:
 
     xschem breaks netlist lines longer than 130 characters, comments too.
     """
-    return f"* The top level must include the {cell} netlist (build/{cell}/{cell}.spice), or the views/{cell}.va wrapper and its osdi line."
+    if cell in WRAPPED:
+        return f"* The top level must include the {cell} netlist (build/{cell}/{cell}.spice), or the views/{cell}.va wrapper and its osdi line."
+    return f"* The top level must include the {cell} netlist (build/{cell}/{cell}.spice)."
 
 
 def symbol_text(cell: str, ports: Sequence[str] = PORTS) -> str:
@@ -115,7 +122,8 @@ def symbol_text(cell: str, ports: Sequence[str] = PORTS) -> str:
         lines.append(f"L 4 {x1} {y1} {x2} {y2} {{}}")
     for pin in pins:
         if pin.direction == "inout":
-            lines.append(f"L 4 {pin.x} {half_height} {pin.x} {pin.y} {{}}")
+            edge = -half_height if pin.y < 0 else half_height
+            lines.append(f"L 4 {pin.x} {edge} {pin.x} {pin.y} {{}}")
         else:
             edge = width if pin.x > 0 else -width
             lines.append(f"L 4 {edge} {pin.y} {pin.x} {pin.y} {{}}")
@@ -129,7 +137,9 @@ def symbol_text(cell: str, ports: Sequence[str] = PORTS) -> str:
 
     # Label the pins inside the body, then the cell and instance names
     for pin in pins:
-        if pin.direction == "inout":
+        if pin.direction == "inout" and pin.y < 0:
+            lines.append(f"T {{{pin.name}}} {pin.x} {-half_height + 4} 0 0 0.2 0.2 {{hcenter=true}}")
+        elif pin.direction == "inout":
             lines.append(f"T {{{pin.name}}} {pin.x} {half_height - 14} 0 0 0.2 0.2 {{hcenter=true}}")
         elif pin.x < 0:
             lines.append(f"T {{{pin.name}}} {-width + 5} {pin.y} 0 0 0.2 0.2 {{vcenter=true}}")

@@ -14,12 +14,19 @@ from diequad.spice import PORTS
 
 TIMEOUT_S = 60
 NETLIST_NAME = "testbench.spice"
-TESTBENCH_NETS = tuple(f"{port.lower()}_net" for port in PORTS)
+
+
+def testbench_nets(ports: Sequence[str]) -> tuple[str, ...]:
+    """The net that a symbol testbench ties to each port: in_p_net for IN_P."""
+    return tuple(f"{port.lower()}_net" for port in ports)
+
+
+TESTBENCH_NETS = testbench_nets(PORTS)
 
 # xschem reports a missing symbol, a missing library and an rcfile that stops
 # with an error only as text, and may still write a netlist and exit 0. The
 # line "no matching .subckt found in spice_sym_def. Ignore", printed for every
-# netlist that places ppf3, must stay clear of these patterns.
+# netlist that places a cell defined by spice_sym_def, must stay clear of these patterns.
 FAILURE = re.compile(r"not found|is missing|\berror\b", re.IGNORECASE)
 
 # Pin boxes of a symbol file, attributes possibly over several lines
@@ -27,6 +34,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PIN_START = re.compile(r"^B 5\b", re.MULTILINE)
 PIN_BOX = re.compile(rf"B 5(?: +{NUMBER}){{4}} *\{{((?:[^\\{{}}]|\\.)*)\}}[ \t]*(?:\n|\Z)", re.DOTALL)
 ATTRIBUTE = re.compile(r'(\w+)=("(?:[^"\\]|\\.)*"|\S+)')
+
+# Component lines of a schematic: symbol, x, y, rotation, flip, attributes
+COMPONENT_START = re.compile(r"^C \{", re.MULTILINE)
+COMPONENT = re.compile(rf"C \{{([^{{}}\s]+)\}}(?: +{NUMBER}){{4}} *\{{((?:[^\\{{}}]|\\.)*)\}}[ \t]*(?:\n|\Z)", re.DOTALL)
 
 
 class XschemError(RuntimeError):
@@ -175,6 +186,32 @@ def symbol_pins(path: Path) -> list[str]:
     if not numbered:
         raise XschemError(f"the symbol {path} has no pin boxes (B 5)")
     return [numbered[index] for index in sorted(numbered)]
+
+
+def placed_cell(schematic: Path, instance: str = "x1") -> str:
+    """The cell that a schematic places as instance, from the symbol file that the component names."""
+    try:
+        text = schematic.read_text()
+    except FileNotFoundError:
+        raise XschemError(f"the schematic {schematic} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise XschemError(f"cannot read the schematic {schematic}: {error}") from error
+
+    found = []
+    for start in COMPONENT_START.finditer(text):
+        component = COMPONENT.match(text, start.start())
+        if component is None:
+            line = text[start.start():].partition("\n")[0]
+            raise XschemError(f"cannot read the component {line!r} of {schematic}")
+        attributes = {key: value.strip('"') for key, value in ATTRIBUTE.findall(component.group(2))}
+        if attributes.get("name") == instance:
+            found.append(component.group(1))
+    if len(found) != 1:
+        raise XschemError(f"{schematic} places {len(found)} components named {instance}, expected 1")
+    symbol = Path(found[0])
+    if symbol.suffix != ".sym":
+        raise XschemError(f"{instance} of {schematic} places {symbol}, which is no .sym file")
+    return symbol.stem
 
 
 def check_placement(
