@@ -371,7 +371,7 @@ of error, and nothing is written.
 specification's 100 fF, and the ac bench takes the load as its ``load`` parameter,
 which ``--simulate`` sets. ``tests/test_gmc_load.py`` sizes the schematic for 50 fF and
 for 200 fF and runs the ac bench on each at tt with its load. In its run at commit
-LOADRUN the predicted -3 dB point lay 1.5% and 0.4% below ngspice's, and the
+c5f9054 the predicted -3 dB point lay 1.5% and 0.4% below ngspice's, and the
 predicted ripple within 0.03 dB of it. With the committed wiring, loads up to 260 fF
 size. From 270 fF the lock point at tt no longer reaches the target -3 dB point, and
 from about 500 fF the narrowest integrators that reach it already draw more than the

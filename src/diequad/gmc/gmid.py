@@ -6,10 +6,11 @@ import math
 import re
 import subprocess
 import tomllib
-from collections.abc import Sequence
+from collections.abc import Mapping, Sequence
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import Any
 
 from diequad import ngspice, spice
 from diequad.kit import Kit
@@ -84,8 +85,14 @@ def load_corners(limits: Path) -> tuple[Corner, ...]:
         table = tomllib.loads(limits.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise GmidError(f"cannot read the corners of {limits}: {error}") from error
-    corners = []
-    for entry in table.get("corner", []):
+    return corners_of(table, limits)
+
+
+def corners_of(table: Mapping[str, Any], limits: Path) -> tuple[Corner, ...]:
+    """Corners of a limits file's parsed table, in its order, each named once."""
+    found = table.get("corner", [])
+    corners: list[Corner] = []
+    for entry in found if isinstance(found, list) else []:
         try:
             corner = Corner(
                 str(entry["name"]),
@@ -95,10 +102,12 @@ def load_corners(limits: Path) -> tuple[Corner, ...]:
                 str(entry.get("res", "typ")),
                 str(entry.get("cap", "typ")),
             )
-        except (KeyError, TypeError, ValueError) as error:
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise GmidError(f"corner {entry!r} in {limits} needs a name, process, vdd and temp: {error}") from error
         if corner.process not in PROCESSES:
             raise GmidError(f"corner {corner.name} of {limits} names the process {corner.process!r}; expected one of {PROCESSES}")
+        if corner.name in [earlier.name for earlier in corners]:
+            raise GmidError(f"{limits} names the corner {corner.name} twice")
         corners.append(corner)
     if not corners:
         raise GmidError(f"{limits} names no corner")

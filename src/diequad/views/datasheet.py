@@ -917,6 +917,14 @@ def si(value: float, unit: str) -> str:
     return f"{value:g} {unit}"
 
 
+def loads_text(loads_farad: dict[str, float]) -> str:
+    """The bench's load capacitors in words, as one value when every output has the same."""
+    values = set(loads_farad.values())
+    if len(values) == 1:
+        return f"{si(values.pop(), 'F')} from each of {', '.join(loads_farad)} to VSS"
+    return ", ".join(f"{si(farad, 'F')} on {node}" for node, farad in loads_farad.items()) + ", each to VSS"
+
+
 def heading(cell: str, source: str, description: str, named: str) -> list[str]:
     return [GENERATED.format(source=source), f"# {cell} datasheet", "", description, "", NAMED.format(named=named), ""]
 
@@ -1021,13 +1029,8 @@ def markdown(sheet: Sheet, named: str, plots: str) -> str:
     # Conditions
     conditions = sheet.conditions
     legs = conditions.legs_ohm
-    loads = set(conditions.loads_farad.values())
     netlists = sorted({value.netlist for value in sheet.values})
-    load_text = (
-        f"{si(loads.pop(), 'F')} from each of {', '.join(OUTPUTS)} to VSS"
-        if len(loads) == 1
-        else ", ".join(f"{si(farad, 'F')} on {node}" for node, farad in conditions.loads_farad.items()) + ", each to VSS"
-    )
+    load_text = loads_text(conditions.loads_farad)
     lines += [
         "## Conditions",
         "",

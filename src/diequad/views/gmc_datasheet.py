@@ -74,26 +74,10 @@ class Sheet:
 
 
 def load_corners(limits: Path) -> tuple[gmid.Corner, ...]:
-    found = datasheet.load_config(limits).get("corner", [])
-    corners: list[gmid.Corner] = []
-    for entry in found if isinstance(found, list) else []:
-        try:
-            corner = gmid.Corner(
-                str(entry["name"]),
-                str(entry["process"]),
-                float(entry["vdd"]),
-                float(entry["temp"]),
-                str(entry.get("res", "typ")),
-                str(entry.get("cap", "typ")),
-            )
-        except (KeyError, TypeError, ValueError, AttributeError) as error:
-            raise DatasheetError(f"corner {entry!r} in {limits} needs a name, process, vdd and temp: {error}") from None
-        if corner.name in [earlier.name for earlier in corners]:
-            raise DatasheetError(f"{limits} names the corner {corner.name} twice")
-        corners.append(corner)
-    if not corners:
-        raise DatasheetError(f"{limits} names no corner")
-    return tuple(corners)
+    try:
+        return gmid.corners_of(datasheet.load_config(limits), limits)
+    except gmid.GmidError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # Figures that each corner's run printed
@@ -333,13 +317,8 @@ def markdown(sheet: Sheet, named: str, plots: str) -> str:
     conditions = sheet.conditions
     legs = conditions.legs_ohm
     band = conditions.band_hz
-    loads = set(conditions.loads_farad.values())
     netlists = sorted({value.netlist for value in sheet.values})
-    load_text = (
-        f"{datasheet.si(loads.pop(), 'F')} from each of {', '.join(OUTPUTS)} to VSS"
-        if len(loads) == 1
-        else ", ".join(f"{datasheet.si(farad, 'F')} on {node}" for node, farad in conditions.loads_farad.items()) + ", each to VSS"
-    )
+    load_text = datasheet.loads_text(conditions.loads_farad)
     settings = [sheet.settings[corner.name] for corner in sheet.corners]
     common_mode = (
         "VDD/2"
