@@ -236,6 +236,13 @@ mismatch run at tt prints the stretch rows: the differential output offset spans
 1.68 GHz at the mean less 3 sigma (row 2.5 GHz), both missed. The loop's lock point
 moves with the replica's mismatch, and one sample saturates.
 
+The run at commit c5f9054, after the views moved the block to the origin and
+shortened the two output tracks by 0.5 um, gives the same binding figures within
+0.002 dB and 0.001 mA (ripple 0.453 dB at tt, 5.865 mA at fast_hot, 2.39 GHz at
+slow). Its mismatch rows read -9.6 mV to 12.8 mV and 1.78 GHz. The extraction now
+lists the devices in another order, so each sample draws its values for other
+devices. ``doc/gmc_lpf_datasheet.md`` is generated from that run.
+
 The tuned supply falls 0.70 mV from the replica's sources (0.90990 V) to the last
 group's (0.90920 V) at fast_hot, from an op of the run's rc netlist. The hand figure
 for 5.9 mA along 100 um of the 5 um rail (Metal1 and Metal2 in parallel, 0.049 ohm/sq)
