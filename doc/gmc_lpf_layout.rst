@@ -396,7 +396,14 @@ The LEF covers every other metal of the outline with an obstruction.
 ``make check-symbol`` netlists ``tests/cases/gmc_lpf_symbol_tb.sch``, which places the
 symbol, with the six pins in order. ``doc/gmc_lpf_datasheet.md`` is generated from the
 signoff run by ``make gmc-datasheet``, and ``make signoff`` rebuilds it from its own run
-and holds the committed one equal, apart from the line that names the run.
+and holds the committed one to it with ``diequad datasheet-compare``. The rc extraction
+of the block is not the same bytes from one run to the next: ``signoff extract`` run
+twice on one GDS wrote netlists that differ from their third line on. The sign-off run
+at c5f9054 and the one of ``.ci/run`` at 3c232e4, of the same design, differ by up to
+0.4% (ripple at fast 0.358 dB against 0.3566 dB). The check therefore holds every
+number of the text within 1%, or within 0.001 of its unit near zero, every word
+exactly, and the plots by name and pixel size. ppf3's datasheet check stays byte for
+byte.
 
 Faults
 ------

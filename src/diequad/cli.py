@@ -484,6 +484,12 @@ def main(argv: list[str] | None = None) -> int:
     sheet.add_argument("--out", type=Path, help="the datasheet, doc/CELL_datasheet.md; its plots go to the folder of the same name")
     sheet.add_argument("--limits", type=Path, help="limits file with the corners and rows, whose include is followed (signoff/ppf3.limits.toml, signoff/gmc_lpf.toml)")
 
+    sheet_compare = commands.add_parser("datasheet-compare", help="hold a committed datasheet to one rebuilt from another run of the same design, number by number")
+    sheet_compare.add_argument("committed", type=Path, metavar="COMMITTED")
+    sheet_compare.add_argument("rebuilt", type=Path, metavar="REBUILT")
+    sheet_compare.add_argument("--relative", type=float, default=0.01, help="largest relative difference of a number (default 0.01)")
+    sheet_compare.add_argument("--absolute", type=float, default=0.001, help="largest difference of a number near zero, in its own unit (default 0.001)")
+
     model_table = commands.add_parser("model-table", help="the sizer's predicted figures beside the extracted layout's at every corner")
     model_table.add_argument("--sized", type=Path, required=True, metavar="JSON", help="output of diequad size --json")
     model_table.add_argument("--run", type=Path, default=Path("build/signoff/ppf3"), help="signoff run or sim folder with spec/values.csv")
@@ -521,6 +527,8 @@ def main(argv: list[str] | None = None) -> int:
             return check_symbol(args.testbench, args.rcfile, args.work, args.symbol)
         if args.command == "datasheet":
             return datasheet.main(args.run, args.lef, args.limits, args.named, args.out, args.cell)
+        if args.command == "datasheet-compare":
+            return datasheet.compare_main(args.committed, args.rebuilt, datasheet.Tolerance(args.relative, args.absolute))
         if args.command == "ppf3-model":
             return veriloga.main(args.extracted, args.out, args.work, kitmod.load_kit(args.kit), args.check)
         if args.command == "model-table":

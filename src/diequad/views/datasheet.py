@@ -1143,3 +1143,84 @@ def main(run: Path | None, lef: Path | None, limits: Path | None, named: str, ou
     plots = [path for path in written if path.suffix == ".png"]
     print(f"wrote {paths[4]} and {len(plots)} plots in {paths[4].with_suffix('')}")
     return 0
+
+
+# Committed datasheet against one rebuilt from another run
+
+# A number in the text, signed, with an optional fraction and exponent
+TEXT_NUMBER = re.compile(r"(-?\d+(?:\.\d+)?(?:[eE][+-]?\d+)?)")
+
+
+@dataclass(frozen=True)
+class Tolerance:
+    relative: float
+    absolute: float
+
+    def __post_init__(self) -> None:
+        for name in ("relative", "absolute"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise DatasheetError(f"the {name} tolerance must be zero or more, got {value!r}")
+
+    def holds(self, first: float, second: float) -> bool:
+        return abs(first - second) <= max(self.absolute, self.relative * max(abs(first), abs(second)))
+
+
+def sheet_lines(path: Path) -> list[tuple[int, str]]:
+    """The datasheet's numbered lines without the one that names the run, which must be there once."""
+    lines = list(enumerate(read_text(path, "the datasheet").splitlines(), start=1))
+    named = [number for number, line in lines if line.startswith(NAMED.partition("{")[0])]
+    if len(named) != 1:
+        raise DatasheetError(f"{path} has {len(named)} lines that name the run, expected 1")
+    return [(number, line) for number, line in lines if number not in named]
+
+
+def text_differences(committed: Path, rebuilt: Path, tolerance: Tolerance) -> list[str]:
+    """Lines whose words differ, or whose numbers differ by more than the tolerance."""
+    first, second = sheet_lines(committed), sheet_lines(rebuilt)
+    if len(first) != len(second):
+        return [f"{committed} has {len(first)} lines and {rebuilt} {len(second)}, apart from the line that names the run"]
+    found = []
+    for (number, old), (_, new) in zip(first, second):
+        old_parts, new_parts = TEXT_NUMBER.split(old), TEXT_NUMBER.split(new)
+        words_equal = len(old_parts) == len(new_parts) and old_parts[0::2] == new_parts[0::2]
+        if not words_equal or not all(tolerance.holds(float(a), float(b)) for a, b in zip(old_parts[1::2], new_parts[1::2])):
+            found.append(f"line {number} of {committed}: {old!r} against {new!r}")
+    return found
+
+
+def plot_differences(committed: Path, rebuilt: Path) -> list[str]:
+    """Plots that one folder has and the other has not, or that differ in pixel size."""
+    folders = []
+    for folder in (committed, rebuilt):
+        if not folder.is_dir():
+            raise DatasheetError(f"the plot folder {folder} does not exist")
+        folders.append({path.name: path for path in folder.iterdir()})
+    old, new = folders
+    found = [f"{name} is only in {committed if name in old else rebuilt}" for name in sorted(set(old) ^ set(new))]
+    for name in sorted(set(old) & set(new)):
+        sizes = []
+        for path in (old[name], new[name]):
+            try:
+                with Image.open(path) as image:
+                    image.verify()
+                    sizes.append(image.size)
+            except (OSError, SyntaxError) as error:
+                raise DatasheetError(f"{path} is no readable PNG: {error}") from None
+        if sizes[0] != sizes[1]:
+            found.append(f"{name} is {sizes[0][0]} x {sizes[0][1]} pixels in {committed} and {sizes[1][0]} x {sizes[1][1]} in {rebuilt}")
+    return found
+
+
+def compare_main(committed: Path, rebuilt: Path, tolerance: Tolerance) -> int:
+    found = text_differences(committed, rebuilt, tolerance) + plot_differences(committed.with_suffix(""), rebuilt.with_suffix(""))
+    if found:
+        print(f"{committed} and {rebuilt} differ:")
+        for line in found:
+            print(f"  {line}")
+        return 1
+    print(
+        f"{committed} equals {rebuilt} apart from the line that names the run, every number within"
+        f" {tolerance.relative:.1%} or {tolerance.absolute:g}, and the plots have the same names and sizes"
+    )
+    return 0

@@ -19,11 +19,12 @@ Each command sets up its own virtual environment in `.venv` on first use.
 |---|---|
 | `make ppf3` | sizes the default 0.95 GHz to 2.15 GHz filter (40 dBc at every corner, 100 ohm source, 100 fF loads), builds it into `build/ppf3/` (netlist, GDS, LEF and xschem symbol) and prints its stage values (10.7 s with `time make ppf3` on the working tree that became commit 5ef247f, 8 cores, venv already made) |
 | `make views` | builds everything that a sign-off of either block reads: `ppf3` with its Verilog-A model `build/ppf3/ppf3.va`, and `gmc_lpf` with its schematic, GDS, LEF and symbol. Run it before `signoff run signoff/ppf3.toml` or `signoff run signoff/gmc_lpf.toml`, because `make ppf3` alone leaves out the model and the `rebuilt` check then fails |
-| `make signoff` | runs `make views`, then `signoff run` on `signoff/ppf3.toml` and `signoff/gmc_lpf.toml`, and holds each committed datasheet to the run it was built from (part of `make test`) |
+| `make signoff` | runs `make views`, then `signoff run` on `signoff/ppf3.toml` and `signoff/gmc_lpf.toml`, and holds each committed datasheet to one rebuilt from these runs, ppf3's byte for byte and gmc_lpf's number by number (part of `make test`) |
 | `make test` | rebuilds every layout and netlist, runs pytest across the machine's cores (pytest-xdist), mypy and the layout check, runs `signoff run` on every configuration, and prints `signoff/pending` |
 | `make ppf3-model` | extracts the built `ppf3`, refits the Verilog-A model `views/ppf3.va` to it and checks it in ngspice (about 35 s; `make ppf3-va`, part of `make test`, writes `build/ppf3/ppf3.va` only, see `doc/ppf3_views.rst`) |
 | `make check-symbol` | netlists the symbol testbenches of `ppf3` and `gmc_lpf` in xschem batch mode and prints the nets of each placed cell |
 | `make datasheet` | rewrites `doc/ppf3_datasheet.md` and its plots from the last `signoff run signoff/ppf3.toml`; `make test` rebuilds it and holds the committed one equal |
+| `make gmc-datasheet` | rewrites `doc/gmc_lpf_datasheet.md` and its plots from the last `signoff run signoff/gmc_lpf.toml`; `make test` rebuilds it and holds the committed one to it number by number |
 | `make check-layout` | builds `ppf3` and measures its R-C path lengths, via counts and ground strap from the GDS (see `doc/ppf3_layout_check.rst`) |
 | `make crossings` | runs the ac bench on the extracted `ppf3` at typical and at the six crossed rppd and MIM corners of `benches/ppf3_crossings.toml` (about 25 s, never run by CI, see `doc/ppf3_crossings.rst`) |
 | `make gmc_inv` | writes the inverter transconductor cell `build/gmc_lpf/gmc_inv.spice`, sized from the gm/ID tables (part of `make test`) |
@@ -62,7 +63,8 @@ The package also installs the `diequad` command in `.venv/bin`.
 | `diequad gmc-wiring` | reads each filter node's wiring from an extracted `gmc_lpf` and writes the table that `gmc-lpf` sizes with (`--named` names the run, `--reference-trim` gives the lock point's trim) |
 | `diequad ppf3-model` | fits the Verilog-A model to an extracted netlist (`--check` compares a model with it in ngspice) |
 | `diequad check-symbol SCHEMATIC` | netlists a testbench that places the symbol of `ppf3` or `gmc_lpf` as `x1` in xschem batch mode with `views/xschemrc`: exit 0 with the nets of `x1`, 1 with the reason (a missing symbol, an init error, pins out of order) |
-| `diequad datasheet` | writes the datasheet from a signoff run folder and the LEF (`--named` names the run) |
+| `diequad datasheet` | writes the datasheet of `ppf3` or `gmc_lpf` (`--cell`) from a signoff run folder and the LEF (`--named` names the run) |
+| `diequad datasheet-compare COMMITTED REBUILT` | holds a committed datasheet to one rebuilt from another run: every word equal, every number within 1% (or 0.001 near zero), the plots of the same names and sizes; exit 0, 1 with the lines that differ, 2 on a missing or unreadable file |
 | `diequad model-table --sized JSON --run FOLDER` | the figures of a `diequad size --json` answer beside those that a signoff run or sim measured on its extraction, corner by corner |
 | `diequad extracted-parts` | an extracted `ppf3` solved by nodes at the seven corners: whole, without its coupling capacitors, and without any wiring capacitance |
 | `diequad check-layout GDS` | the layout check of a drawn filter: exit 0 when every stage's four R-C paths agree within 0.1 um and in via count and the centre node is strapped to VSS, 1 with the failing path named, 2 on a GDS that is missing, unreadable or not a filter |
