@@ -134,6 +134,17 @@ def gmc_extracted(tmp_path_factory: pytest.TempPathFactory) -> Path:
     return extraction(tmp_path_factory, "gmc_lpf", "gmc_lpf")
 
 
+# The gm-C corners and their tables; test_gmid.py, test_inverter.py and test_study.py keep corners of their own
+@pytest.fixture(scope="session")
+def corners() -> tuple[gmid.Corner, ...]:
+    return gmid.load_corners(ROOT / "signoff" / "gmc_lpf.limits.toml")
+
+
+@pytest.fixture(scope="session")
+def tables(corners: tuple[gmid.Corner, ...]) -> dict[str, tuple[lookup.Table, lookup.Table]]:
+    return lookup.tables_for([corner.name for corner in corners])
+
+
 @pytest.fixture(scope="session")
 def gmc_sized(tmp_path_factory: pytest.TempPathFactory) -> gmc_design.Design:
     """The gm-C low-pass that make gmc_lpf draws, sized with the committed wiring table (about 20 s)."""

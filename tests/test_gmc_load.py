@@ -19,16 +19,6 @@ AC_BENCH = ROOT / "benches" / "gmc_lpf_ac.sp"
 FF = 1e-15
 
 
-@pytest.fixture(scope="module")
-def corners() -> tuple[gmid.Corner, ...]:
-    return gmid.load_corners(LIMITS)
-
-
-@pytest.fixture(scope="module")
-def tables(corners: tuple[gmid.Corner, ...]) -> dict[str, tuple[lookup.Table, lookup.Table]]:
-    return lookup.tables_for([corner.name for corner in corners])
-
-
 def run_cli(args: list[str], capsys: pytest.CaptureFixture[str]) -> tuple[int, str, str]:
     code = cli.main(["gmc-lpf", "--limits", str(LIMITS), *args])
     printed = capsys.readouterr()

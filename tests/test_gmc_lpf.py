@@ -29,16 +29,6 @@ CASES = ROOT / "tests" / "cases"
 
 
 @pytest.fixture(scope="module")
-def corners() -> tuple[gmid.Corner, ...]:
-    return gmid.load_corners(LIMITS)
-
-
-@pytest.fixture(scope="module")
-def tables(corners: tuple[gmid.Corner, ...]) -> dict[str, tuple[lookup.Table, lookup.Table]]:
-    return lookup.tables_for([corner.name for corner in corners])
-
-
-@pytest.fixture(scope="module")
 def drawn(corners: tuple[gmid.Corner, ...], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> design.Design:
     """What make gmc_lpf draws (about 10 s)."""
     found = design.design(corners, tables, design.load_rows(LIMITS))

@@ -22,16 +22,6 @@ KNOWN_FF = {"GATE_P": 11.5, "GATE_N": 12.25, "N1_P": 15.0, "N1_N": 16.5, "OUT_P"
 
 
 @pytest.fixture(scope="module")
-def corners() -> tuple[gmid.Corner, ...]:
-    return gmid.load_corners(LIMITS)
-
-
-@pytest.fixture(scope="module")
-def tables(corners: tuple[gmid.Corner, ...]) -> dict[str, tuple[lookup.Table, lookup.Table]]:
-    return lookup.tables_for([corner.name for corner in corners])
-
-
-@pytest.fixture(scope="module")
 def bare(corners: tuple[gmid.Corner, ...], tables: dict[str, tuple[lookup.Table, lookup.Table]]) -> design.Design:
     """What make gmc_lpf draws, without wiring (about 10 s)."""
     found = design.design(corners, tables, design.load_rows(LIMITS))
